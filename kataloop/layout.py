@@ -38,6 +38,7 @@ POLY_PAD = 300        # poly around a gate contact: Cnt.d 0.07 each side
 CNT = 160             # Cnt.a
 CNT_ACTIV = 140       # Cnt.e: contact on GatPoly to Activ
 M1_AREA = 90000       # M1.d, nm^2
+ACT_EDGE = 105        # Activ to the cell edge: half of Act.b
 RAILS = ("VDD", "VSS")
 
 
@@ -114,7 +115,7 @@ class Builder:
         self.terminals = defaultdict(list)
 
     def device_boxes(self, f, gx, row):
-        shp = devices.read_shapes(self.devs[(f.dev.model, f.dev.w)])
+        shp = devices.read_shapes(self.devs[devices.key(f.dev)])
         w = dbu(f.dev.w)
         yc = N_BOT + w // 2 if row == "n" else P_TOP - w // 2
         out = defaultdict(list)
@@ -262,7 +263,7 @@ def build_logic(cell, run_dir):
     """The first placement that routes, narrowest first: each width step of router.widen (empty
     columns added), each of the annealer's best placements, each router.negotiation setting.
     Every loop is counted; nothing is timed."""
-    devs = devices.make({(d.model, d.w) for d in cell.devices}, run_dir / "devices")
+    devs = devices.make({devices.key(d) for d in cell.devices}, run_dir / "devices")
     placements = place.anneal(cell.devices, seed=T.router.seed, moves=T.router.anneal_moves,
                               keep=T.router.placements)
     why = []
@@ -313,8 +314,65 @@ def build_tap(cell):
     return cl
 
 
+def build_decap(cell, run_dir):
+    """MOS capacitors: one nMOS (channel and bulk on VSS, gate on VDD) and one pMOS (channel and bulk
+    on VDD, gate on VSS), each Magic's multi-finger device, centred in a cell of `sites` sites.
+    Every diffusion column is strapped to its rail; each gate leaves its band towards the middle,
+    takes one contact per finger on a routing row (the nMOS gates on the lower, the pMOS gates on
+    the upper of DECAP_ROWS) and a Metal1 bar joins the contacts to the outermost diffusion strap
+    of the other band (the left pMOS strap for the nMOS gates, the right nMOS strap for the pMOS
+    gates), which runs on to its rail."""
+    n = [d for d in cell.devices if not d.is_p]
+    p = [d for d in cell.devices if d.is_p]
+    if len(n) != 1 or len(p) != 1 or (n[0].d, n[0].s, n[0].g) != ("VSS", "VSS", "VDD") \
+            or (p[0].d, p[0].s, p[0].g) != ("VDD", "VDD", "VSS"):
+        raise LayoutError(f"{cell.name}: a decap is one nMOS (VSS/VDD/VSS) and one pMOS (VDD/VSS/VDD)")
+    devs = devices.make({devices.key(d, d.nf) for d in cell.devices}, run_dir / "devices")
+    w = cell.sites * SITE
+    cl = CellLayout(cell.name, w)
+    frame(cl)
+    y_ng, y_pg = (dbu(y) for y in T.devices.decap_gate_rows)
+    cols, gates = {}, {}
+    for dev, yc, net in ((n[0], N_BOT + dbu(n[0].w) // 2, "VSS"), (p[0], P_TOP - dbu(p[0].w) // 2, "VDD")):
+        shp = devices.read_shapes(devs[devices.key(dev, dev.nf)])
+        move = lambda b: Box(w // 2 + b.left, yc + b.bottom, w // 2 + b.right, yc + b.top)  # noqa: E731
+        activ = [move(b) for b in shp[LAYERS["Activ"]]]
+        if min(b.x1 for b in activ) < ACT_EDGE or max(b.x2 for b in activ) > w - ACT_EDGE:
+            raise LayoutError(f"{cell.name}: {dev.name} does not fit in {cell.sites} sites")
+        for b in activ:
+            cl.add("Activ", b)
+        conts = [move(b) for b in shp[LAYERS["Cont"]]]
+        for b in conts:
+            cl.add("Cont", b, net)
+        cols[net] = sorted({(b.x1 + b.x2) // 2 for b in conts})
+        gates[net] = sorted((move(b) for b in shp[LAYERS["GatPoly"]]), key=lambda b: b.x1)
+        for x in cols[net]:
+            ys = [c.y1 for c in conts if (c.x1 + c.x2) // 2 == x] + [c.y2 for c in conts if (c.x1 + c.x2) // 2 == x]
+            y1, y2 = (0, max(ys) + 50) if net == "VSS" else (min(ys) - 50, H)
+            cl.add("Metal1", (x - 80, y1, x + 80, y2), net)
+        span = (min(b.y1 for b in activ), max(b.y2 for b in activ))
+        for g in gates[net]:
+            cl.add("GatPoly", g, "VDD" if net == "VSS" else "VSS")
+            y = y_ng if net == "VSS" else y_pg
+            ext = (g.x1, span[1], g.x2, y + POLY_PAD // 2) if net == "VSS" else (g.x1, y - POLY_PAD // 2, g.x2, span[0])
+            cl.add("GatPoly", ext)
+            gx = (g.x1 + g.x2) // 2
+            cl.add("Cont", centred(gx, y, CNT, CNT), "VDD" if net == "VSS" else "VSS")
+    # nMOS gates (VDD): a bar on y_ng from the leftmost pMOS strap, which runs down to it
+    xl, xr = cols["VDD"][0], cols["VSS"][-1]
+    gx_n = [(g.x1 + g.x2) // 2 for g in gates["VSS"]]
+    gx_p = [(g.x1 + g.x2) // 2 for g in gates["VDD"]]
+    cl.add("Metal1", (xl - 80, y_ng - 130, max(gx_n) + 130, y_ng + 130), "VDD")
+    cl.add("Metal1", (xl - 80, y_ng - 130, xl + 80, H), "VDD")
+    # pMOS gates (VSS): a bar on y_pg to the rightmost nMOS strap, which runs up to it
+    cl.add("Metal1", (min(gx_p) - 130, y_pg - 130, xr + 80, y_pg + 130), "VSS")
+    cl.add("Metal1", (xr - 80, 0, xr + 80, y_pg + 130), "VSS")
+    return cl
+
+
 def build_fill(cell):
-    cl = CellLayout(cell.name, SITE)
+    """Fill and row-end cells: rails, NWell and pSD over `sites` sites."""
+    cl = CellLayout(cell.name, cell.sites * SITE)
     frame(cl)
     return cl
 
@@ -378,6 +436,10 @@ def write_gds(cl, path, pins):
     tmp.replace(path)
 
 
+BUILDERS = {"logic": build_logic, "tie": build_logic, "tap": lambda c, _: build_tap(c),
+            "fill": lambda c, _: build_fill(c), "endcap": lambda c, _: build_fill(c), "decap": build_decap}
+
+
 def check_area(cl):
     reg = db.Region()
     for b, _ in cl.shapes.items["M1"]:
@@ -391,12 +453,7 @@ def generate(name):
     cell = spec.load_cell(name)
     run_dir = paths.cell_dir(name) / "layout"
     run_dir.mkdir(parents=True, exist_ok=True)
-    if cell.kind == "logic":
-        cl = build_logic(cell, run_dir)
-    elif cell.kind == "tap":
-        cl = build_tap(cell)
-    else:
-        cl = build_fill(cell)
+    cl = BUILDERS[cell.kind](cell, run_dir)
     check_area(cl)
     write_gds(cl, paths.gds(name), [p for p in cell.pins])
     return cl

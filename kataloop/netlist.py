@@ -1,11 +1,8 @@
 """CDL (M-prefixed, for KLayout's run_lvs.py) and SPICE (X-prefixed, for netgen and ngspice)
 flavours of a cell's hand-written schematic."""
-from .template import load
-
 
 def _dev_params(dev):
-    l = load().devices.length
-    return f"w={dev.w:.3f}u l={l:.3f}u ng=1 m={dev.nf}"
+    return f"w={dev.w:.3f}u l={dev.l:.3f}u ng=1 m={dev.nf}"
 
 
 def cdl(cell):

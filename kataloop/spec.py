@@ -1,8 +1,8 @@
 """Cell specs: cells/<name>/cell.yaml (pins, function, sizes) and cells/<name>/schematic.sp.
 
 The schematic is written by hand from the circuit.  Device lines are
-    M<name> <d> <g> <s> <b> <model> w={param}|<um> [nf=<n>]
-and are rendered to CDL (M-prefixed, KLayout LVS) or SPICE (X-prefixed, netgen/ngspice)
+    M<name> <d> <g> <s> <b> <model> w={param}|<um> [l={param}|<um>] [nf=<n>]
+(w per finger; l defaults to the template's devices.length) and are rendered to CDL (M-prefixed, KLayout LVS) or SPICE (X-prefixed, netgen/ngspice)
 by kataloop.netlist.  A malformed spec stops with one clear error line.
 """
 import re
@@ -15,7 +15,11 @@ from . import tools
 from .template import ROOT, load
 
 CELLS_DIR = ROOT / "cells"
-KINDS = {"logic", "tap", "fill"}
+# logic: signal inputs and outputs with a function; tie: outputs with a constant function ("1"/"0");
+# tap, fill, endcap, decap: power pins only (sites: their width in sites, for fill, endcap and decap)
+KINDS = {"logic", "tie", "tap", "fill", "endcap", "decap"}
+SIZED_BY_SITES = {"fill", "endcap", "decap"}
+DC_LIMITS = {"tie": {"level_within", "r_max_ohm"}, "decap": {"c_min_fF", "i_max_nA"}}   # cell.yaml dc (kataloop.dc)
 DIRECTIONS = {"input", "output", "power", "ground"}
 
 
@@ -29,6 +33,7 @@ class Device:
     model: str
     w: float          # per finger, um
     nf: int = 1
+    l: float = None   # gate length, um (spec.load_cell sets it: the template's devices.length by default)
 
     @property
     def is_p(self):
@@ -44,6 +49,8 @@ class Cell:
     function: dict = field(default_factory=dict)
     sizes: dict = field(default_factory=dict)
     dual_rail: dict = field(default_factory=dict)
+    sites: int = 0                   # width in sites (fill, endcap, decap); 0: from the layout
+    dc: dict = field(default_factory=dict)      # limits of the DC test (tie, decap; kataloop.dc)
     ports: list = field(default_factory=list)   # .subckt port order
     devices: list = field(default_factory=list)
     path: Path = None
@@ -88,17 +95,30 @@ def load_cell(name, cells_dir=CELLS_DIR, sizes=None):
     if not isinstance(pins, dict) or any(v not in DIRECTIONS for v in pins.values()):
         _err(ypath, f"pins must map names to one of {sorted(DIRECTIONS)}")
     cell = Cell(name=name, kind=y["kind"], description=str(y.get("description", "")).strip(),
-                pins=dict(pins), function=dict(y.get("function") or {}),
-                sizes=dict(y.get("sizes") or {}), dual_rail=dict(y.get("dual_rail") or {}), path=d)
+                pins=dict(pins), function={k: str(v) for k, v in (y.get("function") or {}).items()},
+                sizes=dict(y.get("sizes") or {}), dual_rail=dict(y.get("dual_rail") or {}),
+                dc=dict(y.get("dc") or {}), path=d)
     if sizes:
         cell.sizes.update(sizes)
-    if cell.kind == "logic":
-        if set(cell.function) != set(cell.outputs):
+    signal = cell.inputs + cell.outputs
+    if cell.kind in ("logic", "tie"):
+        if set(cell.function) != set(cell.outputs) or not cell.outputs:
             _err(ypath, "function must give exactly one expression per output pin")
         for out, expr in cell.function.items():
             for tok in re.findall(r"[A-Za-z_]\w*", expr):
                 if tok not in cell.inputs:
                     _err(ypath, f"function of {out} uses '{tok}', which is not an input pin")
+        if cell.kind == "tie" and (cell.inputs or any(v not in ("0", "1") for v in cell.function.values())):
+            _err(ypath, "a tie cell has no inputs and a constant function (\"1\" or \"0\") per output")
+    elif signal or cell.function:
+        _err(ypath, f"a {cell.kind} cell has power pins only and no function")
+    need = DC_LIMITS.get(cell.kind, set())
+    if set(cell.dc) != need:
+        _err(ypath, f"a {cell.kind} cell's dc limits are {sorted(need) or 'none'}, not {sorted(cell.dc)}")
+    if cell.kind in SIZED_BY_SITES:
+        cell.sites = y.get("sites")
+        if not isinstance(cell.sites, int) or cell.sites < 1:
+            _err(ypath, f"a {cell.kind} cell needs 'sites', its width in sites (a whole number)")
     _read_schematic(cell, d / "schematic.sp")
     return cell
 
@@ -138,11 +158,14 @@ def _read_schematic(cell, path):
             if "w" not in params:
                 _err(path, f"line {n}: device {name} has no w=")
             w = _value(params["w"], cell, path, n)
+            l = _value(params["l"], cell, path, n) if "l" in params else float(tpl.length)
+            if l < tpl.length - 1e-9:
+                _err(path, f"line {n}: {name} l={l} is below the template's {tpl.length} um")
             nf = int(params.get("nf", 1))
             dev_tpl = tpl.pmos if model.endswith("pmos") else tpl.nmos
             if not (dev_tpl.w_min - 1e-9 <= w <= dev_tpl.w_max + 1e-9):
                 _err(path, f"line {n}: {name} w={w} outside the template's {dev_tpl.w_min}..{dev_tpl.w_max} um per finger")
-            cell.devices.append(Device(name, d, g, s, b, model, w, nf))
+            cell.devices.append(Device(name, d, g, s, b, model, w, nf, l))
         else:
             _err(path, f"line {n}: text outside .subckt")
     if not cell.ports:

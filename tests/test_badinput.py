@@ -20,7 +20,10 @@ def run_py(code, env=None):
 
 @pytest.mark.parametrize("cell,words", [("kl_badyaml", "not valid YAML"),
                                         ("kl_badmodel", "model sg13_hv_nmos"),
-                                        ("kl_badpins", "uses 'B', which is not an input pin")])
+                                        ("kl_badpins", "uses 'B', which is not an input pin"),
+                                        ("kl_badtie", "a tie cell has no inputs"),
+                                        ("kl_badsites", "needs 'sites'"),
+                                        ("kl_baddc", "dc limits are ['c_min_fF', 'i_max_nA']")])
 def test_malformed_cell_spec_one_line(cell, words):
     rc, err = run_py(f"from kataloop import spec; spec.load_cell({cell!r}, cells_dir={str(CASES / 'cells')!r})")
     assert rc == 2
@@ -48,7 +51,7 @@ def test_broken_gds_leaves_the_lef_alone(tmp_path, run_dir):
 
 def test_missing_tool_one_line():
     """Magic missing from PATH: the device stage says so in one line."""
-    rc, err = run_py("from kataloop import devices; devices.make([('sg13_lv_nmos', 0.42)], '/tmp/kl_nomagic')",
+    rc, err = run_py("from kataloop import devices; devices.make([('sg13_lv_nmos', 0.42, 0.13, 1)], '/tmp/kl_nomagic')",
                      env={"PATH": "/nonexistent"})
     assert rc == 2
     assert err == ["kataloop: error: tool not found on PATH: magic"], err

@@ -1,0 +1,3 @@
+* a decap cell whose DC limits lack the leakage (malformed)
+.subckt kl_baddc VDD VSS
+.ends

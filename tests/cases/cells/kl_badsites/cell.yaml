@@ -1,0 +1,4 @@
+name: kl_badsites
+kind: fill
+pins: {VDD: power, VSS: ground}
+sizes: {}

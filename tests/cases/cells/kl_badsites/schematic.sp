@@ -1,0 +1,3 @@
+* a fill cell without its width in sites (malformed)
+.subckt kl_badsites VDD VSS
+.ends
