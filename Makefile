@@ -1,7 +1,7 @@
 # kataloop_sg13g2 -- every stage of the library is a target.
 #   make library   build everything from source (the main job): layout, extraction, views
 #   make test      run every sign-off check (what .ci/run calls)
-# Stages: layout (mk/layout.mk), drc lvs pex kitxor damage (mk/checks.mk), function liberty verilog
+# Stages: layout (mk/layout.mk), drc lvs pex kitxor damage (mk/checks.mk), function dc liberty verilog
 # char (mk/char.mk), lef lef-check (mk/lef.mk), block and block-kit (mk/block.mk).
 SHELL      := /bin/bash
 PYTHON_EXE ?= /opt/eda/bin/python3
@@ -30,7 +30,7 @@ library: layout
 
 test: layout
 	$(MAKE) pex
-	$(PY) -m pytest -n $(JOBS) -p no:cacheprovider tests
+	$(PY) -m pytest -n $(JOBS) -p no:cacheprovider --durations=12 tests
 
 clean:
 	rm -rf $(KL_BUILD)

@@ -6,7 +6,11 @@
                  tap's width; every cell beside every other cell, in both orders and all four
                  mirror combinations (MY); one segment per row with kl_tap exactly at the template's
                  tap.max_spacing, logic cells in its middle (farthest from a tie), fill cells
-                 between; elsewhere taps never farther apart than tap.max_spacing.
+                 between; elsewhere taps never farther apart than tap.max_spacing.  Every row
+                 begins and ends with the row-end cell (template rowend).  Above them, the row-end
+                 rows: for every other cell, each mirroring (R0, MY) and each row orientation
+                 (flipped or not), a short row  endcap | cell | fill .. tap .. fill | cell | endcap.
+  rowend_control()  one of those row-end rows without its two endcaps (must fail NW.c or pSD.c).
   lvs_wrapper()  a flat arrangement plus the CDL that describes it (see kataloop.lvs).
   pex_frame()    a flat kl_tap | cell named like the cell (see kataloop.pex).
 
@@ -150,12 +154,12 @@ def abutment(lib, path, names=None):
     """The abutment array (see module text). Returns (top name, report dict)."""
     t = load()
     names = sorted(names or lib.cells)
-    tap = tap_name()
+    tap, end = tap_name(), rowend_name()
     kinds = _kinds(names)
     fills = sorted(n for n in names if kinds[n] == "fill")
     logic = sorted(n for n in names if kinds[n] == "logic")
-    if tap not in names or not fills:
-        tools.fail("the abutment array needs the tap cell and a fill cell")
+    if tap not in names or end not in names or not fills:
+        tools.fail("the abutment array needs the tap cell, the row-end cell and a fill cell")
     fill = min(fills, key=lib.width)
     site = dbu(t.site.width)
     spacing = dbu(t.tap.max_spacing) // site * site      # tap pitch, whole sites
@@ -178,7 +182,7 @@ def abutment(lib, path, names=None):
     rows_x = []
     stagger = wtap // site + 2
     for r in range(3):
-        x = 0
+        x = lib.place(top, end, 0, r, False)
         taps = []
         # segment 0: taps of neighbouring rows offset by 0, 1, ... sites, past the tap's width, so
         # that wells and implants meet across the shared rails at every offset a block can give
@@ -213,15 +217,56 @@ def abutment(lib, path, names=None):
         gaps = [b - a for a, b in zip(taps, taps[1:])]
         if max(gaps) > spacing:
             tools.fail(f"abutment array row {r}: taps {max(gaps) / 1000} um apart > {spacing / 1000}")
-    # pad the rows to one width with fill cells so the outline is a rectangle
+    # pad the rows to one width with fill cells so the outline is a rectangle; then the row ends
     width = max(rows_x)
     for r, x in enumerate(rows_x):
         while x < width:
             x = lib.place(top, fill, x, r, False)
+        lib.place(top, end, x, r, False)
+    # the row-end rows, from row 3 up
+    ends = rowend_rows(lib, names)
+    for k, items in enumerate(ends):
+        lib.row(top, items, 0, 3 + k)
     lib.write(top, path)
-    report = {"width_um": width / 1000, "rows": 3, "tap_pitch_um": spacing / 1000,
-              "pairs": len(pairs), "cells": len(list(top.each_inst()))}
+    report = {"width_um": (width + 2 * lib.width(end)) / 1000, "rows": 3 + len(ends), "tap_pitch_um": spacing / 1000,
+              "pairs": len(pairs), "rowend_rows": len(ends), "cells": len(list(top.each_inst()))}
     return top.name, report
+
+
+def rowend_name():
+    return load().rowend.cell
+
+
+def rowend_rows(lib, names=None):
+    """[items] of the row-end rows, bottom to top from row 3 (so the first is flipped): for each cell
+    other than the row end, R0 then MY, two rows (flipped, then not), each
+    endcap | cell | fill .. tap .. fill | cell | endcap, all of one width."""
+    names = sorted(names or lib.cells)
+    end, tap, site = rowend_name(), tap_name(), dbu(load().site.width)
+    fill = min((n for n in names if spec.load_cell(n).kind == "fill"), key=lib.width)
+    others = [n for n in names if n != end]
+    wmax = max(lib.width(n) for n in others)
+    inner = 2 * wmax + lib.width(tap) + 2 * site             # between the two end cells of a row
+    rows = []
+    for n in others:
+        for mirror in (False, True):
+            pad = (inner - 2 * lib.width(n) - lib.width(tap)) // site
+            middle = [(fill, False)] * (pad // 2) + [(tap, False)] + [(fill, False)] * (pad - pad // 2)
+            items = [(end, False), (n, mirror)] + middle + [(n, mirror), (end, False)]
+            rows += [items, items]
+    return rows
+
+
+def rowend_control(lib, path, cell=None):
+    """The first row-end row of `cell` (default: the first logic cell) without its endcaps, alone, as
+    row 0 (not flipped): the cell's wells and implants end where the row ends.  Returns the top name."""
+    names = sorted(lib.cells)
+    cell = cell or min(n for n in names if spec.load_cell(n).kind == "logic")
+    items = next(r for r in rowend_rows(lib, names) if r[1] == (cell, False))
+    top = lib.new_top("kl_rowend_control")
+    lib.row(top, items[1:-1], 0, 0)
+    lib.write(top, path)
+    return top.name
 
 
 def flat_row(lib, top_name, items, path, keep_text_of=None):

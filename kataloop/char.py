@@ -15,7 +15,8 @@ Arcs: every input that the output depends on.  The side inputs hold one sensitis
 the pin's dual-rail partner at 0 first (the spacer -> data move of a dual-rail code), then valid other
 pairs, then the lowest binary state; it is written to the arc as `when`.  Pin capacitance: the input
 charge of the copy at (slew 0.05 ns, load 0.005 pF), rise and fall, largest over the pin's arcs.
-Leakage: one .op over every input state (one copy per state), VDD supply power.
+Leakage: one .op over every input state (one copy per state), VDD supply power.  Tie and decap cells
+have no input: their one state gives their leakage, and they have no arc.
 """
 import argparse
 import json
@@ -298,11 +299,14 @@ def characterise(cell_name, corner_name, source="pex", run_root=None, pool=None)
     corner = sim.Corner(corner_name)
     data = {"name": cell.name, "kind": cell.kind, "area": area(cell.name), "pins": cell.pins,
             "function": cell.function}
-    if cell.kind != "logic":
+    if not cell.devices:
         return data
     run_dir = Path(run_root or paths.BUILD / "char" / corner.name) / cell.name
     run_dir.mkdir(parents=True, exist_ok=True)
     ports = _prepare(cell, sim.netlist_for(cell.name, source, run_dir), run_dir)
+    if cell.kind != "logic":          # tie and decap cells: leakage only (no input, no arc)
+        data["leakage"] = leakage(cell, corner, ports, run_dir)
+        return data
     cell_arcs = arcs(cell)
     own = pool is None
     pool = pool or ThreadPoolExecutor(jobs())

@@ -7,6 +7,7 @@ Per-rule counts are read from the run's *_full.lyrdb.  Exit code 1 when any rule
 Runs go to build/checks/drc/<target>/; KL_JOBS (default 2) runs that many at once.
 """
 import os
+import re
 import sys
 import time
 import xml.etree.ElementTree as ET
@@ -50,6 +51,18 @@ def run_drc_py():
     return p
 
 
+# KLayout 0.30.8 sometimes dies with a signal while it tears down a deep-mode run (seen once in a
+# few runs of a routed block with 4 threads; its crash log shows DeepShapeStore's destructor).
+# run_drc.py then stops between decks, so such a run decides nothing: it is run again, at most
+# CRASH_RUNS times in all.
+CRASH_RUNS = 2
+
+
+def crashed(log_text):
+    """Did KLayout die from a signal in this run_drc.py run?"""
+    return "Crash log written" in log_text or re.search(r"returned non-zero exit status (-\d+|1[1-9]\d?|[2-9]\d\d)", log_text) is not None
+
+
 def parse_lyrdb(path, where=None):
     """{rule: count} of the items in a KLayout report database (multiplicity counted).
     where: a dict that receives {rule: first item's value text} (its location)."""
@@ -74,12 +87,17 @@ def run(gds, topcell, run_dir, target=None, threads=1):
     core, which oversubscribes parallel runs, and 8 threads once crashed KLayout on a block)."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    for old in run_dir.glob("*_full.lyrdb"):
-        old.unlink()
     t0 = time.monotonic()
-    rc, out = tools.run([tools.python_exe(), str(run_drc_py()), f"--path={gds}", f"--topcell={topcell}",
-                         f"--run_dir={run_dir}", "--no_density", f"--density_thr={threads}"],
-                        cwd=run_dir, log=run_dir / "run_drc.out")
+    for attempt in range(CRASH_RUNS):
+        for old in run_dir.glob("*.lyrdb"):
+            old.unlink()
+        rc, out = tools.run([tools.python_exe(), str(run_drc_py()), f"--path={gds}", f"--topcell={topcell}",
+                             f"--run_dir={run_dir}", "--no_density", f"--density_thr={threads}"],
+                            cwd=run_dir, log=run_dir / "run_drc.out")
+        if not crashed(out):
+            break
+    else:
+        tools.fail(f"KLayout crashed in all {CRASH_RUNS} runs of run_drc.py on {topcell}; see {run_dir}/run_drc.out")
     reports = sorted(run_dir.glob("*_full.lyrdb"))
     if not reports:
         tools.fail(f"run_drc.py wrote no report for {topcell} (exit {rc}; see {run_dir}/run_drc.out)")

@@ -17,7 +17,16 @@ from . import paths, spec, tools
 from .template import load
 
 LIB = "kataloop_sg13g2"
-KIND_CLASS = {"logic": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
+# LEF CLASS by cell kind, as flows expect them (a tie cell's by its output's constant).  The row end
+# is ENDCAP PRE: OpenROAD's place_endcaps puts the one master at both ends (MY at the right end).
+KIND_CLASS = {"logic": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER", "decap": "CORE SPACER",
+              "endcap": "ENDCAP PRE", ("tie", "1"): "CORE TIEHIGH", ("tie", "0"): "CORE TIELOW"}
+
+
+def lef_class(cell):
+    if cell.kind == "tie":
+        return KIND_CLASS[("tie", set(cell.function.values()).pop())]
+    return KIND_CLASS[cell.kind]
 DIRECTION = {"input": "INPUT", "output": "OUTPUT", "power": "INOUT", "ground": "INOUT"}
 USE = {"input": "SIGNAL", "output": "SIGNAL", "power": "POWER", "ground": "GROUND"}
 # LEF layer name -> GDS layers that make its obstruction
@@ -141,7 +150,7 @@ def gate_area(cell, pin):
 def macro(cell, view):
     t = load()
     out = [f"MACRO {cell.name}",
-           f"  CLASS {KIND_CLASS[cell.kind]} ;",
+           f"  CLASS {lef_class(cell)} ;",
            "  ORIGIN 0 0 ;",
            f"  FOREIGN {cell.name} 0 0 ;",
            f"  SIZE {um(view.width)} BY {um(view.height)} ;",

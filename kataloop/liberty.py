@@ -2,8 +2,10 @@
 Liberty files, and table interpolation.
 
 Units: time 1ns, capacitance 1pF, voltage 1V, current 1uA, leakage 1pW; internal power tables in pJ
-(voltage x capacitance).  Tap and fill cells carry area and pg_pins only (dont_touch, dont_use; the
-fill is_filler_cell; Liberty has no tap attribute that OpenSTA knows, so the tap has none).
+(voltage x capacitance).  Physical-only cells (tap, endcap, fill, decap) carry area, leakage and pg_pins,
+dont_touch and dont_use; the fill is_filler_cell, the decap is_decap_cell (Liberty has no tap or endcap
+attribute that OpenSTA knows, so those have none).  Tie cells: an output pin with function "1" or "0"
+and their leakage, no arc.
 """
 import re
 import sys
@@ -109,6 +111,10 @@ def _table(o, kind, tmpl, idx1, idx2, values, ind="        "):
     o.append(f"{ind}}}")
 
 
+# physical-only cells: kept from synthesis and sizing, with the attribute that names their role
+PHYSICAL = {"tap": (), "endcap": (), "fill": ("is_filler_cell",), "decap": ("is_decap_cell",)}
+
+
 def _cell(o, c, idx1, idx2):
     from .char import LOADS, SLEWS
     w = o.append
@@ -117,19 +123,17 @@ def _cell(o, c, idx1, idx2):
     gnd = next((p for p, d in pins.items() if d == "ground"), "VSS")
     w(f"  cell ({c['name']}) {{")
     w(f"    area : {_num(c['area'])};")
-    if c["kind"] != "logic":
+    if c["kind"] in PHYSICAL:
         w("    dont_touch : true;")
         w("    dont_use : true;")
-        if c["kind"] == "fill":
-            w("    is_filler_cell : true;")
-        w("    cell_leakage_power : 0;")
-        _pg(o, pins)
-        w("  }")
-        return
-    leak = c["leakage"]
-    total = sum(x["power"] for x in leak) / len(leak)
+        for attr in PHYSICAL[c["kind"]]:
+            w(f"    {attr} : true;")
+    leak = c.get("leakage", [])
+    total = sum(x["power"] for x in leak) / len(leak) if leak else 0.0
     w(f"    cell_leakage_power : {_num(total)};")
     for x in leak:
+        if not x["state"]:
+            continue                   # a cell without inputs: cell_leakage_power alone
         cond = "&".join(p if v else f"!{p}" for p, v in x["state"].items())
         w("    leakage_power () {")
         w(f'      when : "{cond}";')
@@ -154,7 +158,8 @@ def _cell(o, c, idx1, idx2):
         w(f"      related_ground_pin : {gnd};")
         w(f'      function : "{c["function"][p]}";')
         w(f"      max_capacitance : {_num(LOADS[-1])};")
-        for a in [a for a in c["arcs"] if a["out"] == p]:
+        arcs = [a for a in c.get("arcs", []) if a["out"] == p]
+        for a in arcs:
             side = ", ".join(f"{k}={v}" for k, v in a["side"].items()) or "none"
             w(f"      /* arc {a['pin']} -> {p}: side inputs held at {side} */")
             w("      timing () {")
@@ -167,7 +172,7 @@ def _cell(o, c, idx1, idx2):
             for k in TIME_TABLES:
                 _table(o, k, "delay_7x7", idx1, idx2, a["tables"][k])
             w("      }")
-        for a in [a for a in c["arcs"] if a["out"] == p]:
+        for a in arcs:
             w("      internal_power () {")
             w(f'        related_pin : "{a["pin"]}";')
             if a["when"]:

@@ -9,10 +9,10 @@ of the cells' own CDL (kataloop.netlist.cdl, written to build/cells/<cell>/<cell
 wrapper .SUBCKT that instantiates them (the deck flattens the schematic subcircuits the flat
 layout does not have):
 
-  logic cell X   kl_tap | X | kl_tap          X's devices, pins and bulks (ties from kl_tap)
+  logic, tie and decap cell X   kl_tap | X | kl_tap     X's devices, pins and bulks (ties from kl_tap)
   kl_tap         kl_inv_1 | kl_tap            the tap is the inverter's only well and substrate tie:
                                               a tap that does not tie fails (floating bulks)
-  kl_fill_1      kl_tap | kl_fill_1 | kl_inv_1  the fill adds no device and no VDD-VSS short
+  fill and endcap cell F   kl_tap | F | kl_inv_1   the cell adds no device and no VDD-VSS short
 
 Only the cell under test keeps its signal pin labels; the others keep VDD/VSS only.
 run_lvs.py exits 0 on a mismatch: a pass needs "Netlists match" in its log and no "don't match".
@@ -62,7 +62,7 @@ def arrangement(name):
     kind = spec.load_cell(name).kind
     if kind == "tap":
         return [(HELPER_LOGIC, False), (name, False)], 1
-    if kind == "fill":
+    if kind in ("fill", "endcap"):
         return [(tap, False), (name, False), (HELPER_LOGIC, False)], 1
     return [(tap, False), (name, False), (tap, False)], 1
 

@@ -22,7 +22,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import arrays, paths, sim, spec, tools
+from . import arrays, paths, spec, tools
 from .drc import jobs
 
 TCL = """\
@@ -138,34 +138,6 @@ def run(name, gds, run_dir, dest=None):
 
 def extract(name, run_dir, lib=None):
     return run(*prepare(name, run_dir, lib))
-
-
-def ngspice_op(pex_path, cell, sources, run_dir, corner="typ"):
-    """DC operating point of an extracted cell with ngspice (kataloop.sim: one thread, the kit's
-    .spiceinit, pre_layout=0), at a template corner. sources: {port: volts}; ports not given (outputs)
-    are left to the cell. Returns {port: current the cell draws from that source, A} and
-    {"V(port)": volts} for every port."""
-    run_dir = Path(run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
-    sim.prepare_netlist(pex_path, run_dir / "cell.spice")
-    ports = sim.subckt_ports(run_dir / "cell.spice", cell)
-    if not set(sources) <= set(ports):
-        tools.fail(f"ngspice_op: sources {sorted(sources)} are not all ports of {ports}")
-    lines = [f"* DC operating point of {cell} (extracted)", sim.header(sim.Corner(corner)).rstrip(),
-             ".include cell.spice"]
-    lines += [f"V{p} n_{p} 0 {v}" for p, v in sources.items()]
-    lines += [f"X1 {' '.join('n_' + p for p in ports)} {cell}", ".control", "op"]
-    # SPICE's branch current flows into the source's + node: the cell draws minus that
-    lines += [f"let kli_{p.lower()} = -v{p.lower()}#branch" for p in sources]
-    lines += [f"let klv_{p.lower()} = v(n_{p.lower()})" for p in ports]
-    lines += [f"print {' '.join(f'kli_{p.lower()}' for p in sources)}",
-              f"print {' '.join(f'klv_{p.lower()}' for p in ports)}", ".endc", ".end"]
-    meas, _ = sim.run(run_dir, f"{cell}_op", "\n".join(lines) + "\n")
-    try:
-        return {**{p: meas[f"kli_{p.lower()}"] for p in sources},
-                **{f"V({p})": meas[f"klv_{p.lower()}"] for p in ports}}
-    except KeyError as e:
-        tools.fail(f"ngspice gave no operating point for {cell} ({e}); see {run_dir}/{cell}_op.log")
 
 
 def main(argv=None):

@@ -175,6 +175,59 @@ def pwl(points):
     return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
 
 
+# ---------------------------------------------------------------- DC and small signal
+
+def op(netlist, cell, sources, run_dir, corner="typ"):
+    """DC operating point of a cell netlist (an extraction) with ngspice, at a template corner.
+    sources: {port: volts}; ports not given (outputs)
+    are left to the cell. Returns {port: current the cell draws from that source, A} and
+    {"V(port)": volts} for every port."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    prepare_netlist(netlist, run_dir / "cell.spice")
+    ports = subckt_ports(run_dir / "cell.spice", cell)
+    if not set(sources) <= set(ports):
+        tools.fail(f"op: sources {sorted(sources)} are not all ports of {ports}")
+    lines = [f"* DC operating point of {cell} (extracted)", header(Corner(corner)).rstrip(),
+             ".include cell.spice"]
+    lines += [f"V{p} n_{p} 0 {v}" for p, v in sources.items()]
+    lines += [f"X1 {' '.join('n_' + p for p in ports)} {cell}", ".control", "op"]
+    # SPICE's branch current flows into the source's + node: the cell draws minus that
+    lines += [f"let kli_{p.lower()} = -v{p.lower()}#branch" for p in sources]
+    lines += [f"let klv_{p.lower()} = v(n_{p.lower()})" for p in ports]
+    lines += [f"print {' '.join(f'kli_{p.lower()}' for p in sources)}",
+              f"print {' '.join(f'klv_{p.lower()}' for p in ports)}", ".endc", ".end"]
+    meas, _ = run(run_dir, f"{cell}_op", "\n".join(lines) + "\n")
+    try:
+        return {**{p: meas[f"kli_{p.lower()}"] for p in sources},
+                **{f"V({p})": meas[f"klv_{p.lower()}"] for p in ports}}
+    except KeyError as e:
+        tools.fail(f"ngspice gave no operating point for {cell} ({e}); see {run_dir}/{cell}_op.log")
+
+
+def capacitance(netlist, cell, pos, neg, run_dir, corner="typ", freq=1e6):
+    """Small-signal capacitance (F) between two supply ports of a cell netlist at a template corner:
+    `pos` at the corner's VDD, `neg` at 0 V, other ports (outputs) left to the cell; an AC source on
+    `pos` at `freq`, C = Im(I) / (2 pi f).  At 1 MHz a MOS capacitor's channel resistance is
+    negligible, so this is the capacitance a supply sees."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    prepare_netlist(netlist, run_dir / "cell.spice")
+    ports = subckt_ports(run_dir / "cell.spice", cell)
+    if pos not in ports or neg not in ports:
+        tools.fail(f"capacitance: {pos} and {neg} must be ports of {cell} ({ports})")
+    c = Corner(corner)
+    lines = [f"* capacitance {pos}-{neg} of {cell}", header(c).rstrip(), ".include cell.spice",
+             f"Vp n_{pos} 0 DC {c.vdd} AC 1", f"Vn n_{neg} 0 0",
+             f"X1 {' '.join('n_' + p for p in ports)} {cell}",
+             ".control", f"ac lin 1 {freq:g} {freq:g}",
+             f"let klc = -imag(vp#branch) / (2 * 3.141592653589793 * {freq:g})", "print klc", ".endc", ".end"]
+    meas, _ = run(run_dir, f"{cell}_cap", "\n".join(lines) + "\n")
+    if "klc" not in meas:
+        tools.fail(f"ngspice gave no capacitance for {cell}; see {run_dir}/{cell}_cap.log")
+    return meas["klc"]
+
+
 # ---------------------------------------------------------------- logic
 
 def evaluate(expr, values):

@@ -5,7 +5,7 @@ Delay point: the typical Liberty's table entry at input transition 0.05 ns and l
 table indices, so the value is a table figure, not an interpolation): (rise, fall) = (cell_rise,
 cell_fall) of the arc.  Each arc is written under its Liberty `when` condition and again as `ifnone`.
 Ports follow the kit's convention (sg13g2_stdcell.v): outputs first, then inputs, no power pins;
-kl_tap and kl_fill_1 are empty modules.
+tie cells assign their constant; the physical-only cells (tap, endcap, fills, decaps) are empty modules.
 
     python -m kataloop.verilog --lib views/kataloop_sg13g2_typ_1p20V_25C.lib --out views/kataloop_sg13g2.v
 """
@@ -78,6 +78,9 @@ def render(lib_path):
             o.append(f"  output {', '.join(cell.outputs)};")
         if cell.inputs:
             o.append(f"  input {', '.join(cell.inputs)};")
+        if cell.kind == "tie":
+            for out in cell.outputs:
+                o.append(f"  assign {out} = 1'b{cell.function[out]};")
         if cell.kind == "logic":
             for out in cell.outputs:
                 o.append(f"  assign {out} = {expr(cell.function[out])};")

@@ -1,6 +1,8 @@
-# Simulation, characterisation, Liberty and Verilog views (kataloop/sim.py, char.py, liberty.py, verilog.py).
+# Simulation, characterisation, Liberty and Verilog views (kataloop/sim.py, dc.py, char.py, liberty.py, verilog.py).
 # Every run is ngspice on the cells' Magic extractions ($(KL_BUILD)/cells/<cell>/<cell>.pex.spice, `make pex`).
 #   make function   functional check of every logic cell over all input states, typ and slow
+#   make dc         DC test of every cell without logic (tie level and resistance, decap capacitance,
+#                   no current in fills, row ends and taps), typ and slow (kataloop/dc.py)
 #   make liberty    re-characterise both corners and rewrite the committed $(KL_VIEWS)/*.lib
 #   make verilog    rewrite the committed $(KL_VIEWS)/kataloop_sg13g2.v from the typical Liberty
 #   make char       regenerate both corners and the Verilog into $(KL_BUILD)/views/ and compare them
@@ -15,9 +17,12 @@ KL_LIB_SLOW := $(KL_VIEWS)/kataloop_sg13g2_slow_1p08V_125C.lib
 KL_VERILOG  := $(KL_VIEWS)/kataloop_sg13g2.v
 KL_REGEN    := $(KL_BUILD)/views
 
-.PHONY: function liberty verilog char
+.PHONY: function dc liberty verilog char
 function: pex
 	$(PY) -m kataloop.sim
+
+dc: pex
+	$(PY) -m kataloop.dc
 
 liberty: pex
 	$(PY) -m kataloop.char --corner typ --out $(KL_VIEWS)

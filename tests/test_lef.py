@@ -84,13 +84,18 @@ def test_lef_read_by_openroad(run_dir):
     assert "[ERROR" not in out and "[WARNING" not in out, out
     assert "S kl_site" in out
     got = {l.split()[1]: l.split()[2] for l in out.splitlines() if l.startswith("M ")}
-    kind = {"logic": "CORE", "fill": "CORE_SPACER", "tap": "CORE_WELLTAP"}
-    assert got == {n: kind[spec.load_cell(n).kind] for n in spec.names()}
+    assert got == {n: lef.lef_class(spec.load_cell(n)).replace(" ", "_") for n in spec.names()}
+    assert {got[n] for n in got} == {"CORE", "CORE_WELLTAP", "CORE_SPACER", "ENDCAP_PRE", "CORE_TIEHIGH", "CORE_TIELOW"}
 
 
 # ------------------------------------------------------------------ the writer on a hand-made GDS
 ALL = spec.names()             # the hand-made GDS has every cell
-SYN_WIDTH = {"kl_tap": 2, "kl_fill_1": 1, "kl_inv_1": 3, "kl_dxor2_1": 14}
+SYN_WIDTH = {"kl_tap": 2, "kl_inv_1": 3, "kl_dxor2_1": 14}
+
+
+def syn_width(cell):
+    """Sites of a cell's hand-made stand-in: its own where it states them, else room for its pins."""
+    return SYN_WIDTH.get(cell.name) or cell.sites or len(cell.inputs + cell.outputs) + 2
 
 
 def make_gds(root, unlabelled=False, stray_label=False):
@@ -100,7 +105,7 @@ def make_gds(root, unlabelled=False, stray_label=False):
         lay = db.Layout()
         lay.dbu = 0.001
         c = lay.create_cell(name)
-        w = SYN_WIDTH[name] * 480
+        w = syn_width(cell) * 480
         L = lay.layer
         c.shapes(L(189, 4)).insert(db.Box(0, 0, w, 3360))
         for net, y in (("VSS", 0), ("VDD", 3360)):

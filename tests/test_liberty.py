@@ -101,7 +101,9 @@ def test_opensta_reads_both_without_warnings(run_dir):
 
 def test_liberty_structure():
     """Both files: every cell with area and pg_pins; logic cells with 7x7 tables, leakage per state,
-    pin capacitance, and timing_sense from the function."""
+    pin capacitance, and timing_sense from the function; tie cells with their constant function, a
+    leakage and no arc; physical-only cells dont_use and dont_touch, fills is_filler_cell, decaps
+    is_decap_cell with their leakage."""
     for c in CORNERS:
         lib = liberty.parse(committed(c))
         corner = sim.Corner(c)
@@ -113,7 +115,18 @@ def test_liberty_structure():
             g = liberty.find_cell(lib, name)
             assert float(g["attrs"]["area"]) > 0
             assert {p["args"][0] for p in g["groups"] if p["type"] == "pg_pin"} == {"VDD", "VSS"}
-            if cell.kind != "logic":
+            pins = {p["args"][0]: p for p in g["groups"] if p["type"] == "pin"}
+            if cell.kind in liberty.PHYSICAL:
+                assert g["attrs"]["dont_use"] == g["attrs"]["dont_touch"] == "true" and not pins
+                assert {k for k, v in g["attrs"].items() if k.startswith("is_") and v == "true"} == \
+                    set(liberty.PHYSICAL[cell.kind])
+                assert (float(g["attrs"]["cell_leakage_power"]) > 0) == bool(cell.devices)
+                continue
+            assert "dont_use" not in g["attrs"]
+            if cell.kind == "tie":
+                assert {p: pins[p]["attrs"]["function"] for p in pins} == cell.function
+                assert not [t for p in pins.values() for t in p["groups"]]          # no arc
+                assert float(g["attrs"]["cell_leakage_power"]) > 0
                 continue
             leaks = [x for x in g["groups"] if x["type"] == "leakage_power"]
             assert len(leaks) == 2 ** len(cell.inputs)

@@ -17,7 +17,7 @@ def test_extraction(name, run_dir):
     print(f"{name}: ports {ports}, {len(devices)} devices, {len(caps)} capacitors, {seconds:.1f} s")
     assert sorted(ports) == sorted(cell.pins)
     assert pex.check(name, path.read_text()) == []
-    assert len(devices) == len(cell.devices)
+    assert len(devices) == sum(d.nf for d in cell.devices)           # one per finger
     for d in devices:
         assert d["b"] == ("VDD" if d["model"].endswith("pmos") else "VSS")
     if cell.kind == "logic":

@@ -72,7 +72,7 @@ def _tb(cells):
 
 def test_icarus_compiles_and_simulates(run_dir):
     iv, vvp = tools.need("iverilog"), tools.need("vvp")
-    cells = [spec.load_cell(c) for c in spec.names() if spec.load_cell(c).kind == "logic"]
+    cells = [spec.load_cell(c) for c in spec.names() if spec.load_cell(c).kind in ("logic", "tie")]
     tb = run_dir / "tb.v"
     tb.write_text(_tb(cells))
     exe = run_dir / "tb.vvp"
