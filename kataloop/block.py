@@ -21,6 +21,7 @@ import sys
 import time
 from pathlib import Path
 
+from . import drc as kl_drc
 from . import paths, spec, tools
 from .netlist import cdl as cell_cdl
 from .template import ROOT, load
@@ -99,9 +100,13 @@ def pdn_tcl(plan):
 
 
 def tapcell_tcl():
-    t = load().tap
+    t = load()
     return (BLOCK_SRC / "platform" / "tapcell.tcl.in").read_text().format(
-        tap_cell=t.cell, distance=_fmt(t.max_spacing))
+        tap_cell=t.tap.cell, endcap_cell=t.rowend.cell, distance=_fmt(t.tap.max_spacing))
+
+
+def decap_tcl():
+    return (BLOCK_SRC / "platform" / "decap.tcl.in").read_text().format(cells=" ".join(load().decap.cells))
 
 
 # ------------------------------------------------------------------ files and folders
@@ -168,6 +173,7 @@ def make_platform(variant, dest):
     if variant == "kl":
         tools.write_atomic(dest / "make_tracks.tcl", make_tracks_tcl(plan))
         tools.write_atomic(dest / "tapcell.tcl", tapcell_tcl())
+        tools.write_atomic(dest / "decap.tcl", decap_tcl())
         tools.write_atomic(dest / "config.mk", (BLOCK_SRC / "platform" / "config.mk").read_text())
         cdl = "".join(cell_cdl(spec.load_cell(c)) for c in cell_names())
         tools.write_atomic(dest / "kataloop_sg13g2.cdl", cdl)
@@ -263,27 +269,46 @@ foreach inst [[ord::get_db_block] getInsts] {{
   set m [$inst getMaster]
   set a [expr {{[$m getWidth] * [$m getHeight] / 1.0e6}}]
   set area [expr {{$area + $a}}]
-  if {{[$m getType] ni {{CORE_SPACER CORE_WELLTAP}}}} {{ set logic_area [expr {{$logic_area + $a}}] }}
+  if {{[$m getType] ni {{CORE_SPACER CORE_WELLTAP ENDCAP_PRE ENDCAP_POST ENDCAP}}}} {{ set logic_area [expr {{$logic_area + $a}}] }}
   incr ncells
 }}
-# taps: per row, the largest distance from a row end to the nearest tap centre and between taps
+# rows: each row's instances left to right.  Row ends: rows whose first and last instances are
+# ENDCAP cells, and how many of those end cells have a cell with signal pins as their neighbour.
+# Taps: the largest distance from a row's inner end (an endcap's inner edge, else the row end) to the
+# nearest tap centre, and between taps
 set tap_end 0.0
 set tap_between 0.0
 set tap_rows 0
+set end_rows 0
+set logic_at_ends 0
 foreach row [[ord::get_db_block] getRows] {{
   set b [$row getBBox]
-  set xs {{}}
+  set here {{}}
   foreach inst [[ord::get_db_block] getInsts] {{
-    if {{[[$inst getMaster] getType] ne "CORE_WELLTAP"}} {{ continue }}
     set ib [$inst getBBox]
     if {{[$ib yMin] == [$b yMin] && [$ib xMin] >= [$b xMin] && [$ib xMax] <= [$b xMax]}} {{
-      lappend xs [expr {{([$ib xMin] + [$ib xMax]) / 2.0}}]
+      lappend here [list [$ib xMin] [$ib xMax] [[$inst getMaster] getType] [llength [$inst getITerms]]]
     }}
+  }}
+  set here [lsort -integer -index 0 $here]
+  set lo [$b xMin]
+  set hi [$b xMax]
+  if {{[llength $here] >= 2 && [string match ENDCAP* [lindex $here 0 2]] && [string match ENDCAP* [lindex $here end 2]]}} {{
+    incr end_rows
+    set lo [lindex $here 0 1]
+    set hi [lindex $here end 0]
+    foreach k {{1 end-1}} {{
+      if {{[lindex $here $k 2] in {{CORE CORE_TIEHIGH CORE_TIELOW}}}} {{ incr logic_at_ends }}
+    }}
+  }}
+  set xs {{}}
+  foreach i $here {{
+    if {{[lindex $i 2] eq "CORE_WELLTAP"}} {{ lappend xs [expr {{([lindex $i 0] + [lindex $i 1]) / 2.0}}] }}
   }}
   if {{[llength $xs] == 0}} {{ continue }}
   incr tap_rows
   set xs [lsort -real $xs]
-  set tap_end [expr {{max($tap_end, [lindex $xs 0] - [$b xMin], [$b xMax] - [lindex $xs end])}}]
+  set tap_end [expr {{max($tap_end, [lindex $xs 0] - $lo, $hi - [lindex $xs end])}}]
   for {{set i 1}} {{$i < [llength $xs]}} {{incr i}} {{
     set tap_between [expr {{max($tap_between, [lindex $xs $i] - [lindex $xs [expr {{$i - 1}}]])}}]
   }}
@@ -305,6 +330,8 @@ puts $f "  \\"cell_area_um2\\": $area,"
 puts $f "  \\"logic_area_um2\\": $logic_area,"
 puts $f "  \\"rows\\": $nrows,"
 puts $f "  \\"rows_with_taps\\": $tap_rows,"
+puts $f "  \\"rows_with_endcaps\\": $end_rows,"
+puts $f "  \\"logic_beside_endcaps\\": $logic_at_ends,"
 # over the rows that have taps; null when no row has one (the kit's cells carry their own ties)
 if {{$tap_rows == 0}} {{
   puts $f "  \\"tap_end_um\\": null,"
@@ -385,29 +412,11 @@ def drc(variant):
     d.mkdir(parents=True)
     g = d / f"{DESIGN}.gds"
     pins_to_drawing_gds(gds, g)
-    run_drc = tools.pdk() / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
-    t0 = time.monotonic()
-    rc, out = tools.run([tools.python_exe(), str(run_drc), f"--path={g}", f"--topcell={DESIGN}",
-                         f"--run_dir={d}", "--no_density", f"--density_thr={os.environ.get('NUM_CORES', '2')}"],
-                        cwd=d, log=d / "drc.log")
-    wall = time.monotonic() - t0
-    counts = drc_counts(d)
-    result = {"rc": rc, "errors": sum(counts.values()), "by_rule": counts, "wall_s": round(wall, 1)}
+    res = kl_drc.run(g, DESIGN, d, threads=int(os.environ.get("NUM_CORES", "2")))
+    result = {"rc": 0 if res.clean else 1, "errors": sum(res.counts.values()), "by_rule": res.counts,
+              "wall_s": round(res.seconds, 1)}
     tools.write_atomic(d / "result.json", json.dumps(result, indent=1, sort_keys=True) + "\n")
-    if not list(d.glob("*.lyrdb")):
-        tools.fail(f"run_drc.py wrote no report (see {d / 'drc.log'})")
     return result
-
-
-def drc_counts(d):
-    import xml.etree.ElementTree as ET
-    counts = {}
-    for f in sorted(d.glob("*.lyrdb")):
-        tree = ET.parse(f)
-        for item in tree.getroot().iter("item"):
-            cat = (item.findtext("category") or "").strip().strip("'")
-            counts[cat] = counts.get(cat, 0) + 1
-    return counts
 
 
 def lvs(variant, damage=None):

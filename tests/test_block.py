@@ -61,7 +61,7 @@ def run_variant(variant, prefix):
     make(f"{prefix}-lvs")
     lvs = json.loads((root / "lvs" / "result.json").read_text())
     assert lvs["match"], f"block LVS does not match (see {root / 'lvs'})"
-    # damage: the output inverter ip rewired from zn to z in the schematic must not match
+    # damage: the output inverter ip rewired from t to zk in the schematic must not match
     assert not block.lvs(variant, damage=rewire_ip), "block LVS missed a rewired inverter input"
     # the same figures for both variants
     assert summary["antenna_violations"] == 0
@@ -74,26 +74,34 @@ def rewire_ip(cdl):
     out = []
     for line in cdl.splitlines(keepends=True):
         if line.startswith("Xip "):
-            line = " ".join("z" if t == "zn" else t for t in line.split()) + "\n"
+            line = " ".join("zk" if t == "t" else t for t in line.split()) + "\n"
         out.append(line)
     return "".join(out)
+
+
+LOGIC = {"kl_dxor2_1": 4, "kl_buf_1": 2, "kl_inv_1": 2, "kl_inv_2": 1, "kl_inv_4": 1, "kl_buf_2": 1,
+         "kl_buf_4": 1, "kl_tiehi": 1, "kl_tielo": 1}          # block/design/kl_parity4.v
 
 
 def test_block_on_kataloop():
     s = run_variant("kl", "block")
     m = s["masters"]
-    assert set(m) == {"kl_dxor2_1", "kl_inv_1", "kl_tap", "kl_fill_1"}, m      # every cell, none of the kit's
-    assert m["kl_dxor2_1"] == 3 and m["kl_inv_1"] == 2
-    tap = load().tap.max_spacing
+    assert set(m) == set(block.cell_names()), f"cells the block does not use: {set(block.cell_names()) - set(m)}"
+    assert {k: v for k, v in m.items() if k in LOGIC} == LOGIC
+    t = load()
     assert s["rows_with_taps"] == s["rows"] > 0
-    assert s["tap_between_um"] <= tap and s["tap_end_um"] <= tap / 2
+    assert s["rows_with_endcaps"] == s["rows"] and m[t.rowend.cell] == 2 * s["rows"]
+    assert s["tap_between_um"] <= t.tap.max_spacing and s["tap_end_um"] <= t.tap.max_spacing / 2
 
 
 def test_block_on_kit_library():
     s = run_variant("kit", "block-kit")
     m = s["masters"]
     assert all(k.startswith("sg13g2_") for k in m), m
-    assert m["sg13g2_a22oi_1"] == 6 and m["sg13g2_inv_1"] == 8, m
+    kit = {k.replace("kl_", "sg13g2_"): v for k, v in LOGIC.items() if k != "kl_dxor2_1"}
+    kit["sg13g2_inv_1"] += 2 * LOGIC["kl_dxor2_1"]              # each dxor2: two a22oi_1 and two inv_1
+    kit["sg13g2_a22oi_1"] = 2 * LOGIC["kl_dxor2_1"]
+    assert {k: v for k, v in m.items() if k in kit} == kit, m
     assert s["rows_with_taps"] == 0                                     # the kit's cells tie their own wells
 
 
@@ -125,12 +133,17 @@ def test_platform_overlay_outside_flow_home(run_dir):
     # the rows are longer than the tap spacing, so the tap script must put two or more in each
     assert plan.core_w > t.tap.max_spacing
     config = (p / "config.mk").read_text()
-    for line in ("PLACE_SITE = kl_site", "FILL_CELLS = kl_fill_1", "SKIP_REPAIR_TIE_FANOUT = 1",
-                 "ABC_DRIVER_CELL = kl_inv_1", "TAPCELL_TCL ?= $(PLATFORM_DIR)/tapcell.tcl",
+    for line in ("PLACE_SITE = kl_site", "FILL_CELLS = kl_fill_8 kl_fill_4 kl_fill_2 kl_fill_1",
+                 "TIEHI_CELL_AND_PORT = kl_tiehi HI", "TIELO_CELL_AND_PORT = kl_tielo LO",
+                 "ABC_DRIVER_CELL = kl_buf_1", "TAPCELL_TCL ?= $(PLATFORM_DIR)/tapcell.tcl",
+                 "PRE_FILLCELL_TCL ?= $(PLATFORM_DIR)/decap.tcl",
                  "SLOW_LIB_FILES = $(KL_LIB_SLOW)", "GDS_FILES = $(KL_GDS)"):
         assert line in config, line
     tap = (p / "tapcell.tcl").read_text()
     assert f"findMaster {t.tap.cell}" in tap and f"{t.tap.max_spacing:.3f}" in tap
+    assert f"place_endcaps -left_edge {t.rowend.cell} -right_edge {t.rowend.cell}" in tap
+    decap = (p / "decap.tcl").read_text()
+    assert "foreach name {" + " ".join(t.decap.cells) + "}" in decap
     cdl = (p / "kataloop_sg13g2.cdl").read_text()
     for c in block.cell_names():
         assert f".SUBCKT {c} " in cdl

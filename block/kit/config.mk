@@ -14,6 +14,9 @@ export CORE_AREA = $(KL_CORE_AREA)
 
 # Fill cells only: decap cells break rule M1.b (env notes).
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+# Kept as written, as the kl variant (block/design/keep_netlist.tcl): the buffers and inverters stay.
+export PRE_FLOORPLAN_TCL = $(KL_BLOCK_DIR)/design/keep_netlist.tcl
+export POST_FLOORPLAN_TCL = $(KL_BLOCK_DIR)/design/release_netlist.tcl
 export SKIP_REPAIR_TIE_FANOUT = 1
 export REMOVE_ABC_BUFFERS = 1
 export DONT_BUFFER_PORTS = 1

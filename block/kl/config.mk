@@ -13,7 +13,11 @@ export SDC_FILE = $(KL_BLOCK_DIR)/design/kl_parity4.sdc
 export DIE_AREA = $(KL_DIE_AREA)
 export CORE_AREA = $(KL_CORE_AREA)
 
-# No tie, buffer or diode cell in the library: keep the flow from inserting one.
+# The hand-instantiated block is kept as written: every instance dont_touch through the floorplan (keep_netlist.tcl), and
+# no step adds a cell to it (tie fan-out repair, port buffers, repair_design, CTS; the library has no
+# diode cell, so no antenna repair).  Row ends, taps, decaps and fillers come from the platform.
+export PRE_FLOORPLAN_TCL = $(KL_BLOCK_DIR)/design/keep_netlist.tcl
+export POST_FLOORPLAN_TCL = $(KL_BLOCK_DIR)/design/release_netlist.tcl
 export SKIP_REPAIR_TIE_FANOUT = 1
 export REMOVE_ABC_BUFFERS = 1
 export DONT_BUFFER_PORTS = 1

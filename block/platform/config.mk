@@ -13,23 +13,21 @@ export LIB_FILES = $(TYP_LIB_FILES)
 export GDS_FILES = $(KL_GDS)
 export CDL_FILE = $(KL_CDL)
 
-# No logic cell is excluded.  kl_tap and kl_fill_1 are physical only: their Liberty carries
-# dont_use (the resizer never picks them); filler_placement still uses kl_fill_1 (checked).
+# No logic cell is excluded.  The physical-only cells (kl_tap, kl_endcap, fills, decaps) carry
+# dont_use in their Liberty, so the resizer never picks them.
 export DONT_USE_CELLS =
-# Fill cells only (no decap cell): kl_fill_1 is one site wide, so every gap is filled.
-export FILL_CELLS = kl_fill_1
+# Row ends and taps: tapcell.tcl (kl_endcap at both ends of every row, then kl_tap).  Decaps: decap.tcl
+# before the fillers (one per gap, the template's decap policy); the fillers close every other site.
+export FILL_CELLS = kl_fill_8 kl_fill_4 kl_fill_2 kl_fill_1
+export PRE_FILLCELL_TCL ?= $(PLATFORM_DIR)/decap.tcl
 
-# The library has no tie, buffer or diode cell in this issue.  The netlist is hand-instantiated
-# (SYNTH_NETLIST_FILES: ORFS copies it and skips Yosys), so the synthesis-only settings below are
-# never read.  The flow steps that would insert a tie, buffer or diode are switched off: tie repair
-# here (floorplan.tcl looks the tie cells up otherwise), the rest in the design config
-# (block/kl/config.mk: no port buffers, no repair_design/CTS, no antenna repair).
-export TIEHI_CELL_AND_PORT =
-export TIELO_CELL_AND_PORT =
-export SKIP_REPAIR_TIE_FANOUT = 1
-export MIN_BUF_CELL_AND_PORTS =
-# Yosys/ABC's model of what drives the inputs: the library's only driving cell.
-export ABC_DRIVER_CELL = kl_inv_1
+# Tie and buffer cells.  The block's netlist is hand-instantiated (SYNTH_NETLIST_FILES: ORFS copies
+# it and skips Yosys); its design config keeps tie repair, buffering and CTS off (block/kl/config.mk).
+export TIEHI_CELL_AND_PORT = kl_tiehi HI
+export TIELO_CELL_AND_PORT = kl_tielo LO
+export MIN_BUF_CELL_AND_PORTS = kl_buf_1 A X
+# Yosys/ABC's model of what drives the inputs.
+export ABC_DRIVER_CELL = kl_buf_1
 export LATCH_MAP_FILE = $(PLATFORM_DIR)/cells_latch.v
 export CLKGATE_MAP_FILE = $(PLATFORM_DIR)/cells_clkgate.v
 export ABC_LOAD_IN_FF = 6.0
