@@ -8,6 +8,325 @@ SITE kl_site
   SIZE 0.480 BY 3.360 ;
 END kl_site
 
+MACRO kl_buf_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN kl_buf_1 0 0 ;
+  SIZE 1.920 BY 3.360 ;
+  SYMMETRY X Y ;
+  SITE kl_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 0.1196 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.520 1.955 0.730 2.245 ;
+        RECT 0.545 1.760 0.705 1.955 ;
+    END
+  END A
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.4828 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.170 0.695 1.380 0.985 ;
+        RECT 1.195 0.340 1.355 0.695 ;
+        RECT 1.195 0.985 1.355 3.020 ;
+    END
+  END X
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 3.220 1.920 3.500 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.140 1.920 0.140 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.175 0.340 0.475 0.610 ;
+      RECT 0.175 0.970 0.985 1.130 ;
+      RECT 0.175 1.130 0.335 3.020 ;
+      RECT 0.315 0.610 0.475 0.970 ;
+      RECT 0.685 0.140 0.845 0.610 ;
+      RECT 0.685 2.630 0.845 3.220 ;
+      RECT 0.825 1.130 0.985 1.390 ;
+  END
+END kl_buf_1
+
+MACRO kl_buf_2
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN kl_buf_2 0 0 ;
+  SIZE 2.400 BY 3.360 ;
+  SYMMETRY X Y ;
+  SITE kl_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 0.1846 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.290 1.535 0.605 1.825 ;
+    END
+  END A
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.5396 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.170 0.695 1.380 0.760 ;
+        RECT 1.170 0.760 1.495 0.970 ;
+        RECT 1.170 0.970 1.890 0.985 ;
+        RECT 1.195 0.340 1.355 0.695 ;
+        RECT 1.195 2.230 1.520 2.455 ;
+        RECT 1.195 2.455 1.355 3.020 ;
+        RECT 1.310 2.165 1.520 2.230 ;
+        RECT 1.335 0.985 1.890 1.130 ;
+        RECT 1.680 0.905 1.890 0.970 ;
+        RECT 1.680 1.130 1.890 1.195 ;
+    END
+  END X
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 3.220 2.400 3.500 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.140 2.400 0.140 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.175 0.340 0.335 0.550 ;
+      RECT 0.175 0.550 0.475 0.710 ;
+      RECT 0.175 2.230 0.500 2.455 ;
+      RECT 0.175 2.455 0.335 3.020 ;
+      RECT 0.290 2.165 0.500 2.230 ;
+      RECT 0.315 0.710 0.475 0.970 ;
+      RECT 0.315 0.970 0.590 1.130 ;
+      RECT 0.430 1.130 0.590 1.180 ;
+      RECT 0.430 1.180 1.035 1.285 ;
+      RECT 0.430 1.285 1.210 1.340 ;
+      RECT 0.685 0.140 0.845 0.710 ;
+      RECT 0.685 2.310 0.845 3.220 ;
+      RECT 0.800 1.340 1.210 1.390 ;
+      RECT 0.800 1.390 1.545 1.550 ;
+      RECT 0.800 1.550 1.010 1.615 ;
+      RECT 1.705 0.140 1.865 0.710 ;
+      RECT 1.705 2.310 1.865 3.220 ;
+    LAYER Via1 ;
+      RECT 0.300 2.215 0.490 2.405 ;
+      RECT 0.810 1.375 1.000 1.565 ;
+      RECT 1.320 2.215 1.510 2.405 ;
+      RECT 1.690 0.955 1.880 1.145 ;
+    LAYER Metal2 ;
+      RECT 0.250 2.210 1.005 2.410 ;
+      RECT 0.760 1.370 1.050 1.570 ;
+      RECT 0.805 1.570 1.005 2.210 ;
+      RECT 1.270 2.210 1.745 2.410 ;
+      RECT 1.545 1.370 1.885 1.570 ;
+      RECT 1.545 1.570 1.745 2.210 ;
+      RECT 1.640 0.950 1.930 1.150 ;
+      RECT 1.685 1.150 1.885 1.370 ;
+  END
+END kl_buf_2
+
+MACRO kl_buf_4
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN kl_buf_4 0 0 ;
+  SIZE 3.360 BY 3.360 ;
+  SYMMETRY X Y ;
+  SITE kl_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 0.1846 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.520 1.115 0.835 1.405 ;
+    END
+  END A
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 1.0792 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.195 0.340 1.355 0.550 ;
+        RECT 1.195 0.550 1.495 0.695 ;
+        RECT 1.195 0.695 1.520 0.710 ;
+        RECT 1.195 2.230 1.520 2.455 ;
+        RECT 1.195 2.455 1.355 3.020 ;
+        RECT 1.310 0.710 1.520 0.970 ;
+        RECT 1.310 0.970 2.515 0.985 ;
+        RECT 1.310 2.165 1.520 2.230 ;
+        RECT 1.335 0.985 2.515 1.130 ;
+        RECT 2.215 0.340 2.375 0.970 ;
+        RECT 2.215 2.230 2.540 2.455 ;
+        RECT 2.215 2.455 2.375 3.020 ;
+        RECT 2.330 2.165 2.540 2.230 ;
+        RECT 2.355 1.130 2.515 1.180 ;
+        RECT 2.355 1.180 2.630 1.325 ;
+        RECT 2.355 1.325 2.770 1.340 ;
+        RECT 2.470 1.340 2.770 1.550 ;
+        RECT 2.560 1.550 2.770 1.615 ;
+    END
+  END X
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 3.220 3.360 3.500 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.140 3.360 0.140 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.175 0.340 0.335 1.600 ;
+      RECT 0.175 1.600 0.475 1.760 ;
+      RECT 0.175 2.020 0.475 2.180 ;
+      RECT 0.175 2.180 0.335 3.020 ;
+      RECT 0.315 1.760 0.475 1.810 ;
+      RECT 0.315 1.810 1.355 1.970 ;
+      RECT 0.315 1.970 0.475 2.020 ;
+      RECT 0.685 0.140 0.845 0.710 ;
+      RECT 0.685 2.310 0.845 3.220 ;
+      RECT 0.825 1.760 0.985 1.810 ;
+      RECT 0.825 1.970 0.985 2.020 ;
+      RECT 1.195 1.600 2.120 1.760 ;
+      RECT 1.195 1.760 1.495 1.810 ;
+      RECT 1.335 1.550 1.495 1.600 ;
+      RECT 1.705 0.140 1.865 0.710 ;
+      RECT 1.705 2.310 1.865 3.220 ;
+      RECT 1.845 1.550 2.005 1.600 ;
+      RECT 1.845 1.760 2.120 1.810 ;
+      RECT 1.960 1.810 2.565 1.970 ;
+      RECT 2.725 0.140 2.885 0.710 ;
+      RECT 2.725 2.310 2.885 3.220 ;
+    LAYER Via1 ;
+      RECT 1.320 2.215 1.510 2.405 ;
+      RECT 2.340 2.215 2.530 2.405 ;
+      RECT 2.570 1.375 2.760 1.565 ;
+    LAYER Metal2 ;
+      RECT 1.270 2.210 2.580 2.410 ;
+      RECT 2.335 1.790 2.765 1.990 ;
+      RECT 2.335 1.990 2.535 2.210 ;
+      RECT 2.520 1.370 2.810 1.570 ;
+      RECT 2.565 1.570 2.765 1.790 ;
+  END
+END kl_buf_4
+
+MACRO kl_decap_4
+  CLASS CORE SPACER ;
+  ORIGIN 0 0 ;
+  FOREIGN kl_decap_4 0 0 ;
+  SIZE 1.920 BY 3.360 ;
+  SYMMETRY X Y ;
+  SITE kl_site ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 3.220 1.920 3.500 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.140 1.920 0.140 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.190 0.140 0.350 0.710 ;
+      RECT 0.190 1.130 1.090 1.390 ;
+      RECT 0.190 1.390 0.350 3.220 ;
+      RECT 0.830 1.760 1.730 2.020 ;
+      RECT 1.570 0.140 1.730 1.760 ;
+      RECT 1.570 2.310 1.730 3.220 ;
+  END
+END kl_decap_4
+
+MACRO kl_decap_8
+  CLASS CORE SPACER ;
+  ORIGIN 0 0 ;
+  FOREIGN kl_decap_8 0 0 ;
+  SIZE 3.840 BY 3.360 ;
+  SYMMETRY X Y ;
+  SITE kl_site ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 3.220 3.840 3.500 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.140 3.840 0.140 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.210 0.140 0.370 0.710 ;
+      RECT 0.210 1.130 2.865 1.390 ;
+      RECT 0.210 1.390 0.370 3.220 ;
+      RECT 0.975 1.760 3.630 2.020 ;
+      RECT 1.840 0.140 2.000 0.710 ;
+      RECT 1.840 2.310 2.000 3.220 ;
+      RECT 3.470 0.140 3.630 1.760 ;
+      RECT 3.470 2.310 3.630 3.220 ;
+  END
+END kl_decap_8
+
 MACRO kl_dxor2_1
   CLASS CORE ;
   ORIGIN 0 0 ;
@@ -289,6 +608,33 @@ MACRO kl_dxor2_1
   END
 END kl_dxor2_1
 
+MACRO kl_endcap
+  CLASS ENDCAP PRE ;
+  ORIGIN 0 0 ;
+  FOREIGN kl_endcap 0 0 ;
+  SIZE 0.480 BY 3.360 ;
+  SYMMETRY X Y ;
+  SITE kl_site ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 3.220 0.480 3.500 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.140 0.480 0.140 ;
+    END
+  END VSS
+END kl_endcap
+
 MACRO kl_fill_1
   CLASS CORE SPACER ;
   ORIGIN 0 0 ;
@@ -315,6 +661,87 @@ MACRO kl_fill_1
     END
   END VSS
 END kl_fill_1
+
+MACRO kl_fill_2
+  CLASS CORE SPACER ;
+  ORIGIN 0 0 ;
+  FOREIGN kl_fill_2 0 0 ;
+  SIZE 0.960 BY 3.360 ;
+  SYMMETRY X Y ;
+  SITE kl_site ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 3.220 0.960 3.500 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.140 0.960 0.140 ;
+    END
+  END VSS
+END kl_fill_2
+
+MACRO kl_fill_4
+  CLASS CORE SPACER ;
+  ORIGIN 0 0 ;
+  FOREIGN kl_fill_4 0 0 ;
+  SIZE 1.920 BY 3.360 ;
+  SYMMETRY X Y ;
+  SITE kl_site ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 3.220 1.920 3.500 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.140 1.920 0.140 ;
+    END
+  END VSS
+END kl_fill_4
+
+MACRO kl_fill_8
+  CLASS CORE SPACER ;
+  ORIGIN 0 0 ;
+  FOREIGN kl_fill_8 0 0 ;
+  SIZE 3.840 BY 3.360 ;
+  SYMMETRY X Y ;
+  SITE kl_site ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 3.220 3.840 3.500 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.140 3.840 0.140 ;
+    END
+  END VSS
+END kl_fill_8
 
 MACRO kl_inv_1
   CLASS CORE ;
@@ -369,6 +796,155 @@ MACRO kl_inv_1
   END
 END kl_inv_1
 
+MACRO kl_inv_2
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN kl_inv_2 0 0 ;
+  SIZE 1.920 BY 3.360 ;
+  SYMMETRY X Y ;
+  SITE kl_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 0.3692 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.290 1.115 0.500 1.390 ;
+        RECT 0.290 1.390 0.985 1.405 ;
+        RECT 0.315 1.405 0.985 1.550 ;
+        RECT 0.315 1.550 0.475 1.600 ;
+        RECT 0.825 1.340 0.985 1.390 ;
+        RECT 0.825 1.550 0.985 1.600 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.5396 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.660 0.695 0.870 0.760 ;
+        RECT 0.660 0.760 0.985 0.970 ;
+        RECT 0.660 0.970 1.355 0.985 ;
+        RECT 0.685 0.340 0.845 0.695 ;
+        RECT 0.685 1.810 1.355 1.970 ;
+        RECT 0.685 1.970 0.845 3.020 ;
+        RECT 0.825 0.985 1.355 1.130 ;
+        RECT 1.195 1.130 1.355 1.810 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 3.220 1.920 3.500 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.140 1.920 0.140 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.175 0.140 0.335 0.710 ;
+      RECT 0.175 2.310 0.335 3.220 ;
+      RECT 1.195 0.140 1.355 0.710 ;
+      RECT 1.195 2.310 1.355 3.220 ;
+  END
+END kl_inv_2
+
+MACRO kl_inv_4
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN kl_inv_4 0 0 ;
+  SIZE 2.880 BY 3.360 ;
+  SYMMETRY X Y ;
+  SITE kl_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 0.7384 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.315 1.760 0.475 1.810 ;
+        RECT 0.315 1.810 2.055 1.970 ;
+        RECT 0.315 1.970 0.475 2.020 ;
+        RECT 1.170 1.535 1.380 1.600 ;
+        RECT 1.170 1.600 1.545 1.705 ;
+        RECT 1.170 1.705 1.720 1.810 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 1.0792 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.685 0.340 0.845 0.550 ;
+        RECT 0.685 0.550 0.985 0.695 ;
+        RECT 0.685 0.695 1.010 0.710 ;
+        RECT 0.685 2.230 1.010 2.455 ;
+        RECT 0.685 2.455 0.845 3.020 ;
+        RECT 0.800 0.710 1.010 0.970 ;
+        RECT 0.800 0.970 1.355 0.985 ;
+        RECT 0.800 2.165 1.010 2.230 ;
+        RECT 0.825 0.985 1.355 1.130 ;
+        RECT 1.195 1.130 1.355 1.180 ;
+        RECT 1.195 1.180 2.120 1.325 ;
+        RECT 1.195 1.325 2.145 1.340 ;
+        RECT 1.705 0.340 1.865 1.180 ;
+        RECT 1.705 2.230 2.030 2.455 ;
+        RECT 1.705 2.455 1.865 3.020 ;
+        RECT 1.820 2.165 2.030 2.230 ;
+        RECT 1.935 1.340 2.145 1.615 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 3.220 2.880 3.500 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.140 2.880 0.140 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.175 0.140 0.335 0.710 ;
+      RECT 0.175 2.310 0.335 3.220 ;
+      RECT 1.195 0.140 1.355 0.710 ;
+      RECT 1.195 2.310 1.355 3.220 ;
+      RECT 2.215 0.140 2.375 0.710 ;
+      RECT 2.215 2.310 2.375 3.220 ;
+    LAYER Via1 ;
+      RECT 0.810 2.215 1.000 2.405 ;
+      RECT 1.830 2.215 2.020 2.405 ;
+      RECT 1.945 1.375 2.135 1.565 ;
+    LAYER Metal2 ;
+      RECT 0.760 2.210 2.070 2.410 ;
+      RECT 1.825 1.370 2.185 1.570 ;
+      RECT 1.825 1.570 2.025 2.210 ;
+  END
+END kl_inv_4
+
 MACRO kl_tap
   CLASS CORE WELLTAP ;
   ORIGIN 0 0 ;
@@ -400,5 +976,95 @@ MACRO kl_tap
       RECT 0.640 2.380 0.800 3.220 ;
   END
 END kl_tap
+
+MACRO kl_tiehi
+  CLASS CORE TIEHIGH ;
+  ORIGIN 0 0 ;
+  FOREIGN kl_tiehi 0 0 ;
+  SIZE 1.440 BY 3.360 ;
+  SYMMETRY X Y ;
+  SITE kl_site ;
+  PIN HI
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.2924 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.150 2.375 0.360 2.665 ;
+        RECT 0.175 2.310 0.335 2.375 ;
+        RECT 0.175 2.665 0.335 3.020 ;
+    END
+  END HI
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 3.220 1.440 3.500 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.140 1.440 0.140 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.175 0.320 0.335 0.340 ;
+      RECT 0.175 0.340 0.475 0.580 ;
+      RECT 0.315 0.580 0.475 1.180 ;
+      RECT 0.685 0.140 0.845 0.580 ;
+      RECT 0.685 2.310 0.845 3.220 ;
+  END
+END kl_tiehi
+
+MACRO kl_tielo
+  CLASS CORE TIELOW ;
+  ORIGIN 0 0 ;
+  FOREIGN kl_tielo 0 0 ;
+  SIZE 1.440 BY 3.360 ;
+  SYMMETRY X Y ;
+  SITE kl_site ;
+  PIN LO
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.1904 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.150 0.695 0.360 0.985 ;
+        RECT 0.175 0.340 0.335 0.695 ;
+    END
+  END LO
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 3.220 1.440 3.500 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.140 1.440 0.140 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.175 2.760 0.475 3.020 ;
+      RECT 0.315 2.180 0.475 2.760 ;
+      RECT 0.685 0.140 0.845 0.710 ;
+      RECT 0.685 2.760 0.845 3.220 ;
+  END
+END kl_tielo
 
 END LIBRARY

@@ -4,6 +4,54 @@
 `timescale 1ns/1ps
 
 `celldefine
+// buffer, drive 1 (output stage as kl_inv_1)
+module kl_buf_1 (X, A);
+  output X;
+  input A;
+  assign X = A;
+  specify
+    (A +=> X) = (0.0813616, 0.0838374);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+// buffer, drive 2 (output stage as kl_inv_2)
+module kl_buf_2 (X, A);
+  output X;
+  input A;
+  assign X = A;
+  specify
+    (A +=> X) = (0.072236, 0.0769401);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+// buffer, drive 4 (output stage as kl_inv_4)
+module kl_buf_4 (X, A);
+  output X;
+  input A;
+  assign X = A;
+  specify
+    (A +=> X) = (0.0825874, 0.0908152);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+// decoupling capacitor, 4 sites; long-channel MOS capacitors (nMOS gate on VDD, pMOS gate on VSS)
+module kl_decap_4 ();
+endmodule
+`endcelldefine
+
+`celldefine
+// decoupling capacitor, 8 sites; long-channel MOS capacitors (nMOS gate on VDD, pMOS gate on VSS)
+module kl_decap_8 ();
+endmodule
+`endcelldefine
+
+`celldefine
 // dual-rail EOR of seed 001 (transmission-gate cell): inputs A/AN, B/BN, outputs Z/ZN. An invalid input pair, (1,1) or (0,0), always gives an invalid output pair.
 module kl_dxor2_1 (Z, ZN, A, AN, B, BN);
   output Z, ZN;
@@ -32,8 +80,32 @@ endmodule
 `endcelldefine
 
 `celldefine
+// row end (one site); closes NWell and pSD beyond the first and last cell of a row, placed at both ends of every row
+module kl_endcap ();
+endmodule
+`endcelldefine
+
+`celldefine
 // one-site filler (rails, NWell and pSD continuity)
 module kl_fill_1 ();
+endmodule
+`endcelldefine
+
+`celldefine
+// 2-site filler (rails, NWell and pSD continuity)
+module kl_fill_2 ();
+endmodule
+`endcelldefine
+
+`celldefine
+// 4-site filler (rails, NWell and pSD continuity)
+module kl_fill_4 ();
+endmodule
+`endcelldefine
+
+`celldefine
+// 8-site filler (rails, NWell and pSD continuity)
+module kl_fill_8 ();
 endmodule
 `endcelldefine
 
@@ -50,7 +122,47 @@ endmodule
 `endcelldefine
 
 `celldefine
+// inverter, drive 2 (two fingers of kl_inv_1's devices)
+module kl_inv_2 (Y, A);
+  output Y;
+  input A;
+  assign Y = ~A;
+  specify
+    (A -=> Y) = (0.0380905, 0.0363218);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+// inverter, drive 4 (four fingers of kl_inv_1's devices)
+module kl_inv_4 (Y, A);
+  output Y;
+  input A;
+  assign Y = ~A;
+  specify
+    (A -=> Y) = (0.0318165, 0.0306824);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 // well and substrate tie (logic cells are tapless); place one at least every template tap.max_spacing
 module kl_tap ();
+endmodule
+`endcelldefine
+
+`celldefine
+// tie-high; HI is driven through a pMOS whose gate a diode-connected nMOS holds at VSS
+module kl_tiehi (HI);
+  output HI;
+  assign HI = 1'b1;
+endmodule
+`endcelldefine
+
+`celldefine
+// tie-low; LO is driven through an nMOS whose gate a diode-connected pMOS holds at VDD
+module kl_tielo (LO);
+  output LO;
+  assign LO = 1'b0;
 endmodule
 `endcelldefine
