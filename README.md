@@ -17,31 +17,65 @@ than the kit's `sg13g2_stdcell`: rows of 3.36 um (8 Metal1 tracks of 0.42) inste
 Every cell is generated from a hand-written netlist and sizes; nothing is drawn by hand and no kit
 cell is copied.
 
-## The first cells (issue 2: the spine)
+## The cells
 
-| cell | what | size (um) |
-|---|---|---|
-| `kl_tap` | NWell tie to VDD, substrate tie to VSS (logic cells are tapless) | 1.44 x 3.36 |
-| `kl_fill_1` | rails, NWell and pSD only | 0.48 x 3.36 |
-| `kl_inv_1` | inverter | 1.44 x 3.36 |
-| `kl_dxor2_1` | dual-rail EOR of seed 001: inputs A/AN, B/BN, outputs Z = A&BN \| AN&B, ZN = A&B \| AN&BN; an invalid input pair always gives an invalid output pair | 11.04 x 3.36 |
+Every cell is 3.36 um high; area in um2 (the kit's cell of the same role, 3.78 um high, in brackets).
+
+| cell | kind | what | width (um) | area |
+|---|---|---|---|---|
+| `kl_inv_1`, `kl_inv_2`, `kl_inv_4` | logic | inverters; drive N is N fingers of the _1's devices (0.56 / 0.86 um) | 1.44, 1.92, 2.88 | 4.84, 6.45, 9.68 (5.44, 7.26, 10.89) |
+| `kl_buf_1`, `kl_buf_2`, `kl_buf_4` | logic | buffers: an input inverter and an output inverter of N fingers | 1.92, 2.40, 3.36 | 6.45, 8.06, 11.29 (7.26, 9.07, 14.52) |
+| `kl_tiehi`, `kl_tielo` | tie | the output through a transistor whose gate a diode-connected device holds at the other rail | 1.44 | 4.84 (7.26) |
+| `kl_dxor2_1` | logic | dual-rail EOR of seed 001: inputs A/AN, B/BN, outputs Z = A&BN \| AN&B, ZN = A&B \| AN&BN; an invalid input pair always gives an invalid output pair | 11.04 | 37.09 |
+| `kl_decap_4`, `kl_decap_8` | decap | MOS capacitors between the rails (nMOS gate on VDD, pMOS gate on VSS, L = 1.0 and 1.25 um) | 1.92, 3.84 | 6.45, 12.90 (7.26, 12.70) |
+| `kl_fill_1`, `_2`, `_4`, `_8` | fill | rails, NWell and pSD only | 0.48 x N | |
+| `kl_tap` | tap | NWell tie to VDD, substrate tie to VSS (logic cells are tapless) | 1.44 | 4.84 |
+| `kl_endcap` | endcap | the row end: rails, NWell and pSD, one site, at both ends of every row | 0.48 | 1.61 |
+
+DC figures of the cells without logic (`make dc`, on the extraction): `kl_tiehi` gives 1.2000 V at
+tt and 1.0800 V at ss (the rail) through 2.46 kOhm (tt) and 3.41 kOhm (ss); `kl_tielo` 0.0000 V
+through 1.45 and 2.18 kOhm; `kl_decap_4` 18.2 fF and `kl_decap_8` 45.2 fF between VDD and VSS at tt
+(17.3 and 43.1 fF at ss), leaking 0.38 and 0.94 nA at tt.
 
 `kl_dxor2_1` is the transmission-gate form: each input is restored by a local inverter, four
 transmission gates with pull-ups form t1..t4 = !(A&BN), !(AN&B), !(A&B), !(AN&BN), and two NAND2
 give Z and ZN.  It is static for all 16 input states, the invalid pairs included
 (`cells/kl_dxor2_1/schematic.sp`).
 
+Multi-finger devices: a schematic device with `nf=N` is N fingers of `w` each.  In logic cells each
+finger is one of Magic's generated devices and the placer shares and orders their diffusions; the
+decaps take Magic's multi-finger device (`nf`) whole.  CDL carries them as `w` per finger and
+`m=N`, which the kit's LVS reads as W times M.
+
+## Rows: ends, taps, decaps and fills
+
+- Row ends (template `rowend`): `kl_endcap` at both ends of every row, both orientations, flipped
+  rows too; the block's tapcell script places them (OpenROAD `place_endcaps`, LEF CLASS ENDCAP PRE).
+  Without them, a cell in the first or last site of a row has its P+ Activ 0.105 um from the end of
+  the row's NWell and pSD, and the kit's DRC reports NW.c and pSD.c: the abutment array's control
+  row shows it on every run.
+- Taps (template `tap`): logic cells are tapless; `kl_tap` every 36 um at most in each row.
+- Decaps (template `decap`): after routing, every gap of a row takes one decap at its left end (the
+  widest that fills at most half the gap); fillers close the rest.  Decaps leak through their gates,
+  so a gap gets one, not as many as fit.
+- LEF classes as flows expect them: CORE, CORE TIEHIGH / TIELOW, CORE SPACER (fills and decaps),
+  CORE WELLTAP (`kl_tap`), ENDCAP PRE (`kl_endcap`).
+
 ## Where a cell's story is
 
 - `template/kl_template.yaml`: every shared number (site `kl_site` 0.48 x 3.36, rails, tracks,
-  NWell and pSD edges, device bands, tap policy, router settings, corners).
-- `cells/<name>/cell.yaml` (pins, function, sizes) and `cells/<name>/schematic.sp` (the circuit):
+  NWell and pSD edges, device bands, row ends, decap and tap policy, router settings, corners).
+- `cells/<name>/cell.yaml` (kind, pins, function, sizes, the DC test's limits) and
+  `cells/<name>/schematic.sp` (the circuit):
   the only hand-written part of a cell.  CDL (M-prefixed, for KLayout LVS) and SPICE (X-prefixed)
   are made from the schematic by `kataloop/netlist.py`.
 - `views/`: the committed LEF, Liberty (typical `mos_tt` 1.20 V 25 C and slow `mos_ss` 1.08 V
   125 C) and Verilog, all written by the project's own runs.
 - `tests/`: one file per stage; `tests/cases/` holds the inputs the project writes for them
-  (malformed cell specs); `tests/fixtures/` is for files taken from elsewhere (none yet).
+  (malformed cell specs, the brief's items for the UNMET.md test); `tests/fixtures/` is for files
+  taken from elsewhere (none yet).
+- `UNMET.md`: what is not done, by the brief's items (each keyed in `tests/cases/brief_items.yaml`)
+  and by figures not met.
 - `build/` (never committed): GDS, extractions, check runs, the routed block.
 
 ## The stages (one module each, one make target each)
@@ -49,15 +83,16 @@ give Z and ZN.  It is static for all 16 input states, the invalid pairs included
 | target | module | what |
 |---|---|---|
 | `layout` | `devices.py`, `place.py`, `route.py`, `layout.py` | Magic's device generators (`sg13g2::sg13_lv_nmos/pmos`, driven from Python) make the transistors; an annealer places them in columns; a negotiated-congestion router wires Metal1/Metal2 on a grid whose every element carries its real rectangles, so the kit's rules hold by construction; klayout.db writes the GDS |
-| `drc` | `drc.py`, `arrays.py` | the kit's `run_drc.py --no_density` on each cell between two `kl_tap`, and on an abutment array (flipped rows, mirrored cells, every cell beside every other, taps at the stated spacing) |
+| `drc` | `drc.py`, `arrays.py` | the kit's `run_drc.py --no_density` on each cell between two `kl_tap`, and on an abutment array (flipped rows, mirrored cells, every cell beside every other, taps at the stated spacing, every row between row ends, and row-end rows with every cell at both ends in both mirrorings and both row orientations) |
 | `lvs` | `lvs.py` | the kit's `run_lvs.py --run_mode=deep`; the verdict is read from the log (the script exits 0 on a mismatch) |
 | `pex` | `pex.py` | Magic extraction with coupling capacitances, the cell beside a `kl_tap` |
 | `function` | `sim.py` | ngspice on the extraction, every input state, both corners, outputs settled beyond 10 %/90 % of VDD |
+| `dc` | `dc.py` | the cells without logic, on the extraction, both corners: tie output level and resistance to its rail, decap capacitance and leakage, no current in fills, row ends and taps (limits in each `cell.yaml`) |
 | `liberty`, `char` | `char.py`, `liberty.py` | 7x7 NLDM delay, transition and internal power, leakage, pin capacitance; `char` regenerates and compares with `views/` |
 | `lef`, `lef-check` | `lef.py` | LEF with `kl_site`, pins from the labelled pin shapes, OBS for the rest |
 | `verilog` | `verilog.py` | Verilog models whose delays come from the typical Liberty |
-| `kitxor`, `damage` | `kitxor.py`, `damage.py` | no cell equals a kit cell (XOR of Activ, GatPoly, Metal1); damaged copies are caught |
-| `block`, `block-kit` | `block.py`, `block/` | OpenROAD-flow-scripts places and routes `kl_parity4` (a dual-rail parity of four pairs) on this library and on `sg13g2_stdcell`; the merged GDS passes `run_drc.py` and `run_lvs.py` |
+| `kitxor`, `damage` | `kitxor.py`, `damage.py` | no cell equals a kit cell (XOR of Activ, GatPoly, Metal1); damaged copies of every cell are caught (a spacing cut below M1.b, Act.b or NW.b, a node's only contact removed, two pins swapped, an inner node cut) |
+| `block`, `block-kit` | `block.py`, `block/` | OpenROAD-flow-scripts places and routes `kl_parity4` (a dual-rail parity of four pairs, hand-mapped so that it uses every cell: buffers, inverters, ties, the EOR; row ends, taps, decaps and fills from the platform) on this library and on `sg13g2_stdcell`; the merged GDS passes `run_drc.py` and `run_lvs.py` |
 
 `make library` runs layout, pex, liberty, verilog and lef and rewrites `views/`; `make test`
 builds the layouts and extractions it needs into `build/` and runs the tests in `tests/`
@@ -70,6 +105,10 @@ builds the layouts and extractions it needs into `build/` and runs the tests in 
   keeps every device within 18 um plus the tap's half-width of a tie.
 - MOS models are simulated with `pre_layout=0`: the extracted netlists carry their own parasitic
   capacitances (see `kataloop/sim.py`).
+- KLayout 0.30.8 sometimes dies with a signal while tearing down a deep-mode DRC (seen on a routed
+  block with 4 threads); `run_drc.py` then stops between decks, so such a run is run again, twice at
+  most in all (`kataloop/drc.py`).  A run that ends is never retried.
 - Metal2 is used inside `kl_dxor2_1` (the n-to-p crossings of a transmission-gate cell do not fit
   in Metal1 at 3.36 um); every signal pin keeps a free site for the block router's Via1.
-- Figures not yet met are listed in `UNMET.md`, which `.ci/run` prints.
+- What is not done is listed in `UNMET.md` (items of the brief not built, figures not met), which
+  `.ci/run` prints.

@@ -1,7 +1,30 @@
-# Figures not yet met
+# Not done yet
 
-Every figure or check that does not yet meet its target is a row here, with its measured value
-and its target.  `.ci/run` prints this list on every run; no release is tagged while it holds a row.
+The one list of what is not done: every row, cell and fault of the brief (../shared/brief/MISSION.md)
+not yet built, and every figure not yet met (measured value, target).  `.ci/run` prints it; no
+release is tagged while it holds a row.  `tests/test_unmet.py` keeps the first table honest against
+`tests/cases/brief_items.yaml`: an item of the brief that is not built must have its row here (by its
+key), and a row whose item is built must go.
+
+## Not built
+
+| key | item of the brief | what exists | what is missing | issue |
+|---|---|---|---|---|
+| kl_isel_1 | the isel dual-rail select | nothing of the cell; seed 001 gives its equations | the cell (spec, schematic, layout) through every gate | 9 |
+| kl_dxor4_1 | the extended 8-in/2-out EOR | kl_dxor2_1, the EOR it is made of | the cell through every gate | 11 |
+| kl_dpsel_1 | the final pair selector | nothing of the cell | the cell through every gate | 10 |
+| kl_dcmp_1 | the 1-bit comparator giving GT/LE and GE/LT | nothing of the cell | the cell through every gate | 10 |
+| sizing_loop | widths iterated against a weighted delay, power and area cost at tt and ss | layout, extraction and characterisation stages a loop can call; every width is set by hand | the loop (`make size`) and cells sized by it | 6 |
+| kit_compare | the dual-rail cells measured after extraction beside sg13g2_xor2_1 and sg13g2_mux2_1 | nothing on one bench | `make compare`: each logic cell beside its kit reference, one bench, one run | 6 |
+| cmp16_proof | the 16-bit comparator tree with its error-check chain, by Yosys and OpenROAD on this library and on sg13g2_stdcell alone: area, worst delay, power | kl_parity4, a hand-netlisted dual-rail block routed on both libraries | the comparator (needs isel, the 1-bit comparator, the extended EOR) and its side-by-side report | 8, 9, 10, 11 |
+| cmp64_target | the 64-bit comparator from a make target | nothing | the make target | after cmp16_proof |
+| invalid_pair_test | gate-level test that (X,Y,S1,S1b,S2,S2b)=(0,1,0,0,0,1) makes isel give (1,0) and the parallel EOR flag it | nothing | the test on the library's Verilog models and on the extractions | 9 |
+| fault_isel_swap | planted fault: isel's select and data pins swapped, caught | nothing | the fault and the test that catches it | 9 |
+| fault_tg_open | planted fault: both devices of one transmission gate opened, caught | nothing | the fault and the test that catches it | 9 |
+| sequential_cells | sequential cells with their Liberty arcs | nothing | the cells (a later release) | none yet |
+| adder_cells | adders and carry cells | nothing | the cells (a later release) | none yet |
+
+## Figures not met
 
 | what | measured | target | since |
 |---|---|---|---|
