@@ -10,6 +10,7 @@ PY         := $(VENV)/bin/python
 JOBS       ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 export KL_JOBS ?= $(JOBS)
 export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 export KL_BUILD ?= build

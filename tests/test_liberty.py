@@ -145,3 +145,47 @@ def test_liberty_structure():
                 assert 0 < float(pg["attrs"]["capacitance"]) < 0.05
     dx = spec.load_cell("kl_dxor2_1")
     assert {a.sense for a in char.arcs(dx)} == {"positive_unate"} and len(char.arcs(dx)) == 8
+
+
+DRIVE_TOL = 0.20      # drive N pulls N times the _1, within 20 %
+
+
+def drive_ratio(lib, base, cell):
+    """How many times harder `cell` pulls than `base`: the ratio of their delay slopes over load
+    (the output resistance) at 0.05 ns input slew, 20 to 60 fF, rise and fall."""
+    b, c = spec.load_cell(base), spec.load_cell(cell)
+    out = {}
+    for k in ("cell_rise", "cell_fall"):
+        slopes = []
+        for name, cl in ((base, b), (cell, c)):
+            i1, i2, v = liberty.arc_tables(lib, name, cl.inputs[0], cl.outputs[0])[k]
+            i, j0, j1 = i1.index(0.05), i2.index(0.02), i2.index(0.06)
+            slopes.append((v[i][j1] - v[i][j0]) / (i2[j1] - i2[j0]))
+        out[k] = slopes[0] / slopes[1]
+    return out
+
+
+def drive_problems(lib, base, cell, n, tol=DRIVE_TOL):
+    return [f"{cell} pulls {r:.2f} times {base} on {k}, not {n} (within {tol:.0%})"
+            for k, r in drive_ratio(lib, base, cell).items() if abs(r - n) > tol * n]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_drive_n_pulls_n_times_the_1(corner):
+    """Every kl_<family>_<N> with a kl_<family>_1 beside it: the _N's output resistance is 1/N of
+    the _1's (delay slope over load), within 20 %; claimed against the wrong N (the _1 as a _2, the
+    _4 as a _2) it fails."""
+    lib = liberty.parse(committed(corner))
+    fams = {}
+    for n in LOGIC:
+        m = re.fullmatch(r"(kl_\w+)_(\d+)", n)
+        if m and f"{m.group(1)}_1" in LOGIC:
+            fams.setdefault(m.group(1), []).append(int(m.group(2)))
+    fams = {f: d for f, d in fams.items() if len(d) > 1}
+    assert set(fams) >= {"kl_inv", "kl_buf"}
+    for fam, drives in sorted(fams.items()):
+        for n in sorted(drives):
+            r = drive_ratio(lib, f"{fam}_1", f"{fam}_{n}")
+            print(f"{corner} {fam}_{n}: pulls {r['cell_rise']:.2f} (rise) and {r['cell_fall']:.2f} (fall) times {fam}_1")
+            assert drive_problems(lib, f"{fam}_1", f"{fam}_{n}", n) == []
+    assert drive_problems(lib, "kl_inv_1", "kl_inv_1", 2) and drive_problems(lib, "kl_inv_1", "kl_inv_4", 2)

@@ -8,7 +8,7 @@ make test        # set up, then run every sign-off check (what .ci/run calls)
 Both commands do all the set-up on a fresh machine of this workplace's `chip` kind: they make a
 virtual environment `.venv` on top of `$PYTHON_EXE` (default `/opt/eda/bin/python3`, which brings
 klayout, NumPy and PyYAML) and install `requirements.txt` into it.  The tools they call are the
-machine's: Magic, ngspice, KLayout, Yosys, OpenROAD / OpenROAD-flow-scripts (`$FLOW_HOME`) and the
+machine's: Magic, ngspice, KLayout, Yosys, OpenROAD / OpenROAD-flow-scripts (`$FLOW_HOME`, default `/opt/orfs/flow`) and the
 IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`).  Without `ihp-sg13g2` under `PDK_ROOT` every
 test fails with one line starting `nokit:`.
 
@@ -41,6 +41,10 @@ through 1.45 and 2.18 kOhm; `kl_decap_4` 18.2 fF and `kl_decap_8` 45.2 fF betwee
 transmission gates with pull-ups form t1..t4 = !(A&BN), !(AN&B), !(A&B), !(AN&BN), and two NAND2
 give Z and ZN.  It is static for all 16 input states, the invalid pairs included
 (`cells/kl_dxor2_1/schematic.sp`).
+
+Drive N pulls N times the _1: from the Liberty tables, the delay slope over load of `kl_inv_2` and
+`kl_inv_4` is 1/1.99 and 1/3.95 of `kl_inv_1`'s, of `kl_buf_2` and `kl_buf_4` 1/1.97 to 1/1.99 and
+1/3.48 to 1/3.81 of `kl_buf_1`'s at tt (a test holds each within 20 % of N at both corners).
 
 Multi-finger devices: a schematic device with `nf=N` is N fingers of `w` each.  In logic cells each
 finger is one of Magic's generated devices and the placer shares and orders their diffusions; the
