@@ -2,9 +2,10 @@
 
     python -m kataloop.layout [cells...]      ->  build/cells/<cell>/<cell>.gds
 
-A logic cell: fingers from kataloop.place, devices from kataloop.devices (Magic), diffusion straps,
-gate lines and the gate-contact options from here, wires from kataloop.route (CP-SAT); then rails,
-NWell/pSD bands, pins and labels.  kl_tap and kl_fill_1 are built from the template alone.
+A logic or tie cell: fingers from kataloop.place, devices from kataloop.devices (Magic), diffusion
+straps, gate lines and the gate-contact options from here, wires from kataloop.route (negotiated
+congestion); then rails, NWell/pSD bands, pins and labels.  A decap: Magic's multi-finger devices
+and fixed straps (build_decap).  The tap, fills and the row end are built from the template alone.
 """
 import sys
 from collections import defaultdict
@@ -319,7 +320,7 @@ def build_decap(cell, run_dir):
     on VDD, gate on VSS), each Magic's multi-finger device, centred in a cell of `sites` sites.
     Every diffusion column is strapped to its rail; each gate leaves its band towards the middle,
     takes one contact per finger on a routing row (the nMOS gates on the lower, the pMOS gates on
-    the upper of DECAP_ROWS) and a Metal1 bar joins the contacts to the outermost diffusion strap
+    the upper of the template's devices.decap_gate_rows) and a Metal1 bar joins the contacts to the outermost diffusion strap
     of the other band (the left pMOS strap for the nMOS gates, the right nMOS strap for the pMOS
     gates), which runs on to its rail."""
     n = [d for d in cell.devices if not d.is_p]
