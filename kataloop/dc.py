@@ -14,7 +14,7 @@ through kataloop.sim).  What each kind must show, with its limits in the cell's 
 import sys
 from pathlib import Path
 
-from . import paths, sim, spec, tools
+from . import paths, pex, sim, spec, tools
 
 DV = 0.05              # V: how far the tie output is forced off its rail
 I_PASSIVE = 1e-12      # A: the most a cell without devices may draw
@@ -43,7 +43,6 @@ def figures(name, corner, netlist=None, run_dir=None):
         cap = sim.capacitance(net, name, "VDD", "VSS", run_dir / "cap", corner)
         leak = sim.op(net, name, supplies, run_dir / "leak", corner)["VDD"]
         return {"c_fF": cap * 1e15, "i_nA": leak * 1e9}
-    from . import pex
     _, devs, _ = pex.parse(net.read_text())
     return {"devices": len(devs), "i_A": sim.op(net, name, supplies, run_dir / "leak", corner)["VDD"]}
 

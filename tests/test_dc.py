@@ -10,9 +10,10 @@ mos_tt 1.20 V 25 C; slow: mos_ss 1.08 V 125 C), limits in each cell.yaml `dc`:
   fill, endcap, tap: no devices, VDD draws under 1 pA.
   kl_tap ties: in the extraction of kl_tap | kl_inv_1 the inverter's bulks are VDD and VSS and it draws
                under 1 nA at both input levels; without the tap the extraction is refused.
-Each limit has its case just past it (the cell's own figure against a limit 1 % tighter must fail, at
-its own figure it passes), and damaged netlists (the tie's output device, the decap's nMOS removed)
-fail their check.
+Each limit has its case just past it: the cell's own resistance, capacitance and leakage against a
+limit 1 % tighter must fail (at its own figure it passes); the tie level and the passive current are
+tried at their limits and just past them; and damaged netlists (the tie's output device, the decap's
+nMOS removed) fail their check.
 """
 import pytest
 
@@ -59,6 +60,29 @@ def test_dc_limits_at_and_past(name, run_dir):
     assert dc.check(name, "typ", figs, at) == []
     for lim in past:
         assert len(dc.check(name, "typ", figs, lim)) == 1, lim
+
+
+@pytest.mark.parametrize("name", TIES)
+def test_tie_level_limit_at_and_past(name):
+    """The level limit itself (the simulated level sits on the rail to the last digit): an output
+    exactly level_within x VDD off its rail passes, 1 % farther fails."""
+    lim = spec.load_cell(name).dc
+    vdd = sim.Corner("typ").vdd
+    (_, val), = spec.load_cell(name).function.items()
+    rail, away = (vdd, -1) if val == "1" else (0.0, 1)
+    for k, n in ((1 - 1e-9, 0), (1.01, 1)):             # at the limit (to float rounding), just past
+        figs = {"level_V": rail + away * k * lim["level_within"] * vdd, "rail_V": rail, "r_ohm": 0.0}
+        assert len(dc.check(name, "typ", figs)) == n, k
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_passive_limits_at_and_past(corner):
+    """A cell without devices: 0.99 pA from VDD passes, 1 pA (the limit) and one device fail."""
+    fill = next(n for n in DC_CELLS if spec.load_cell(n).kind == "fill")
+    assert dc.check(fill, corner, {"devices": 0, "i_A": 0.99e-12}) == []
+    assert len(dc.check(fill, corner, {"devices": 0, "i_A": 1.0e-12})) == 1
+    assert len(dc.check(fill, corner, {"devices": 0, "i_A": -1.0e-12})) == 1
+    assert len(dc.check(fill, corner, {"devices": 1, "i_A": 0.0})) == 1
 
 
 def _without(net, run_dir, model):

@@ -165,9 +165,20 @@ def drive_ratio(lib, base, cell):
     return out
 
 
+def drive_off(ratio, n, tol=DRIVE_TOL):
+    """Is a measured drive ratio outside N within tol (relative, with a little float slack)?"""
+    return abs(ratio - n) > tol * n * (1 + 1e-9)
+
+
 def drive_problems(lib, base, cell, n, tol=DRIVE_TOL):
     return [f"{cell} pulls {r:.2f} times {base} on {k}, not {n} (within {tol:.0%})"
-            for k, r in drive_ratio(lib, base, cell).items() if abs(r - n) > tol * n]
+            for k, r in drive_ratio(lib, base, cell).items() if drive_off(r, n, tol)]
+
+
+def test_drive_limit_at_and_past():
+    for n in (2, 4):
+        assert not drive_off(n * (1 + DRIVE_TOL), n) and not drive_off(n * (1 - DRIVE_TOL), n)
+        assert drive_off(n * (1 + DRIVE_TOL) * 1.01, n) and drive_off(n * (1 - DRIVE_TOL) * 0.99, n)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
