@@ -97,8 +97,8 @@ def gate_rows(n_top, p_bot):
     """The routing rows a gate contact may sit on in a cell whose widest fingers end at n_top /
     p_bot: contact_clearance clear of both bands."""
     rows = [y for y in ROWS1 if n_top + CLEAR <= y <= p_bot - CLEAR]
-    if len(rows) < 2:
-        raise LayoutError(f"fingers too wide: {len(rows)} gate-contact row(s) between the bands")
+    if not rows:
+        raise LayoutError("fingers too wide: no gate-contact row between the bands")
     return rows
 
 

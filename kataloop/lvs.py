@@ -17,6 +17,7 @@ layout does not have):
 Only the cell under test keeps its signal pin labels; the others keep VDD/VSS only.
 run_lvs.py exits 0 on a mismatch: a pass needs "Netlists match" in its log and no "don't match".
 """
+import shutil
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -101,7 +102,9 @@ def prepare(name, run_dir, lib=None):
 def run(gds, cdl, topcell, run_dir, target=None):
     """Run the kit's LVS; return an LvsResult decided from the log text."""
     run_dir = Path(run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
+    if run_dir.exists():              # run_lvs.py appends to its logs: an earlier run's verdict must not count
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
     t0 = time.monotonic()
     rc, out = tools.run([tools.python_exe(), str(run_lvs_py()), f"--layout={gds}", f"--netlist={cdl}",
                          f"--topcell={topcell}", f"--run_dir={run_dir}", "--run_mode=deep"],

@@ -55,7 +55,7 @@ class Placement:
         def kind(i):
             (pn, pp), (n, p) = self.cols[i - 1], self.cols[i]
             return -(_clash(pn, n) + _clash(pp, p))
-        order = sorted(range(1, len(self.cols)), key=lambda i: (kind(i), abs(i - mid), i))
+        order = sorted(range(1, len(self.cols)), key=lambda i: (kind(i), abs(i - mid), i)) or [0]
         extra = dict(self.extra)
         for j in range(k):
             i = order[j % len(order)]

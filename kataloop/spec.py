@@ -1,7 +1,7 @@
 """Cell specs: cells/<name>/cell.yaml (pins, function, sizes) and cells/<name>/schematic.sp.
 
 The schematic is written by hand from the circuit.  Device lines are
-    M<name> <d> <g> <s> <b> <model> w={param}|<um> [l={param}|<um>] [nf=<n>]
+    M<name> <d> <g> <s> <b> <model> w={param}|<um> [l={param}|<um>] [nf={param}|<n>]
 (w per finger; l defaults to the template's devices.length) and are rendered to CDL (M-prefixed, KLayout LVS) or SPICE (X-prefixed, netgen/ngspice)
 by kataloop.netlist.  A malformed spec stops with one clear error line.
 """
@@ -51,6 +51,8 @@ class Cell:
     dual_rail: dict = field(default_factory=dict)
     sites: int = 0                   # width in sites (fill, endcap, decap); 0: from the layout
     dc: dict = field(default_factory=dict)      # limits of the DC test (tie, decap; kataloop.dc)
+    reference: list = field(default_factory=list)   # [{cell: kit cell, pins: {kit pin: our pin}}] (compare, size)
+    sizing: dict = field(default_factory=dict)  # {weights: {delay, energy, area}, bounds: {size: [lo, hi, step]}}
     ports: list = field(default_factory=list)   # .subckt port order
     devices: list = field(default_factory=list)
     path: Path = None
@@ -97,9 +99,12 @@ def load_cell(name, cells_dir=CELLS_DIR, sizes=None):
     cell = Cell(name=name, kind=y["kind"], description=str(y.get("description", "")).strip(),
                 pins=dict(pins), function={k: str(v) for k, v in (y.get("function") or {}).items()},
                 sizes=dict(y.get("sizes") or {}), dual_rail=dict(y.get("dual_rail") or {}),
-                dc=dict(y.get("dc") or {}), path=d)
+                dc=dict(y.get("dc") or {}), reference=list(y.get("reference") or []),
+                sizing=dict(y.get("sizing") or {}), path=d)
     if sizes:
         cell.sizes.update(sizes)
+    _check_reference(cell, ypath)
+    _check_sizing(cell, ypath)
     signal = cell.inputs + cell.outputs
     if cell.kind in ("logic", "tie"):
         if set(cell.function) != set(cell.outputs) or not cell.outputs:
@@ -121,6 +126,49 @@ def load_cell(name, cells_dir=CELLS_DIR, sizes=None):
             _err(ypath, f"a {cell.kind} cell needs 'sites', its width in sites (a whole number)")
     _read_schematic(cell, d / "schematic.sp")
     return cell
+
+
+WEIGHTS = ("delay", "energy", "area")
+
+
+def _check_reference(cell, ypath):
+    """reference: the kit cells a logic cell is measured beside, each with its pins mapped onto ours
+    (kit pin -> our pin); every output of ours is some reference's output."""
+    if cell.reference and cell.kind != "logic":
+        _err(ypath, "only a logic cell has a kit reference")
+    outs = set()
+    for r in cell.reference:
+        if not isinstance(r, dict) or set(r) != {"cell", "pins"} or not isinstance(r["pins"], dict):
+            _err(ypath, "each reference is {cell: <kit cell>, pins: {<kit pin>: <our pin>}}")
+        for ours in r["pins"].values():
+            if ours not in cell.inputs + cell.outputs:
+                _err(ypath, f"reference {r['cell']} maps a pin onto '{ours}', which is not a signal pin")
+        outs |= {v for v in r["pins"].values() if v in cell.outputs}
+    if cell.reference and outs != set(cell.outputs):
+        _err(ypath, f"the references give outputs {sorted(outs)}, not {sorted(cell.outputs)}")
+
+
+def _check_sizing(cell, ypath):
+    """sizing: weights of the cost terms and, for each size the loop may move, [low, high, step]."""
+    if not cell.sizing:
+        return
+    if not cell.reference:
+        _err(ypath, "sizing needs a reference (the cost is normalised by it)")
+    w = cell.sizing.get("weights")
+    if not isinstance(w, dict) or set(w) != set(WEIGHTS) or any(not isinstance(v, (int, float)) or v < 0
+                                                               for v in w.values()):
+        _err(ypath, f"sizing weights must give a number >= 0 for each of {', '.join(WEIGHTS)}")
+    b = cell.sizing.get("bounds")
+    if not isinstance(b, dict) or not b:
+        _err(ypath, "sizing bounds must map sizes to [low, high, step]")
+    for k, v in b.items():
+        if k not in cell.sizes:
+            _err(ypath, f"sizing bound '{k}' is not one of the sizes")
+        if not (isinstance(v, list) and len(v) == 3 and all(isinstance(x, (int, float)) for x in v)
+                and v[0] <= cell.sizes[k] <= v[1] and v[2] > 0):
+            _err(ypath, f"sizing bound {k}: [low, high, step] with low <= {cell.sizes[k]} <= high and step > 0")
+    if set(cell.sizing) - {"weights", "bounds"}:
+        _err(ypath, f"unknown sizing key(s) {sorted(set(cell.sizing) - {'weights', 'bounds'})}")
 
 
 DEV_RE = re.compile(r"^(M\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*)$", re.I)
@@ -161,7 +209,10 @@ def _read_schematic(cell, path):
             l = _value(params["l"], cell, path, n) if "l" in params else float(tpl.length)
             if l < tpl.length - 1e-9:
                 _err(path, f"line {n}: {name} l={l} is below the template's {tpl.length} um")
-            nf = int(params.get("nf", 1))
+            nf = _value(params["nf"], cell, path, n) if "nf" in params else 1
+            if nf != int(nf) or nf < 1:
+                _err(path, f"line {n}: {name} nf={nf} is not a whole number of fingers")
+            nf = int(nf)
             dev_tpl = tpl.pmos if model.endswith("pmos") else tpl.nmos
             if not (dev_tpl.w_min - 1e-9 <= w <= dev_tpl.w_max + 1e-9):
                 _err(path, f"line {n}: {name} w={w} outside the template's {dev_tpl.w_min}..{dev_tpl.w_max} um per finger")
