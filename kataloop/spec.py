@@ -75,6 +75,15 @@ def _err(path, msg):
     tools.fail(f"{path}: {msg}")
 
 
+_TRIAL = {}       # cell -> sizes that stand in for cell.yaml's in this process (kataloop.size's candidates)
+
+
+def try_sizes(name, sizes):
+    """From now on in this process, load_cell(name) gives the cell with these sizes (the sizing loop's
+    candidate: its layout, extraction check and bench all read the cell through load_cell)."""
+    _TRIAL[name] = dict(sizes)
+
+
 def load_cell(name, cells_dir=CELLS_DIR, sizes=None):
     d = Path(cells_dir) / name
     ypath = d / "cell.yaml"
@@ -101,7 +110,11 @@ def load_cell(name, cells_dir=CELLS_DIR, sizes=None):
                 sizes=dict(y.get("sizes") or {}), dual_rail=dict(y.get("dual_rail") or {}),
                 dc=dict(y.get("dc") or {}), reference=list(y.get("reference") or []),
                 sizing=dict(y.get("sizing") or {}), path=d)
+    sizes = sizes or (_TRIAL.get(name) if Path(cells_dir) == CELLS_DIR else None)
     if sizes:
+        unknown = set(sizes) - set(cell.sizes)
+        if unknown:
+            _err(ypath, f"no size(s) {sorted(unknown)} to set")
         cell.sizes.update(sizes)
     _check_reference(cell, ypath)
     _check_sizing(cell, ypath)
@@ -149,7 +162,8 @@ def _check_reference(cell, ypath):
 
 
 def _check_sizing(cell, ypath):
-    """sizing: weights of the cost terms and, for each size the loop may move, [low, high, step]."""
+    """sizing: weights of the cost terms, for each size the loop may move [low, high, step], and the
+    sizes the loop starts from (start: the hand-written ones, so that a rerun retraces the same path)."""
     if not cell.sizing:
         return
     if not cell.reference:
@@ -167,8 +181,14 @@ def _check_sizing(cell, ypath):
         if not (isinstance(v, list) and len(v) == 3 and all(isinstance(x, (int, float)) for x in v)
                 and v[0] <= cell.sizes[k] <= v[1] and v[2] > 0):
             _err(ypath, f"sizing bound {k}: [low, high, step] with low <= {cell.sizes[k]} <= high and step > 0")
-    if set(cell.sizing) - {"weights", "bounds"}:
-        _err(ypath, f"unknown sizing key(s) {sorted(set(cell.sizing) - {'weights', 'bounds'})}")
+        if k.startswith("nf") and not all(float(x).is_integer() for x in v):
+            _err(ypath, f"sizing bound {k}: a finger count moves in whole numbers")
+    start = cell.sizing.get("start")
+    if not isinstance(start, dict) or set(start) != set(cell.sizes) \
+            or any(k in b and not b[k][0] <= v <= b[k][1] for k, v in start.items()):
+        _err(ypath, "sizing start must give every size, within its bounds")
+    if set(cell.sizing) - {"weights", "bounds", "start"}:
+        _err(ypath, f"unknown sizing key(s) {sorted(set(cell.sizing) - {'weights', 'bounds', 'start'})}")
 
 
 DEV_RE = re.compile(r"^(M\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*)$", re.I)

@@ -23,7 +23,10 @@ def run_py(code, env=None):
                                         ("kl_badpins", "uses 'B', which is not an input pin"),
                                         ("kl_badtie", "a tie cell has no inputs"),
                                         ("kl_badsites", "needs 'sites'"),
-                                        ("kl_baddc", "dc limits are ['c_min_fF', 'i_max_nA']")])
+                                        ("kl_baddc", "dc limits are ['c_min_fF', 'i_max_nA']"),
+                                        ("kl_badsizing", "sizing weights must give a number"),
+                                        ("kl_badbound", "sizing bound wn: [low, high, step] with low <= 0.56"),
+                                        ("kl_badref", "maps a pin onto 'Z', which is not a signal pin")])
 def test_malformed_cell_spec_one_line(cell, words):
     rc, err = run_py(f"from kataloop import spec; spec.load_cell({cell!r}, cells_dir={str(CASES / 'cells')!r})")
     assert rc == 2
