@@ -53,6 +53,7 @@ class Cell:
     dc: dict = field(default_factory=dict)      # limits of the DC test (tie, decap; kataloop.dc)
     reference: list = field(default_factory=list)   # [{cell: kit cell, pins: {kit pin: our pin}}] (compare, size)
     sizing: dict = field(default_factory=dict)  # {weights: {delay, energy, area}, bounds: {size: [lo, hi, step]}}
+    targets: dict = field(default_factory=dict)  # {area|tpd|trans|energy: most ours / reference} (UNMET.md)
     ports: list = field(default_factory=list)   # .subckt port order
     devices: list = field(default_factory=list)
     path: Path = None
@@ -109,7 +110,7 @@ def load_cell(name, cells_dir=CELLS_DIR, sizes=None):
                 pins=dict(pins), function={k: str(v) for k, v in (y.get("function") or {}).items()},
                 sizes=dict(y.get("sizes") or {}), dual_rail=dict(y.get("dual_rail") or {}),
                 dc=dict(y.get("dc") or {}), reference=list(y.get("reference") or []),
-                sizing=dict(y.get("sizing") or {}), path=d)
+                sizing=dict(y.get("sizing") or {}), targets=dict(y.get("targets") or {}), path=d)
     sizes = sizes or (_TRIAL.get(name) if Path(cells_dir) == CELLS_DIR else None)
     if sizes:
         unknown = set(sizes) - set(cell.sizes)
@@ -142,6 +143,7 @@ def load_cell(name, cells_dir=CELLS_DIR, sizes=None):
 
 
 WEIGHTS = ("delay", "energy", "area")
+TARGETS = ("area", "tpd", "trans", "energy")     # figures of the kit-comparison bench (kataloop.compare)
 
 
 def _check_reference(cell, ypath):
@@ -159,6 +161,9 @@ def _check_reference(cell, ypath):
         outs |= {v for v in r["pins"].values() if v in cell.outputs}
     if cell.reference and outs != set(cell.outputs):
         _err(ypath, f"the references give outputs {sorted(outs)}, not {sorted(cell.outputs)}")
+    if cell.targets and (not cell.reference or not set(cell.targets) <= set(TARGETS)
+                         or any(not isinstance(v, (int, float)) or v <= 0 for v in cell.targets.values())):
+        _err(ypath, f"targets map some of {', '.join(TARGETS)} to a ratio > 0 over the reference")
 
 
 def _check_sizing(cell, ypath):
