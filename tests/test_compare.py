@@ -1,0 +1,179 @@
+"""Kit comparison (kataloop/compare.py, make compare): the kit extraction of sg13g2_inv_1 has the kit CDL's
+devices and bulks; for the single-input cells the bench's worst tpd and transition lie within 3 % of the
+committed Liberty tables interpolated at the bench's (slew, load) -- an independent check of the bench
+against the characteriser, which a doubled or a swapped figure fails; the committed reports/compare.md is
+reproduced within 1 % by a fresh run (kl_inv_1, and kl_dxor2_1 for the dual-rail walk and the kit pair);
+halving the time step moves no figure by more than 0.5 %; a window too short to settle and an unknown kit
+cell each stop with one error line."""
+import copy
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from kataloop import char, compare, liberty, paths, pex, sim, spec, tools
+from kataloop.template import ROOT, load
+
+CASES = Path(__file__).parent / "cases"
+LOGIC = compare.logic_cells()
+SINGLE = [c for c in LOGIC if len(spec.load_cell(c).inputs) == 1]
+SLEW, LOADS, CORNERS = compare.bench()
+LIB_TOL = 0.03
+REPORT_TOL = 0.01
+
+
+def extracted(name, run_dir):
+    """The cell's extraction: kataloop.pex output, made here if the build has none yet."""
+    p = paths.pex(name)
+    if not p.exists():
+        p, _ = pex.extract(name, run_dir / "pex")
+    return p
+
+
+def area(name, run_dir):
+    extracted(name, run_dir)            # the layout is there when the extraction is
+    return char.area(name)
+
+
+# ---------------------------------------------------------------- (a) the kit extraction
+
+def test_kit_inv_1_extraction(run_dir):
+    """A fresh extraction of sg13g2_inv_1 (cut from the kit GDS, Magic alone): the kit CDL's devices
+    (one nMOS 0.74 um, one pMOS 1.12 um), bulks VDD/VSS, ports the CDL's; a damaged copy is refused."""
+    net = compare.kit_netlist("sg13g2_inv_1", run_dir / "kit")
+    assert net.parent == run_dir / "kit" and (run_dir / "kit" / "sg13g2_inv_1.gds").exists()
+    text = net.read_text()
+    ports, devices, caps = pex.parse(text)
+    cdl = compare.kit_cell("sg13g2_inv_1")
+    assert sorted(ports) == sorted(cdl["ports"]) == ["A", "VDD", "VSS", "Y"]
+    got = sorted((d["model"], d["d"], d["g"], d["s"], d["b"]) for d in devices)
+    assert got == [("sg13_lv_nmos", "Y", "A", "VSS", "VSS"), ("sg13_lv_pmos", "Y", "A", "VDD", "VDD")]
+    assert compare._widths(text) == pytest.approx({"sg13_lv_nmos": 0.74, "sg13_lv_pmos": 1.12})
+    assert compare.kit_check("sg13g2_inv_1", text) == []
+    assert caps, "no parasitic capacitance extracted"
+    # damaged copies: a floating pMOS bulk, a device missing
+    bad_bulk = text.replace("VDD VDD sg13_lv_pmos", "VDD w_1# sg13_lv_pmos")
+    assert any("bulk is w_1#" in p for p in compare.kit_check("sg13g2_inv_1", bad_bulk))
+    no_nmos = "\n".join(l for l in text.splitlines() if "sg13_lv_nmos" not in l)
+    probs = compare.kit_check("sg13g2_inv_1", no_nmos)
+    assert any("1 devices extracted, the kit CDL has 2" in p for p in probs), probs
+    assert compare.kit_area("sg13g2_inv_1") == pytest.approx(1.44 * 3.78)
+
+
+# ---------------------------------------------------------------- (b) the bench against Liberty
+
+def liberty_problems(name, corner, figures):
+    """The bench's worst tpd and trans of our cell (figures: {load: {"ours": {...}}}) against the committed
+    Liberty of `corner`, interpolated at (slew, load), max of rise and fall: problems beyond 3 %."""
+    lib = liberty.parse(paths.VIEWS / f"{load().library}_{sim.Corner(corner).liberty}.lib")
+    cell = spec.load_cell(name)
+    (pin,), (out,) = cell.inputs, cell.outputs
+    t = liberty.arc_tables(lib, name, pin, out)
+    probs = []
+    for ld, f in figures.items():
+        want = {"tpd": max(liberty.interpolate(*t[k], SLEW, ld) for k in ("cell_rise", "cell_fall")),
+                "trans": max(liberty.interpolate(*t[k], SLEW, ld) for k in ("rise_transition", "fall_transition"))}
+        for k, w in want.items():
+            got = f["ours"][k] * 1e9
+            if abs(got - w) > LIB_TOL * w:
+                probs.append(f"{name} {corner} {ld} pF {k}: bench {got * 1e3:.2f} ps, Liberty {w * 1e3:.2f} ps")
+    return probs
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("name", SINGLE)
+def test_bench_agrees_with_liberty(name, corner, run_dir, record_property):
+    cell = spec.load_cell(name)
+    res = compare.measure(cell, extracted(name, run_dir), area(name, run_dir), run_dir, [corner])
+    figs = res["corners"][corner]
+    assert set(figs) == set(LOADS)
+    probs = liberty_problems(name, corner, figs)
+    assert probs == [], probs
+    # damaged copies of the bench's figures fail the same check
+    doubled = copy.deepcopy(figs)
+    doubled[LOADS[0]]["ours"]["tpd"] *= 2
+    swapped = copy.deepcopy(figs)
+    for f in swapped.values():
+        f["ours"]["tpd"], f["ours"]["trans"] = f["ours"]["trans"], f["ours"]["tpd"]
+    caught = liberty_problems(name, corner, doubled)
+    assert len(caught) == 1 and "tpd" in caught[0], caught
+    assert liberty_problems(name, corner, swapped), "tpd and trans swapped, not caught"
+    if name == SINGLE[0] and corner == CORNERS[0]:
+        record_property("caught", f"compare tpd doubled -> Liberty check: {caught[0]}")
+
+
+# ---------------------------------------------------------------- (c) the committed report
+
+@pytest.mark.parametrize("name", ["kl_inv_1", "kl_dxor2_1"])
+def test_report_reproduced(name, run_dir):
+    committed = compare.read_report((ROOT / "reports" / "compare.md").read_text())
+    assert set(committed) == set(LOGIC), "reports/compare.md is not of every logic cell (make compare)"
+    res = compare.measure(spec.load_cell(name), extracted(name, run_dir), area(name, run_dir), run_dir)
+    fresh = compare.read_report(compare.report({name: res}, SLEW, LOADS, CORNERS))[name]
+    assert set(fresh) == set(committed[name])
+    bad = [f"{k}: committed {committed[name][k]}, fresh {v}" for k, v in fresh.items()
+           if any(abs(a - b) > REPORT_TOL * abs(a) for a, b in zip(committed[name][k], v))]
+    assert bad == [], bad
+
+
+# ---------------------------------------------------------------- the bench itself
+
+def test_walk_takes_every_edge_once():
+    assert compare.walk(1) == [(0,), (1,), (0,)]
+    assert compare.walk(2) == [(0, 0), (1, 0), (1, 1), (0, 1), (0, 0), (0, 1), (1, 1), (1, 0), (0, 0)]
+    for n in (1, 2, 3, 4):
+        w = compare.walk(n)
+        edges = list(zip(w, w[1:]))
+        assert w[0] == w[-1] == (0,) * n
+        assert all(sum(x != y for x, y in zip(a, b)) == 1 for a, b in edges)
+        assert len(edges) == len(set(edges)) == n * 2 ** n
+
+
+def test_dual_rail_pairs_switch_together():
+    cell = spec.load_cell("kl_dxor2_1")
+    grps = compare.groups(cell)
+    assert grps == [["A", "AN"], ["B", "BN"]]
+    for st in compare.walk(len(grps)):
+        v = compare.pin_values(grps, st)
+        assert v["A"] != v["AN"] and v["B"] != v["BN"]
+
+
+@pytest.mark.parametrize("name", ["kl_inv_1", "kl_buf_4"])
+def test_halving_the_step(name, run_dir):
+    """kl_buf_4 (and its kit cell) switch fastest of all: the step matters most there."""
+    change, where = compare.step_check(spec.load_cell(name), extracted(name, run_dir), area(name, run_dir), run_dir)
+    print(f"{name}: halving the step changes a figure by {change * 100:.3f} % at most ({where})")
+    assert change <= 0.005, where
+
+
+def test_short_window_is_caught(run_dir, monkeypatch):
+    monkeypatch.setattr(compare, "WINDOW_BASE", 0.1e-9)
+    monkeypatch.setattr(compare, "WINDOW_PER_PF", 0.0)
+    with pytest.raises(tools.KitError) as e:
+        compare.measure(spec.load_cell("kl_inv_1"), extracted("kl_inv_1", run_dir), 1.0, run_dir, ["slow"])
+    assert "not settled" in e.value.msg, e.value.msg
+
+
+# ---------------------------------------------------------------- (d) bad input
+
+def run_py(code):
+    r = subprocess.run([sys.executable, "-c", code], cwd=ROOT, env=dict(os.environ), capture_output=True, text=True)
+    return r.returncode, r.stderr.strip().splitlines()
+
+
+def test_unknown_kit_cell_one_line(run_dir):
+    """A reference to a cell the kit does not have: one error line, exit 2, nothing written."""
+    net = extracted("kl_inv_1", run_dir)
+    out = run_dir / "bench"
+    rc, err = run_py("from kataloop import compare, spec\n"
+                     f"c = spec.load_cell('kl_badref', cells_dir={str(CASES / 'cells')!r})\n"
+                     f"compare.measure(c, {str(net)!r}, 4.84, {str(out)!r})")
+    assert rc == 2
+    assert err == ["kataloop: error: unknown kit cell 'sg13g2_nosuch_1': not in "
+                   f"{tools.pdk() / 'libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl'}"], err
+    assert not out.exists()
+    rc, err = run_py("from kataloop import compare; compare.kit_netlist('sg13g2_nosuch_1')")
+    assert rc == 2 and len(err) == 1 and "unknown kit cell 'sg13g2_nosuch_1'" in err[0], err
+    assert not (paths.BUILD / "kit" / "sg13g2_nosuch_1").exists()

@@ -80,6 +80,8 @@ decaps take Magic's multi-finger device (`nf`) whole.  CDL carries them as `w` p
   taken from elsewhere (none yet).
 - `UNMET.md`: what is not done, by the brief's items (each keyed in `tests/cases/brief_items.yaml`)
   and by figures not met.
+- `reports/compare.md`: each logic cell beside its kit reference (`make compare`), committed as the
+  figures the sizing loop starts from.
 - `build/` (never committed): GDS, extractions, check runs, the routed block.
 
 ## The stages (one module each, one make target each)
@@ -95,6 +97,7 @@ decaps take Magic's multi-finger device (`nf`) whole.  CDL carries them as `w` p
 | `liberty`, `char` | `char.py`, `liberty.py` | 7x7 NLDM delay, transition and internal power, leakage, pin capacitance; `char` regenerates and compares with `views/` |
 | `lef`, `lef-check` | `lef.py` | LEF with `kl_site`, pins from the labelled pin shapes, OBS for the rest |
 | `verilog` | `verilog.py` | Verilog models whose delays come from the typical Liberty |
+| `compare` | `compare.py` | each logic cell beside its kit reference(s) (`cell.yaml` `reference`; the kit cells cut from the kit GDS and extracted alone with Magic as ours are) on one bench, one ngspice run per cell and corner: worst tpd and 20-80 % transition, energy per event and area, ours / kit, in the committed `reports/compare.md` (bench conditions: template `compare`) |
 | `kitxor`, `damage` | `kitxor.py`, `damage.py` | no cell equals a kit cell (XOR of Activ, GatPoly, Metal1); damaged copies of every cell are caught (a spacing cut below M1.b, Act.b or NW.b, a node's only contact removed, two pins swapped, an inner node cut) |
 | `block`, `block-kit` | `block.py`, `block/` | OpenROAD-flow-scripts places and routes `kl_parity4` (a dual-rail parity of four pairs, hand-mapped so that it uses every cell: buffers, inverters, ties, the EOR; row ends, taps, decaps and fills from the platform) on this library and on `sg13g2_stdcell`; the merged GDS passes `run_drc.py` and `run_lvs.py` |
 
