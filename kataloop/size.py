@@ -11,10 +11,13 @@ Every candidate is laid out (kataloop.layout), extracted (kataloop.pex) and simu
 in a run folder of its own, build/size/<cell>/<sizes>/, by a process of its own (KL_JOBS at once); no
 estimate stands in for a layout.  A candidate that cannot be laid out costs infinity.
 
-The search: from cell.yaml's sizing start, each step tries every sized parameter one bound step up and
-one down, plus the template's sizing.paired_moves moves of two parameters at once (drawn by a
-random.Random seeded with sizing.seed), and accepts the cheapest candidate if it beats the current
-point; it stops when none does or after sizing.max_steps accepted steps.  Ties break on the sizes, so
+The search: from cell.yaml's sizing start, each step tries every sized parameter `reach` bound steps up
+and down, all of them up and all down together, plus the template's sizing.paired_moves moves of two
+parameters at once (drawn by a random.Random seeded with sizing.seed), and accepts the cheapest candidate
+if it beats the current point.  When none does, the next reach of the template's sizing.reach (coarse
+strides first, then single bound steps) takes over; the search ends after the last reach or after
+sizing.max_steps accepted steps.  A layout change (a column more, a route of its own) makes the cost
+rough in the widths, so the strides and the moves of all sizes together step over small bumps.  Ties break on the sizes, so
 two runs give the same sizes.  A line per accepted step while it runs; at the end the chosen sizes go
 into cell.yaml (its `sizes:` line) and the trajectory into reports/size/<cell>.md.
 """
@@ -119,14 +122,15 @@ def score(cell, rec):
 
 # ---------------------------------------------------------------- the search
 
-def moves(cell, cur, rnd):
-    """Candidates around `cur`: every bounded size one step up and down, then the paired moves."""
+def moves(cell, cur, rnd, reach=1):
+    """Candidates around `cur`: every bounded size `reach` bound steps up and down, all of them up and
+    all down together, then the paired moves (two sizes at once, drawn by rnd)."""
     b = cell.sizing["bounds"]
     out = []
 
     def moved(base, k, sign):
         lo, hi, step = b[k]
-        v = _snap(k, min(hi, max(lo, base[k] + sign * step)))
+        v = _snap(k, min(hi, max(lo, base[k] + sign * reach * step)))
         return None if abs(v - base[k]) < EPS else {**base, k: v}
 
     for k in sorted(b):
@@ -134,6 +138,12 @@ def moves(cell, cur, rnd):
             m = moved(cur, k, sign)
             if m:
                 out.append(m)
+    for sign in (1, -1):
+        m = dict(cur)
+        for k in sorted(b):
+            m = moved(m, k, sign) or m
+        if m != cur:
+            out.append(m)
     keys = sorted(b)
     for _ in range(load().sizing.paired_moves):
         if len(keys) < 2:
@@ -179,18 +189,22 @@ def run(name, pool, log=print):
         tools.fail(f"{name}: the start sizes cannot be evaluated: {cur['error']}")
     traj = [{"step": 0, "move": "start", **_row(cur)}]
     log(f"size {name} step 0: {_line(cur)}")
-    for step in range(1, t.max_steps + 1):
-        cands = get(moves(cell, cur["sizes"], rnd))
-        best = min(cands, key=lambda r: (r["cost"], tag(r["sizes"])))
-        if not best["cost"] < cur["cost"] - 1e-6:
-            log(f"size {name}: no move lowers the cost after step {step - 1} "
-                f"({len(cands)} candidates tried, {len(cache)} evaluated in all)")
+    step = 0
+    for reach in t.reach:                   # coarse strides first, then the bound steps themselves
+        while step < t.max_steps:
+            cands = get(moves(cell, cur["sizes"], rnd, reach))
+            best = min(cands, key=lambda r: (r["cost"], tag(r["sizes"])))
+            if not best["cost"] < cur["cost"] - 1e-6:
+                log(f"size {name}: no move of {reach} step(s) lowers the cost after step {step} "
+                    f"({len(cands)} candidates tried, {len(cache)} evaluated in all)")
+                break
+            step += 1
+            traj.append({"step": step, "move": _describe(cur["sizes"], best["sizes"]), **_row(best)})
+            log(f"size {name} step {step}: {_describe(cur['sizes'], best['sizes'])}: {_line(best)}")
+            cur = best
+        else:
+            log(f"size {name}: stopped at the step limit ({t.max_steps})")
             break
-        traj.append({"step": step, "move": _describe(cur["sizes"], best["sizes"]), **_row(best)})
-        log(f"size {name} step {step}: {_describe(cur['sizes'], best['sizes'])}: {_line(best)}")
-        cur = best
-    else:
-        log(f"size {name}: stopped at the step limit ({t.max_steps})")
     return traj, cur, len(cache)
 
 

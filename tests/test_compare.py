@@ -2,7 +2,7 @@
 devices and bulks; for the single-input cells the bench's worst tpd and transition lie within 3 % of the
 committed Liberty tables interpolated at the bench's (slew, load) -- an independent check of the bench
 against the characteriser, which a doubled or a swapped figure fails; the committed reports/compare.md is
-reproduced within 1 % by a fresh run (kl_inv_1, and kl_dxor2_1 for the dual-rail walk and the kit pair);
+reproduced within 1 % by a fresh run of every cell;
 halving the time step moves no figure by more than 0.5 %; a window too short to settle and an unknown kit
 cell each stop with one error line."""
 import copy
@@ -106,7 +106,7 @@ def test_bench_agrees_with_liberty(name, corner, run_dir, record_property):
 
 # ---------------------------------------------------------------- (c) the committed report
 
-@pytest.mark.parametrize("name", ["kl_inv_1", "kl_dxor2_1"])
+@pytest.mark.parametrize("name", LOGIC)
 def test_report_reproduced(name, run_dir):
     committed = compare.read_report((ROOT / "reports" / "compare.md").read_text())
     assert set(committed) == set(LOGIC), "reports/compare.md is not of every logic cell (make compare)"

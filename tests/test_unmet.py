@@ -1,14 +1,17 @@
 """UNMET.md holds every item of the brief that is not built (tests/cases/brief_items.yaml says how each
 is recognised as built), by its key in the first column of the 'Not built' table, and no row for an
-item that is built; every cell the brief names has either its folder under cells/ or its row.  The
-check itself is tried on made-up cases: a missing row, a stale row and an unknown key must each fail."""
+item that is built; every cell the brief names has either its folder under cells/ or its row.  Its
+'Figures not met' table has a row '<cell> <figure>' for exactly the cell.yaml targets that the committed
+reports/compare.md (reproduced by tests/test_compare.py) does not meet at some corner and load, with the
+measured worst ratio in it.  The checks themselves are tried on made-up cases: a missing row, a stale
+row and an unknown key must each fail, and a figure at its target passes where one just past it fails."""
 import re
 from pathlib import Path
 
 import pytest
 import yaml
 
-from kataloop import spec
+from kataloop import compare, spec
 from kataloop.template import ROOT
 
 ITEMS = yaml.safe_load((Path(__file__).parent / "cases" / "brief_items.yaml").read_text())
@@ -86,3 +89,59 @@ def test_check_catches(damage):
     p = problems(bad, ITEMS)
     print(p)
     assert any(want in x for x in p), p
+
+
+# ---------------------------------------------------------------- figures not met
+
+def worst(report, name, figure):
+    """The worst ratio ours / kit of a figure in a reports/compare.md table (area: its one column)."""
+    row = report[name]
+    return max(v[0] for k, v in row.items() if k == figure or k.endswith(f" {figure}"))
+
+
+def unmet_figures(report, cells=None):
+    """{'<cell> <figure>': (worst ratio, target)} for every target not met."""
+    out = {}
+    for n in cells or spec.names():
+        c = spec.load_cell(n)
+        for fig, target in c.targets.items():
+            m = worst(report, n, fig)
+            if m > target:
+                out[f"{n} {fig}"] = (m, target)
+    return out
+
+
+def figure_problems(unmet_text, report):
+    rows_ = {}
+    part = unmet_text.split("## Figures not met", 1)[1].split("\n## ", 1)[0]
+    for line in part.splitlines():
+        cells = [c.strip() for c in line.strip().strip("|").split("|")]
+        if line.startswith("|") and cells[0] != "what" and not set(cells[0]) <= set("-"):
+            rows_[cells[0]] = cells
+    want = unmet_figures(report)
+    out = [f"'{k}' is met or not a target, but has a row" for k in rows_ if k not in want]
+    for k, (m, t) in want.items():
+        if k not in rows_:
+            out.append(f"{k}: {m:.3f}x against {t:g}x is not met and has no row")
+        elif f"{m:.3f}x" not in rows_[k][1] or f"{t:g}x" not in rows_[k][2]:
+            out.append(f"{k}: the row does not say {m:.3f}x measured, {t:g}x target")
+    return out
+
+
+def committed_report():
+    return compare.read_report((ROOT / "reports" / "compare.md").read_text())
+
+
+def test_figures_not_met_are_listed():
+    p = figure_problems((ROOT / "UNMET.md").read_text(), committed_report())
+    assert p == [], "\n".join(p)
+
+
+def test_figure_at_its_target_passes_and_just_past_fails():
+    rep = committed_report()
+    name = next(n for n in spec.names() if "area" in spec.load_cell(n).targets)
+    target = spec.load_cell(name).targets["area"]
+    key = next(k for k in rep[name] if k == "area")
+    for ratio, unmet in ((target, False), (target * 1.001, True), (target * 0.999, False)):
+        rep[name][key] = (ratio,) + rep[name][key][1:]
+        assert (f"{name} area" in unmet_figures(rep, [name])) == unmet, ratio

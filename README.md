@@ -69,7 +69,8 @@ decaps take Magic's multi-finger device (`nf`) whole.  CDL carries them as `w` p
 
 - `template/kl_template.yaml`: every shared number (site `kl_site` 0.48 x 3.36, rails, tracks,
   NWell and pSD edges, device bands, row ends, decap and tap policy, router settings, corners).
-- `cells/<name>/cell.yaml` (kind, pins, function, sizes, the DC test's limits) and
+- `cells/<name>/cell.yaml` (kind, pins, function, sizes, the DC test's limits; for a logic cell its kit
+  `reference`, its `targets` beside it and its `sizing` weights, bounds and start) and
   `cells/<name>/schematic.sp` (the circuit):
   the only hand-written part of a cell.  CDL (M-prefixed, for KLayout LVS) and SPICE (X-prefixed)
   are made from the schematic by `kataloop/netlist.py`.
@@ -80,8 +81,8 @@ decaps take Magic's multi-finger device (`nf`) whole.  CDL carries them as `w` p
   taken from elsewhere (none yet).
 - `UNMET.md`: what is not done, by the brief's items (each keyed in `tests/cases/brief_items.yaml`)
   and by figures not met.
-- `reports/compare.md`: each logic cell beside its kit reference (`make compare`), committed as the
-  figures the sizing loop starts from.
+- `reports/compare.md`: each logic cell beside its kit reference (`make compare`), on the cells as
+  committed; `reports/size/<cell>.md`: the sizing loop's path for each logic cell (`make size`).
 - `build/` (never committed): GDS, extractions, check runs, the routed block.
 
 ## The stages (one module each, one make target each)
@@ -98,6 +99,7 @@ decaps take Magic's multi-finger device (`nf`) whole.  CDL carries them as `w` p
 | `lef`, `lef-check` | `lef.py` | LEF with `kl_site`, pins from the labelled pin shapes, OBS for the rest |
 | `verilog` | `verilog.py` | Verilog models whose delays come from the typical Liberty |
 | `compare` | `compare.py` | each logic cell beside its kit reference(s) (`cell.yaml` `reference`; the kit cells cut from the kit GDS and extracted alone with Magic as ours are) on one bench, one ngspice run per cell and corner: worst tpd and 20-80 % transition, energy per event and area, ours / kit, in the committed `reports/compare.md` (bench conditions: template `compare`) |
+| `size` | `size.py` | the sizing loop: from each logic cell's `sizing.start`, widths (and finger counts, where a spec bounds them) are moved against cost = w_delay x delay + w_energy x energy + w_area x area, each term the cell over its kit reference on the `compare` bench (delay and energy: the worst ratio over typ/slow and both loads); every candidate is laid out, extracted and simulated in a folder of its own (`KL_JOBS` at once); strides of two bound steps, then single steps, all sizes together and seeded paired moves; a line per accepted step; the result goes into `cell.yaml` `sizes` and `reports/size/<cell>.md`, then `make library` |
 | `kitxor`, `damage` | `kitxor.py`, `damage.py` | no cell equals a kit cell (XOR of Activ, GatPoly, Metal1); damaged copies of every cell are caught (a spacing cut below M1.b, Act.b or NW.b, a node's only contact removed, two pins swapped, an inner node cut) |
 | `block`, `block-kit` | `block.py`, `block/` | OpenROAD-flow-scripts places and routes `kl_parity4` (a dual-rail parity of four pairs, hand-mapped so that it uses every cell: buffers, inverters, ties, the EOR; row ends, taps, decaps and fills from the platform) on this library and on `sg13g2_stdcell`; the merged GDS passes `run_drc.py` and `run_lvs.py` |
 

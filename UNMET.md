@@ -14,7 +14,6 @@ key), and a row whose item is built must go.
 | kl_dxor4_1 | the extended 8-in/2-out EOR | kl_dxor2_1, the EOR it is made of | the cell through every gate | 11 |
 | kl_dpsel_1 | the final pair selector | nothing of the cell | the cell through every gate | 10 |
 | kl_dcmp_1 | the 1-bit comparator giving GT/LE and GE/LT | nothing of the cell | the cell through every gate | 10 |
-| sizing_loop | widths iterated against a weighted delay, power and area cost at tt and ss | layout, extraction and characterisation stages a loop can call; every width is set by hand | the loop (`make size`) and cells sized by it | 6 |
 | cmp16_proof | the 16-bit comparator tree with its error-check chain, by Yosys and OpenROAD on this library and on sg13g2_stdcell alone: area, worst delay, power | kl_parity4, a hand-netlisted dual-rail block routed on both libraries | the comparator (needs isel, the 1-bit comparator, the extended EOR) and its side-by-side report | 8, 9, 10, 11 |
 | cmp64_target | the 64-bit comparator from a make target | nothing | the make target | after cmp16_proof |
 | invalid_pair_test | gate-level test that (X,Y,S1,S1b,S2,S2b)=(0,1,0,0,0,1) makes isel give (1,0) and the parallel EOR flag it | nothing | the test on the library's Verilog models and on the extractions | 9 |
