@@ -193,13 +193,22 @@ class Builder:
             if not nodes:
                 raise LayoutError(f"strap of {net} at x={x} meets no routing row")
             self.terminals[net].append(Terminal(net, nodes=nodes))
-        # gate lines and gate-contact options
+        # gate lines and gate-contact options; gate lines of one net through both bands in neighbouring
+        # gate slots (the fingers of one device) are joined by a poly bar across the gap between the
+        # bands, on the gate row nearest its middle, and take one gate contact between them
+        mid = (n_top + p_bot) / 2
+        bar_y = min(self.rows_g, key=lambda y: (abs(y - mid), y))
+        runs = []                       # [[(gx, line)], net]
         for g, n, p in self.pl.slots:
             gx = slot_x(g)
             if n is not None and p is not None and n.gate == p.gate:
                 line = Box(gx - GATE_HALF, span[("n", g)][0] - ENDCAP, gx + GATE_HALF, span[("p", g)][1] + ENDCAP)
                 cl.add("GatPoly", line, n.gate)
-                self.terminals[n.gate].append(Terminal(n.gate, options=self.options(gx, None, line)))
+                if runs and runs[-1][1] == n.gate and runs[-1][2] == g - 2:
+                    runs[-1][0].append((gx, line))
+                    runs[-1][2] = g
+                else:
+                    runs.append([[(gx, line)], n.gate, g])
                 continue
             for row, f in (("n", n), ("p", p)):
                 if f is None:
@@ -209,6 +218,13 @@ class Builder:
                 cl.add("GatPoly", line, f.gate)
                 edge = yt if row == "n" else yb
                 self.terminals[f.gate].append(Terminal(f.gate, options=self.options(gx, edge, line)))
+        for lines, net, _ in runs:
+            bar = ()
+            if len(lines) > 1:
+                bar = (Box(lines[0][0] - GATE_HALF, bar_y - GATE_HALF, lines[-1][0] + GATE_HALF, bar_y + GATE_HALF),)
+                cl.add("GatPoly", bar[0], net)
+            self.terminals[net].append(Terminal(net, options=[o for gx, line in lines
+                                                              for o in self.options(gx, None, line, bar)]))
         cols = {slot_x(i) for i in range(self.pl.n_slots + 1)}
         cols |= {slot_x(g) + o for g, _, _ in self.pl.slots for o in OFFSETS}
         w = cl.width
@@ -222,10 +238,11 @@ class Builder:
             metal2_vertical=bool(T.router.metal2_vertical))
         return self
 
-    def options(self, gx, edge, line):
+    def options(self, gx, edge, line, bar=()):
         """Ways to contact a gate at x=gx: a poly pad on any gate row, centred or offset, with a
         vertical or horizontal Metal1 pad.  edge: the Activ edge the poly leaves from (None for a
-        gate line shared by both bands, which passes every row)."""
+        gate line shared by both bands, which passes every row); bar: the poly bar the line is
+        joined to its neighbours by, which the pad may touch."""
         out = []
         for y in self.rows_g:
             for o in OFFSETS:
@@ -238,7 +255,7 @@ class Builder:
                 if edge is not None:
                     poly.append(("PO", Box(gx - GATE_HALF, min(edge, y), gx + GATE_HALF, max(edge, y))))
                 for form, (mw, mh), cost in (("v", (160, 260), 0), ("h", (260, 160), 10)):
-                    out.append(Option(node=(px, y), cost=cost + (20 if o else 0), ignore=(line,),
+                    out.append(Option(node=(px, y), cost=cost + (20 if o else 0), ignore=(line,) + tuple(bar),
                                       shapes=poly + [("CO", co), ("M1", centred(px, y, mw, mh))]))
         return out
 

@@ -1,17 +1,13 @@
 # kl_inv_1: sizing
 
-cost = 1 x delay + 0.5 x energy + 1 x area, each over sg13g2_inv_1 on the kit-comparison bench (input ramp 96.6 ps 20-80 %, loads 10 and 23.4 fF, corners typ and slow): delay the worst tpd ratio, energy the worst energy-per-event ratio over corners and loads.  `make size CELLS=kl_inv_1` (seed 1, 31 candidates laid out, extracted and simulated).
+cost = 1 x delay + 0.5 x energy + 1 x area, each over sg13g2_inv_1 on the kit-comparison bench (input ramp 96.6 ps 20-80 %, loads 10 and 23.4 fF, corners typ and slow): delay the worst tpd ratio, energy the worst energy-per-event ratio over corners and loads.  `make size CELLS=kl_inv_1` (seed 1, 28 candidates laid out, extracted and simulated).
 
 | step | move | wn | wp | cost | delay | energy | area |
 |---|---|---|---|---|---|---|---|
 | 0 | start | 0.56 | 0.86 | 2.5738 | 1.193 | 0.983 | 0.889 |
-| 1 | wp 0.86->0.91 | 0.56 | 0.91 | 2.5270 | 1.146 | 0.985 | 0.889 |
-| 2 | wp 0.91->0.96 | 0.56 | 0.96 | 2.4898 | 1.107 | 0.987 | 0.889 |
-| 3 | wn 0.56->0.61 | 0.61 | 0.96 | 2.4888 | 1.105 | 0.989 | 0.889 |
-| 4 | wp 0.96->1.01 | 0.61 | 1.01 | 2.4519 | 1.067 | 0.991 | 0.889 |
-| 5 | wn 0.61->0.66, wp 1.01->1.06 | 0.66 | 1.06 | 2.4220 | 1.035 | 0.996 | 0.889 |
-| 6 | wp 1.06->1.11 | 0.66 | 1.11 | 2.3912 | 1.004 | 0.997 | 0.889 |
-| 7 | wp 1.11->1.16 | 0.66 | 1.16 | 2.3841 | 0.996 | 0.999 | 0.889 |
+| 1 | wp 0.86->0.96 | 0.56 | 0.96 | 2.4898 | 1.107 | 0.987 | 0.889 |
+| 2 | wn 0.56->0.66, wp 0.96->1.06 | 0.66 | 1.06 | 2.4220 | 1.035 | 0.996 | 0.889 |
+| 3 | wp 1.06->1.16 | 0.66 | 1.16 | 2.3841 | 0.996 | 0.999 | 0.889 |
 
 Final, ours / sg13g2_inv_1: area 4.84 / 5.44 um2 (0.889).
 

@@ -1,15 +1,12 @@
 # kl_inv_2: sizing
 
-cost = 1 x delay + 0.5 x energy + 1 x area, each over sg13g2_inv_2 on the kit-comparison bench (input ramp 96.6 ps 20-80 %, loads 10 and 23.4 fF, corners typ and slow): delay the worst tpd ratio, energy the worst energy-per-event ratio over corners and loads.  `make size CELLS=kl_inv_2` (seed 1, 22 candidates laid out, extracted and simulated).
+cost = 1 x delay + 0.5 x energy + 1 x area, each over sg13g2_inv_2 on the kit-comparison bench (input ramp 96.6 ps 20-80 %, loads 10 and 23.4 fF, corners typ and slow): delay the worst tpd ratio, energy the worst energy-per-event ratio over corners and loads.  `make size CELLS=kl_inv_2` (seed 1, 21 candidates laid out, extracted and simulated).
 
 | step | move | wn | wp | cost | delay | energy | area |
 |---|---|---|---|---|---|---|---|
 | 0 | start | 0.56 | 0.86 | 2.5267 | 1.150 | 0.975 | 0.889 |
-| 1 | wp 0.86->0.91 | 0.56 | 0.91 | 2.4906 | 1.112 | 0.979 | 0.889 |
-| 2 | wn 0.56->0.61, wp 0.91->0.96 | 0.61 | 0.96 | 2.4636 | 1.082 | 0.985 | 0.889 |
-| 3 | wp 0.96->1.01 | 0.61 | 1.01 | 2.4324 | 1.051 | 0.986 | 0.889 |
-| 4 | wp 1.01->1.06 | 0.61 | 1.06 | 2.4204 | 1.037 | 0.989 | 0.889 |
-| 5 | wn 0.61->0.66 | 0.66 | 1.06 | 2.4159 | 1.029 | 0.996 | 0.889 |
+| 1 | wp 0.86->0.96 | 0.56 | 0.96 | 2.4694 | 1.090 | 0.981 | 0.889 |
+| 2 | wn 0.56->0.66, wp 0.96->1.06 | 0.66 | 1.06 | 2.4159 | 1.029 | 0.996 | 0.889 |
 
 Final, ours / sg13g2_inv_2: area 6.45 / 7.26 um2 (0.889).
 
