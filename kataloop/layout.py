@@ -229,7 +229,7 @@ class Builder:
         cols |= {slot_x(g) + o for g, _, _ in self.pl.slots for o in OFFSETS}
         w = cl.width
         self.problem = Problem(
-            cols=sorted(cols), rows1=rows1, rows2=ROWS2, pin_rows=PIN_ROWS, fixed=cl.shapes,
+            cols=sorted(cols), rows1=rows1, rows2=ROWS2, pin_rows=self.pin_rows(), fixed=cl.shapes,
             terminals={net: ts for net, ts in self.terminals.items() if net not in RAILS},
             pins=self.pin_nets,
             bounds={"M1": (90, w - 90), "M2": (105, w - 105), "V1": (110, w - 110),
@@ -237,6 +237,13 @@ class Builder:
             rails=(RAIL_HALF, H - RAIL_HALF), window=2 * SLOT,
             metal2_vertical=bool(T.router.metal2_vertical))
         return self
+
+    def pin_rows(self):
+        """The template's pin rows, and the gate rows as well when none of them lies between the bands
+        (the widest fingers leave one gate row there, which the input pins must then use)."""
+        if any(y in self.rows_g for y in PIN_ROWS):
+            return PIN_ROWS
+        return sorted(set(PIN_ROWS) | set(self.rows_g))
 
     def options(self, gx, edge, line, bar=()):
         """Ways to contact a gate at x=gx: a poly pad on any gate row, centred or offset, with a
