@@ -158,6 +158,7 @@ class Router:
 
     def __init__(self, pb):
         self.pb = pb
+        self.with_pins = True     # route the pin sites too (run(..., warm=False) sets it)
         self.nets = sorted((n for n, ts in pb.terminals.items() if len(ts) + (n in pb.pins) >= 2),
                            key=lambda n: (-len(pb.terminals[n]), n))
         self.cols = list(pb.cols)
@@ -327,17 +328,22 @@ class Router:
         g, prev, openq, done = {}, {}, [], set()
         for n, c in sources.items():
             g[n] = c
-            heapq.heappush(openq, (c + h(n), c, n))
+            heapq.heappush(openq, (c + h(n), c, n, False))
         while openq:
-            _, gc, n = heapq.heappop(openq)
-            if n in done:
-                continue
-            done.add(n)
-            if n in targets:
+            _, gc, n, final = heapq.heappop(openq)
+            if final:
                 path = [n]
                 while path[-1] in prev:
                     path.append(prev[path[-1]])
                 return path[::-1]
+            if n in done:
+                continue
+            done.add(n)
+            if n in targets:
+                # a target's own price (a gate contact, a pin site) is paid on arrival, also where the
+                # search starts on it (a node of the tree that is a pin site); the search goes on
+                # through it, as a dearer target may lie beyond
+                heapq.heappush(openq, (gc + targets[n][0], gc + targets[n][0], n, True))
             for m in self.neighbours(n):
                 if m in done or not lo <= m[1] <= hi:
                     continue
@@ -355,20 +361,20 @@ class Router:
                     d = abs(m[1] - n[1]) + abs(m[2] - n[2])
                     step = d * (COST[n[0]] if m[2] == n[2] or n[0] == "M1" else COST["M2v"])
                 step += self.price(em, net)
-                if m in targets:
-                    step += targets[m][0]
                 ng = gc + step
                 if ng < g.get(m, float("inf")):
                     g[m] = ng
                     prev[m] = n
-                    heapq.heappush(openq, (ng + h(m), ng, m))
+                    heapq.heappush(openq, (ng + h(m), ng, m, False))
         return None
 
     def route_net(self, net):
         """Route one net; returns the set of elements and steps it uses."""
         terms = list(enumerate(self.pb.terminals[net]))
         tlist = [self.targets(net, t, ti) for ti, t in terms]
-        pin = self.targets(net, "pin", None) if net in self.pb.pins else None
+        pin = self.targets(net, "pin", None) if net in self.pb.pins and self.with_pins else None
+        if pin is None and len(terms) < 2:
+            return set(), set()                 # a net of one terminal and a pin, before the pins
         if pin is not None:
             tlist.append(pin)
         for k, tg in enumerate(tlist):
@@ -414,17 +420,21 @@ class Router:
         return used, steps
 
     # -- all nets
-    def run(self, rounds, pres0=100.0, grow=1.3, pres_max=5000.0, hist_step=200.0):
+    def run(self, rounds, pres0=100.0, grow=1.3, pres_max=5000.0, hist_step=200.0, pins=True, warm=False):
+        """Negotiate for at most `rounds` rounds; True when no conflict is left.  pins: route the pin
+        sites too; warm: go on from the routes, occupancy and history of the last run."""
         self.ci = {x: i for i, x in enumerate(self.cols)}
         self.ri = {l: {y: j for j, y in enumerate(r)} for l, r in self.rows.items()}
         self.via_rows = set(self.pb.rows2)
+        self.with_pins = pins
         n = len(self.shapes)
-        self.cover = [dict() for _ in range(n)]
-        self.anyc = [0] * n
-        self.hist = [0.0] * n
+        if not warm:
+            self.cover = [dict() for _ in range(n)]
+            self.anyc = [0] * n
+            self.hist = [0.0] * n
+            self.routes = {}
+            self.hot = set()
         self.pres = pres0
-        self.routes = {}
-        self.hot = set()
         for r in range(rounds):
             # nets in conflict last round go first, then the rest, each group in a fixed order
             order = sorted(self.nets, key=lambda n: (n not in self.hot, self.nets.index(n)))
@@ -469,9 +479,19 @@ class Router:
 
 def route(pb, rounds, negotiation):
     """Route a Problem; return the routed Shapes (fixed shapes not included).  Raises Unroutable.
-    negotiation: {pres0, grow, pres_max, hist_step} (one of the template's router.negotiation)."""
+    negotiation: {pres0, grow, pres_max, hist_step} (one of the template's router.negotiation).
+
+    Two runs of at most `rounds` rounds each: the nets without their pin sites first, then, from
+    those routes and their history, with the pin sites.  A pin site keeps every Metal2 of the cell
+    away (the block's Via1 and Metal2 go there), so the pins are placed into settled wiring rather
+    than fought over from the start."""
     r = Router(pb)
-    if not r.run(rounds, **negotiation):
+    if pb.pins:
+        if not r.run(rounds, **negotiation, pins=False):
+            raise Unroutable(f"{len(r.bad)} elements still in conflict after {rounds} rounds (before the pins)")
+        if not r.run(rounds, **negotiation, pins=True, warm=True):
+            raise Unroutable(f"{len(r.bad)} elements still in conflict after {rounds} rounds")
+    elif not r.run(rounds, **negotiation):
         raise Unroutable(f"{len(r.bad)} elements still in conflict after {rounds} rounds")
     return r.result()
 
@@ -492,7 +512,7 @@ def _nets(shapes, layer):
     return sorted({n for _, n in shapes.items[layer] if n is not None})
 
 
-def finish(shapes, bounds, rounds=4):
+def finish(shapes, bounds, rounds=8):
     """Fill same-net gaps narrower than the spacing rule and grow islands below the minimum area,
     on Metal1 and Metal2.  Raises Unroutable when a fill would break a rule against another net."""
     for layer in ("M1", "M2"):
@@ -505,29 +525,58 @@ def finish(shapes, bounds, rounds=4):
             raise Unroutable(f"{layer}: gaps and islands not settled in {rounds} rounds")
 
 
+def _facing(ep):
+    """The stretch where the two edges of a spacing edge pair face each other (None: they do not)."""
+    e1, e2 = ep.first, ep.second
+    if e1.dx() == 0 and e2.dx() == 0:
+        lo = max(min(e1.p1.y, e1.p2.y), min(e2.p1.y, e2.p2.y))
+        hi = min(max(e1.p1.y, e1.p2.y), max(e2.p1.y, e2.p2.y))
+        return Box(min(e1.p1.x, e2.p1.x), lo, max(e1.p1.x, e2.p1.x), hi) if hi > lo and e1.p1.x != e2.p1.x else None
+    if e1.dy() == 0 and e2.dy() == 0:
+        lo = max(min(e1.p1.x, e1.p2.x), min(e2.p1.x, e2.p2.x))
+        hi = min(max(e1.p1.x, e1.p2.x), max(e2.p1.x, e2.p2.x))
+        return Box(lo, min(e1.p1.y, e2.p1.y), hi, max(e1.p1.y, e2.p1.y)) if hi > lo and e1.p1.y != e2.p1.y else None
+    return None
+
+
 def _fill_gaps(shapes, layer, w, bound):
-    fills = []
+    """Fill each same-net gap narrower than the spacing rule: with the gap's box made a wire wide at
+    least (about its middle, else flush with either side), else with the stretch where the two edges
+    face each other (which joins them without a neck); the first that is legal."""
+    gaps = []
     for net in _nets(shapes, layer):
         for ep in _region(shapes, layer, net).space_check(SPACE[layer]).each():
             bb = ep.bbox()                     # Euclidean checks cut edges off the grid
             x1, y1, x2, y2 = bb.left // 5 * 5, bb.bottom // 5 * 5, -(-bb.right // 5) * 5, -(-bb.top // 5) * 5
-            if x2 - x1 < w:
-                c = _snap((x1 + x2) / 2)
-                x1, x2 = min(x1, c - w // 2), max(x2, c + w // 2)
-            if y2 - y1 < w:
-                c = _snap((y1 + y2) / 2)
-                y1, y2 = min(y1, c - w // 2), max(y2, c + w // 2)
-            fills.append((Box(x1, y1, x2, y2), net))
-    for box, net in fills:
-        if not shapes.legal(layer, box, net, bound):
-            raise Unroutable(f"{layer} gap of {net} at {box} cannot be filled")
+            gaps.append(((x1, y1, x2, y2), _facing(ep), net))
+    for (x1, y1, x2, y2), face, net in gaps:
+        def spans(a, b):
+            if b - a >= w:
+                return [(a, b)]
+            c = _snap((a + b) / 2)
+            return [(min(a, c - w // 2), max(b, c + w // 2)), (a, a + w), (b - w, b)]
+        cands = [Box(xs[0], ys[0], xs[1], ys[1]) for xs in spans(x1, x2) for ys in spans(y1, y2)]
+        if face is not None:
+            cands.append(face)
+        box = next((b for b in cands if shapes.legal(layer, b, net, bound)
+                    and (min(b[2] - b[0], b[3] - b[1]) >= w or _no_neck(shapes, layer, net, b, w))), None)
+        if box is None:
+            raise Unroutable(f"{layer} gap of {net} at {Box(x1, y1, x2, y2)} cannot be filled")
         shapes.add(layer, box, net)
-    return len(fills)
+    return len(gaps)
+
+
+def _no_neck(shapes, layer, net, box, w):
+    """Does the net's shape with `box` added stay a wire wide or more near the box?"""
+    near = kdb.Box(box[0] - w, box[1] - w, box[2] + w, box[3] + w)
+    reg = (_region(shapes, layer, net) + kdb.Region(kdb.Box(*box))).merged()
+    return not any(ep.bbox().overlaps(near) or ep.bbox().touches(near) for ep in reg.width_check(w).each())
 
 
 def _grow_small(shapes, layer, bound):
-    """Stretch each island below MIN_AREA along one side, the first of right, left, up, down that
-    stays legal."""
+    """Grow each island below MIN_AREA: along one side, the first of right, left, up, down that stays
+    legal; else each side as far as it stays legal (and the corners between them), side after side,
+    until the area is reached."""
     n = 0
     for net in _nets(shapes, layer):
         if net in ("VDD", "VSS"):
@@ -538,24 +587,50 @@ def _grow_small(shapes, layer, bound):
                 continue
             bb = poly.bbox()
             reg = kdb.Region(poly)
-            for side in ("right", "left", "up", "down"):
+
+            def grow(side, need):
                 edge = {"right": kdb.Box(bb.right - 1, bb.bottom, bb.right, bb.top),
                         "left": kdb.Box(bb.left, bb.bottom, bb.left + 1, bb.top),
                         "up": kdb.Box(bb.left, bb.top - 1, bb.right, bb.top),
                         "down": kdb.Box(bb.left, bb.bottom, bb.right, bb.bottom + 1)}[side]
                 part = (reg & kdb.Region(edge)).bbox()
                 if side in ("right", "left"):
-                    d = -(-short // part.height() // 5) * 5
+                    d = -(-need // part.height() // 5) * 5
                     x = bb.right if side == "right" else bb.left - d
-                    box = Box(x, part.bottom, x + d, part.top)
-                else:
-                    d = -(-short // part.width() // 5) * 5
-                    y = bb.top if side == "up" else bb.bottom - d
-                    box = Box(part.left, y, part.right, y + d)
-                if shapes.legal(layer, box, net, bound):
-                    shapes.add(layer, box, net)
-                    n += 1
-                    break
-            else:
-                raise Unroutable(f"{layer} island of {net} at {bb} cannot reach the minimum area")
+                    return Box(x, part.bottom, x + d, part.top)
+                d = -(-need // part.width() // 5) * 5
+                y = bb.top if side == "up" else bb.bottom - d
+                return Box(part.left, y, part.right, y + d)
+
+            sides = ("right", "left", "up", "down")
+            add = next(([b] for b in (grow(s, short) for s in sides) if shapes.legal(layer, b, net, bound)), None)
+            if add is None:
+                add, left = [], short
+                for s in sides:
+                    lo, hi = 0, left            # the largest legal growth of this side, by bisection
+                    for _ in range(24):
+                        if hi - lo <= 25:
+                            break
+                        mid = (lo + hi) // 2
+                        lo, hi = (mid, hi) if shapes.legal(layer, grow(s, mid), net, bound) else (lo, mid)
+                    b = grow(s, lo) if lo > 0 else None
+                    add.append(b)
+                    if b is not None:
+                        left -= (b[2] - b[0]) * (b[3] - b[1])
+                r_, l_, u_, d_ = add
+                for sx in (r_, l_):
+                    for sy in (u_, d_):
+                        if left > 0 and sx is not None and sy is not None:
+                            b = Box(sx[0], sy[1], sx[2], sy[3])
+                            # only a corner that closes onto both strips along whole edges
+                            if (sx[1] == b[3] or sx[3] == b[1]) and (sy[0] == b[2] or sy[2] == b[0]) \
+                                    and shapes.legal(layer, b, net, bound):
+                                add.append(b)
+                                left -= (b[2] - b[0]) * (b[3] - b[1])
+                if left > 0:
+                    raise Unroutable(f"{layer} island of {net} at {bb} cannot reach the minimum area")
+                add = [b for b in add if b is not None]
+            for b in add:
+                shapes.add(layer, b, net)
+            n += 1
     return n

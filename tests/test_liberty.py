@@ -144,7 +144,10 @@ def test_liberty_structure():
                 pg = next(p for p in g["groups"] if p["type"] == "pin" and p["args"] == [pin])
                 assert 0 < float(pg["attrs"]["capacitance"]) < 0.05
     dx = spec.load_cell("kl_dxor2_1")
-    assert {a.sense for a in char.arcs(dx)} == {"positive_unate"} and len(char.arcs(dx)) == 8
+    # Z = A&!B | AN&!BN, ZN = A&!BN | AN&!B: each output rises with a select rail and falls with a data rail
+    assert {(a.pin, a.sense) for a in char.arcs(dx)} == {("A", "positive_unate"), ("AN", "positive_unate"),
+                                                         ("B", "negative_unate"), ("BN", "negative_unate")}
+    assert len(char.arcs(dx)) == 8
 
 
 DRIVE_TOL = 0.20      # drive N pulls N times the _1, within 20 %
