@@ -18,7 +18,8 @@ The bench (template `compare`).  Per (cell, corner) one ngspice run holds, for e
 cell and a copy of its reference cell(s), every output of both loaded with that load.  Each copy of our
 cell has its own VDD source; the reference cells of one copy share one (so the energies of a pair such
 as sg13g2_xor2_1 + sg13g2_xnor2_1 add).  Every MOS gets pre_layout=0 (sim.prepare_netlist).  Inputs are
-ideal PWL ramps of the template slew (20-80 %, so 0-100 % in slew / 0.6), one source per input of ours;
+ideal PWL ramps of the template slew (20-80 %, so 0-100 % in slew / 0.6), a source per input of ours in
+each copy of ours and of the reference;
 a dual-rail pair (cell.dual_rail inputs) switches both rails at once in opposite directions, and a
 reference input follows the waveform of our pin it maps to.
 
@@ -34,8 +35,9 @@ check of the characteriser):
   tpd     worst over events and switching outputs of input 50 % to the output's last 50 % crossing;
   trans   worst 20-80 % output transition (the last crossings of the window);
   energy  mean over events of the supply energy over the event's window minus the static power (the
-          mean supply power over the last tenth of the window) times the window; the load's charge is
-          included.
+          mean supply power over the last tenth of the window) times the window, plus VDD times the
+          charge the copy's inputs draw from their sources in the window (what a driver's supply gives
+          to the input pins, so a wider input costs energy); the load's charge is included.
 Settling is checked in every window: every output within SETTLE of VDD of its expected rail at 80 %
 of the window and at its end, and the supply energy of the last fifth of the window within SETTLE_E of
 the event's energy from the static power; otherwise one error line.
@@ -294,7 +296,7 @@ def walk(n):
 # ---------------------------------------------------------------- the bench
 
 def _nodes_ours(cell, j):
-    nodes = {p: f"in_{p.lower()}" for p in cell.inputs}
+    nodes = {p: f"in{j}o_{p.lower()}" for p in cell.inputs}
     nodes.update({p: f"o{j}_{p.lower()}" for p in cell.outputs})
     nodes.update({p: (f"vo{j}" if d == "power" else "0") for p, d in cell.pins.items() if d in ("power", "ground")})
     return nodes
@@ -317,7 +319,7 @@ def _ref_instance(cell, ref, ports, j, k):
         want = "input" if d == "I" else "output"
         if cell.pins.get(ours) != want:
             tools.fail(f"{cell.name}: reference {ref['cell']} {want} {p} maps onto {ours}, which is not an {want}")
-        nodes.append(f"in_{ours.lower()}" if d == "I" else f"r{j}_{ours.lower()}")
+        nodes.append(f"in{j}r_{ours.lower()}" if d == "I" else f"r{j}_{ours.lower()}")
     for p in ref["pins"]:
         if p not in ports:
             tools.fail(f"{cell.name}: reference {ref['cell']} has no pin {p} (ports {' '.join(ports)})")
@@ -359,8 +361,10 @@ def deck(cell, corner, our_ports, ref_ports, slew_ns, loads, tmax=TMAX):
     L = [f"* kit comparison {cell.name} {corner.name}: slew {slew_ns} ns, loads {loads} pF",
          sim.header(corner).rstrip(), ".include ours.spice"]
     L += [f".include {r['cell']}.spice" for r in cell.reference]
-    # inputs: one ideal PWL source per input of ours, walking the states
+    # inputs: ideal PWL sources walking the states, one per input of ours in each copy of ours and of
+    # the reference (the same waveform), so that each copy's input charge is its own
     first = pin_values(grps, states[0])
+    wave = {}
     for p in cell.inputs:
         pts, v = [(0.0, first[p] * vdd)], first[p]
         for e, st in enumerate(states[1:]):
@@ -369,9 +373,13 @@ def deck(cell, corner, our_ports, ref_ports, slew_ns, loads, tmax=TMAX):
                 t = T0 + e * w
                 pts += [(t, v * vdd), (t + ramp, nv * vdd)]
                 v = nv
-        L.append(f"Vin_{p.lower()} in_{p.lower()} 0 {sim.pwl(pts)}")
-    vecs = [f"v(in_{p.lower()})" for p in cell.inputs]
+        wave[p] = sim.pwl(pts)
+    vecs = [f"v(in0o_{p.lower()})" for p in cell.inputs]
     for j, c in enumerate(loads):
+        for side in "or":
+            for p in cell.inputs:
+                L.append(f"Vin{j}{side}_{p.lower()} in{j}{side}_{p.lower()} 0 {wave[p]}")
+                vecs.append(f"i(vin{j}{side}_{p.lower()})")
         L.append(f"Vo{j} vo{j} 0 {vdd}")
         L.append(f"Vr{j} vr{j} 0 {vdd}")
         L.append(f"Xo{j} {sim.instance_nodes(cell, our_ports, _nodes_ours(cell, j))} {cell.name}")
@@ -438,7 +446,7 @@ def figures(cell, corner, t, v, grps, states, loads, ramp, w):
                 old, new = pin_values(grps, states[e]), pin_values(grps, states[e + 1])
                 moved = [g for g in grps if old[g[0]] != new[g[0]]]
                 assert len(moved) == 1
-                tin = _last(t, v[f"v(in_{moved[0][0].lower()})"], vdd / 2, 1 if new[moved[0][0]] else -1, b)
+                tin = _last(t, v[f"v(in0o_{moved[0][0].lower()})"], vdd / 2, 1 if new[moved[0][0]] else -1, b)
                 if tin is None or not a <= tin <= a + ramp:
                     tools.fail(f"{cell.name} {corner.name}: input {moved[0][0]} does not cross 50 % in its ramp "
                                f"at event {e}")
@@ -470,7 +478,10 @@ def figures(cell, corner, t, v, grps, states, loads, ramp, w):
                 if abs(e_tail) > SETTLE_E * abs(e_event):
                     tools.fail(f"{where}: supply not settled (the last fifth of the window draws "
                                f"{e_tail * 1e15:.4f} fJ beyond static, {abs(e_tail / e_event) * 100:.2f} % of the event)")
-                energy.append(e_event)
+                # the charge this copy's inputs take from their sources, as a driver's supply gives it
+                q_in = sum(_integral(t, np.maximum(-v[f"i(vin{j}{side[0]}_{p.lower()})"], 0.0), a, b)
+                           for p in cell.inputs)
+                energy.append(e_event + vdd * q_in)
             res[c][side] = {"tpd": float(max(tpd)), "trans": float(max(trans)), "energy": float(np.mean(energy))}
     return res
 
@@ -558,7 +569,7 @@ def report(results, slew, loads, corners):
          f"output, corners {', '.join(corners)}; each cell and its kit reference extracted with Magic the same way "
          "(pre_layout=0), one ngspice run per cell and corner (kataloop/compare.py).", "",
          "Each figure: ratio ours / kit (ours/kit): tpd and trans (worst, 20-80 %) in ps, energy (mean per event, "
-         "load charge included) in fJ; area in um2.  Below 1 is better for ours.", ""]
+         "load charge and input charge included) in fJ; area in um2.  Below 1 is better for ours.", ""]
     head = ["cell", "kit", "area"]
     for cn in corners:
         for c in loads:

@@ -1,18 +1,20 @@
 # kl_inv_4: sizing
 
-cost = 1 x delay + 0.5 x energy + 1 x area, each over sg13g2_inv_4 on the kit-comparison bench (input ramp 96.6 ps 20-80 %, loads 10 and 23.4 fF, corners typ and slow): delay the worst tpd ratio, energy the worst energy-per-event ratio over corners and loads.  `make size CELLS=kl_inv_4` (seed 1, 23 candidates laid out, extracted and simulated).
+cost = 1 x delay + 0.5 x energy + 1 x area, each over sg13g2_inv_4 on the kit-comparison bench (input ramp 96.6 ps 20-80 %, loads 10 and 23.4 fF, corners typ and slow): delay the worst tpd ratio, energy the worst energy-per-event ratio over corners and loads.  `make size CELLS=kl_inv_4` (seed 1, 27 candidates laid out, extracted and simulated).
 
 | step | move | wn | wp | cost | delay | energy | area |
 |---|---|---|---|---|---|---|---|
-| 0 | start | 0.56 | 0.86 | 2.4761 | 1.111 | 0.953 | 0.889 |
-| 1 | wn 0.56->0.66, wp 0.86->0.96 | 0.66 | 0.96 | 2.4407 | 1.064 | 0.975 | 0.889 |
-| 2 | wp 0.96->1.06 | 0.66 | 1.06 | 2.4013 | 1.019 | 0.987 | 0.889 |
+| 0 | start | 0.56 | 0.86 | 2.4888 | 1.116 | 0.968 | 0.889 |
+| 1 | wn 0.56->0.66, wp 0.86->0.96 | 0.66 | 0.96 | 2.4237 | 1.055 | 0.960 | 0.889 |
+| 2 | wp 0.96->1.06 | 0.66 | 1.06 | 2.3832 | 1.009 | 0.971 | 0.889 |
+| 3 | wn 0.66->0.76, wp 1.06->1.16 | 0.76 | 1.16 | 2.3627 | 0.978 | 0.992 | 0.889 |
+| 4 | wp 1.16->1.23 | 0.76 | 1.23 | 2.3436 | 0.955 | 0.999 | 0.889 |
 
 Final, ours / sg13g2_inv_4: area 9.68 / 10.89 um2 (0.889).
 
 | corner | load (fF) | tpd (ps) | ratio | transition (ps) | ratio | energy (fJ) | ratio |
 |---|---|---|---|---|---|---|---|
-| typ | 10 | 47.8 / 47.2 | 1.015 | 33.9 / 33.4 | 1.015 | 12.25 / 12.57 | 0.974 |
-| typ | 23.4 | 64.1 / 62.9 | 1.019 | 43.8 / 43.0 | 1.018 | 22.04 / 22.35 | 0.986 |
-| slow | 10 | 64.1 / 63.3 | 1.012 | 38.9 / 38.5 | 1.012 | 9.88 / 10.12 | 0.977 |
-| slow | 23.4 | 82.8 / 81.5 | 1.016 | 53.7 / 52.2 | 1.030 | 17.95 / 18.19 | 0.987 |
+| typ | 10 | 44.7 / 47.2 | 0.948 | 32.2 / 33.4 | 0.966 | 12.56 / 12.57 | 0.999 |
+| typ | 23.4 | 59.7 / 62.9 | 0.950 | 41.6 / 43.0 | 0.966 | 22.31 / 22.35 | 0.998 |
+| slow | 10 | 60.2 / 63.3 | 0.950 | 37.3 / 38.5 | 0.970 | 10.07 / 10.12 | 0.995 |
+| slow | 23.4 | 77.8 / 81.5 | 0.955 | 49.4 / 52.2 | 0.947 | 18.12 / 18.19 | 0.996 |
