@@ -71,3 +71,13 @@ def test_rerun_gives_the_committed_sizes(run_dir):
     committed = spec.load_cell(RERUN).sizes
     assert final == [size.tag(committed)]
     assert [m for _, m in steps] == [r[1] for r in trajectory(RERUN)[1:]]
+
+
+@pytest.mark.parametrize("cell,words", [("kl_nosuch_1", "unknown cell 'kl_nosuch_1'"),
+                                        ("kl_tap", "kl_tap has no sizing block")])
+def test_bad_cell_one_line(cell, words, run_dir):
+    env = dict(os.environ, KL_BUILD=str(run_dir / "build"))
+    p = subprocess.run([sys.executable, "-m", "kataloop.size", cell, "--no-write"], cwd=ROOT, env=env,
+                       capture_output=True, text=True)
+    err = p.stderr.strip().splitlines()
+    assert p.returncode == 2 and len(err) == 1 and words in err[0], (p.returncode, err)
