@@ -10,7 +10,7 @@ module kl_buf_1 (X, A);
   input A;
   assign X = A;
   specify
-    (A +=> X) = (0.0813616, 0.0838374);
+    (A +=> X) = (0.0813069, 0.083827);
   endspecify
 endmodule
 `endcelldefine
@@ -22,7 +22,7 @@ module kl_buf_2 (X, A);
   input A;
   assign X = A;
   specify
-    (A +=> X) = (0.072236, 0.0769401);
+    (A +=> X) = (0.0721804, 0.076923);
   endspecify
 endmodule
 `endcelldefine
@@ -34,7 +34,7 @@ module kl_buf_4 (X, A);
   input A;
   assign X = A;
   specify
-    (A +=> X) = (0.0825874, 0.0908152);
+    (A +=> X) = (0.0825797, 0.0908173);
   endspecify
 endmodule
 `endcelldefine
@@ -59,22 +59,22 @@ module kl_dxor2_1 (Z, ZN, A, AN, B, BN);
   assign Z = (A&BN)|(AN&B);
   assign ZN = (A&B)|(AN&BN);
   specify
-    if (AN == 1'b0 && B == 1'b0 && BN == 1'b1) (A +=> Z) = (0.132198, 0.135168);
-    ifnone (A +=> Z) = (0.132198, 0.135168);
-    if (A == 1'b0 && B == 1'b1 && BN == 1'b0) (AN +=> Z) = (0.119039, 0.124585);
-    ifnone (AN +=> Z) = (0.119039, 0.124585);
-    if (A == 1'b0 && AN == 1'b1 && BN == 1'b0) (B +=> Z) = (0.157777, 0.215061);
-    ifnone (B +=> Z) = (0.157777, 0.215061);
-    if (A == 1'b1 && AN == 1'b0 && B == 1'b0) (BN +=> Z) = (0.153721, 0.209008);
-    ifnone (BN +=> Z) = (0.153721, 0.209008);
-    if (AN == 1'b0 && B == 1'b1 && BN == 1'b0) (A +=> ZN) = (0.124919, 0.130895);
-    ifnone (A +=> ZN) = (0.124919, 0.130895);
-    if (A == 1'b0 && B == 1'b0 && BN == 1'b1) (AN +=> ZN) = (0.134185, 0.138453);
-    ifnone (AN +=> ZN) = (0.134185, 0.138453);
-    if (A == 1'b1 && AN == 1'b0 && BN == 1'b0) (B +=> ZN) = (0.166906, 0.23046);
-    ifnone (B +=> ZN) = (0.166906, 0.23046);
-    if (A == 1'b0 && AN == 1'b1 && B == 1'b0) (BN +=> ZN) = (0.157861, 0.212203);
-    ifnone (BN +=> ZN) = (0.157861, 0.212203);
+    if (AN == 1'b0 && B == 1'b0 && BN == 1'b1) (A +=> Z) = (0.132205, 0.135173);
+    ifnone (A +=> Z) = (0.132205, 0.135173);
+    if (A == 1'b0 && B == 1'b1 && BN == 1'b0) (AN +=> Z) = (0.119034, 0.124566);
+    ifnone (AN +=> Z) = (0.119034, 0.124566);
+    if (A == 1'b0 && AN == 1'b1 && BN == 1'b0) (B +=> Z) = (0.157789, 0.215072);
+    ifnone (B +=> Z) = (0.157789, 0.215072);
+    if (A == 1'b1 && AN == 1'b0 && B == 1'b0) (BN +=> Z) = (0.15373, 0.209026);
+    ifnone (BN +=> Z) = (0.15373, 0.209026);
+    if (AN == 1'b0 && B == 1'b1 && BN == 1'b0) (A +=> ZN) = (0.124914, 0.1309);
+    ifnone (A +=> ZN) = (0.124914, 0.1309);
+    if (A == 1'b0 && B == 1'b0 && BN == 1'b1) (AN +=> ZN) = (0.134195, 0.138455);
+    ifnone (AN +=> ZN) = (0.134195, 0.138455);
+    if (A == 1'b1 && AN == 1'b0 && BN == 1'b0) (B +=> ZN) = (0.166917, 0.230473);
+    ifnone (B +=> ZN) = (0.166917, 0.230473);
+    if (A == 1'b0 && AN == 1'b1 && B == 1'b0) (BN +=> ZN) = (0.157876, 0.212221);
+    ifnone (BN +=> ZN) = (0.157876, 0.212221);
   endspecify
 endmodule
 `endcelldefine
@@ -116,7 +116,7 @@ module kl_inv_1 (Y, A);
   input A;
   assign Y = ~A;
   specify
-    (A -=> Y) = (0.0487622, 0.045592);
+    (A -=> Y) = (0.0487545, 0.0455886);
   endspecify
 endmodule
 `endcelldefine
@@ -128,7 +128,7 @@ module kl_inv_2 (Y, A);
   input A;
   assign Y = ~A;
   specify
-    (A -=> Y) = (0.0380905, 0.0363218);
+    (A -=> Y) = (0.0381155, 0.0363354);
   endspecify
 endmodule
 `endcelldefine
@@ -140,7 +140,7 @@ module kl_inv_4 (Y, A);
   input A;
   assign Y = ~A;
   specify
-    (A -=> Y) = (0.0318165, 0.0306824);
+    (A -=> Y) = (0.0318464, 0.0307566);
   endspecify
 endmodule
 `endcelldefine

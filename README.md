@@ -92,7 +92,7 @@ decaps take Magic's multi-finger device (`nf`) whole.  CDL carries them as `w` p
 | `pex` | `pex.py` | Magic extraction with coupling capacitances, the cell beside a `kl_tap` |
 | `function` | `sim.py` | ngspice on the extraction, every input state, both corners, outputs settled beyond 10 %/90 % of VDD |
 | `dc` | `dc.py` | the cells without logic, on the extraction, both corners: tie output level and resistance to its rail, decap capacitance and leakage, no current in fills, row ends and taps (limits in each `cell.yaml`) |
-| `liberty`, `char` | `char.py`, `liberty.py` | 7x7 NLDM delay, transition and internal power, leakage, pin capacitance; `char` regenerates and compares with `views/` |
+| `liberty`, `char`, `char-fine`, `char-bench` | `char.py`, `liberty.py` | 7x7 NLDM delay, transition and internal power, leakage, pin capacitance, one ngspice run per arc under the simulator's step control (about 10 CPU-s per arc and corner); `char` regenerates and compares with `views/`; `char-fine` keeps the fixed-step reference of `kl_dxor2_1` that `tests/test_char_speed.py` holds the views to; `char-bench` times both modes |
 | `lef`, `lef-check` | `lef.py` | LEF with `kl_site`, pins from the labelled pin shapes, OBS for the rest |
 | `verilog` | `verilog.py` | Verilog models whose delays come from the typical Liberty |
 | `kitxor`, `damage` | `kitxor.py`, `damage.py` | no cell equals a kit cell (XOR of Activ, GatPoly, Metal1); damaged copies of every cell are caught (a spacing cut below M1.b, Act.b or NW.b, a node's only contact removed, two pins swapped, an inner node cut) |

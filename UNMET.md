@@ -28,3 +28,4 @@ key), and a row whose item is built must go.
 
 | what | measured | target | since |
 |---|---|---|---|
+| `kl_dxor2_1`'s fast Liberty against the fine reference (`tests/test_char_speed.py`) | 20 of 2377 figures per corner beyond: the output-fall energy of the A and AN arcs at 0.01 ns input slew and 5 to 60 fF, +0.53 to +0.64 %; the reference is the one off there (its 4 ps step: with 0.25 ps steps the worst points come out 0.01 % from the fast figures and 0.6 % from the reference's, `make char-bench`) | every figure within 0.5 % or 0.3 ps | issue 6, item 4 |
