@@ -12,7 +12,8 @@ Two modes measure the same figures over the same windows:
   simulator's own truncation-error control (FAST_OPTIONS), waveforms measured here; about 10 CPU-s per
   arc and corner on kl_dxor2_1 (`make char-bench`).  See "fast benches" below.
 - "fine" (the reference, `--fine`, `make char-fine`): one run per (arc, slew, STEP_GROUPS group) holding
-  one copy per load, with the largest time step forced to 1 ps (loads below 5 fF) or 4 ps, measured by
+  one copy per load, with the largest time step forced to 1 ps (loads below 5 fF, and every load at input
+  slews up to FINE_SLEW_1P) or 4 ps, measured by
   ngspice's .meas; about 90 CPU-s per arc and corner on kl_dxor2_1.
 tests/test_char_speed.py holds the fast Liberty of kl_dxor2_1 to the fine tables (0.5 % or 0.3 ps).
 
@@ -50,6 +51,10 @@ T1 = 0.5e-9               # first input edge (s)
 # within 0.4 % of 1 ps (measured on kl_inv_1 and kl_dxor2_1).  Each group is its own deck, whose
 # window follows its own largest load.
 STEP_GROUPS = ((0.005, "1p"), (float("inf"), "4p"))    # (loads below, largest step)
+# ... except at the two fastest input slews, where every group takes 1 ps: against a 17 ps input ramp
+# the 4 ps step left the output-fall energy of kl_dxor2_1's A and AN arcs 0.6 % off a 0.25 ps run (and
+# kl_inv_1's output-rise energy 1.0-1.35 %), where 1 ps agrees with it.
+FINE_SLEW_1P = 0.025      # ns
 SETTLE = 0.01             # outputs must be within 1 % of VDD from the rail at the end of each window
 
 
@@ -200,7 +205,8 @@ def run_arc(cell, corner, arc, ports, slew_ns, loads_pf, run_dir, name):
     for g, (below, tmax) in enumerate(STEP_GROUPS):
         group = [c for c in loads_pf[done:] if c < below]
         if group:
-            res += _run_deck(cell, corner, arc, ports, slew_ns, group, run_dir, f"{name}_{'ab'[g]}", tmax)
+            step = "1p" if slew_ns <= FINE_SLEW_1P else tmax
+            res += _run_deck(cell, corner, arc, ports, slew_ns, group, run_dir, f"{name}_{'ab'[g]}", step)
             done += len(group)
     return res
 
