@@ -23,8 +23,8 @@ Every cell is 3.36 um high; area in um2 (the kit's cell of the same role, 3.78 u
 
 | cell | kind | what | width (um) | area |
 |---|---|---|---|---|
-| `kl_inv_1`, `kl_inv_2`, `kl_inv_4` | logic | inverters; drive N is N fingers of the _1's devices (0.56 / 0.86 um) | 1.44, 1.92, 2.88 | 4.84, 6.45, 9.68 (5.44, 7.26, 10.89) |
-| `kl_buf_1`, `kl_buf_2`, `kl_buf_4` | logic | buffers: an input inverter and an output inverter of N fingers | 1.92, 2.40, 3.36 | 6.45, 8.06, 11.29 (7.26, 9.07, 14.52) |
+| `kl_inv_1`, `kl_inv_2`, `kl_inv_4` | logic | inverters; drive N is N fingers, each sized by `make size` (nMOS / pMOS 0.71 / 1.23, 0.76 / 1.23, 0.76 / 1.23 um per finger) | 1.44, 1.92, 2.88 | 4.84, 6.45, 9.68 (5.44, 7.26, 10.89) |
+| `kl_buf_1`, `kl_buf_2`, `kl_buf_4` | logic | buffers: an input inverter (sized by `make size` within the kit cell's input widths; two fingers in `kl_buf_4`) and an output inverter of N fingers of `kl_buf_1`'s output stage (0.76 / 1.16 um) | 1.92, 2.40, 3.84 | 6.45, 8.06, 12.90 (7.26, 9.07, 14.52) |
 | `kl_tiehi`, `kl_tielo` | tie | the output through a transistor whose gate a diode-connected device holds at the other rail | 1.44 | 4.84 (7.26) |
 | `kl_dxor2_1` | logic | dual-rail EOR of seed 001: inputs A/AN, B/BN, outputs Z = A&BN \| AN&B, ZN = A&B \| AN&BN; an invalid input pair always gives an invalid output pair | 11.04 | 37.09 |
 | `kl_decap_4`, `kl_decap_8` | decap | MOS capacitors between the rails (nMOS gate on VDD, pMOS gate on VSS, L = 1.0 and 1.25 um) | 1.92, 3.84 | 6.45, 12.90 (7.26, 12.70) |
@@ -42,14 +42,16 @@ transmission gates with pull-ups form t1..t4 = !(A&BN), !(AN&B), !(A&B), !(AN&BN
 give Z and ZN.  It is static for all 16 input states, the invalid pairs included
 (`cells/kl_dxor2_1/schematic.sp`).
 
-Drive N pulls N times the _1: from the Liberty tables, the delay slope over load of `kl_inv_2` and
-`kl_inv_4` is 1/1.99 and 1/3.95 of `kl_inv_1`'s, of `kl_buf_2` and `kl_buf_4` 1/1.97 to 1/1.99 and
-1/3.48 to 1/3.81 of `kl_buf_1`'s at tt (a test holds each within 20 % of N at both corners).
+Drive N pulls N times the _1: from the Liberty tables, the delay slope over load of each drive N lies
+within 20 % of 1/N of the _1's at both corners (a test holds it).
 
 Multi-finger devices: a schematic device with `nf=N` is N fingers of `w` each.  In logic cells each
-finger is one of Magic's generated devices and the placer shares and orders their diffusions; the
-decaps take Magic's multi-finger device (`nf`) whole.  CDL carries them as `w` per finger and
-`m=N`, which the kit's LVS reads as W times M.
+finger is one of Magic's generated devices and the placer shares and orders their diffusions; gate
+lines of one net through both bands in neighbouring columns are joined by a poly bar across the gap
+between the bands and take one gate contact, so the widest fingers (nMOS 0.89, pMOS 1.23 um, set by
+the NWell and pSD edges) leave room for the wiring.  The decaps take Magic's multi-finger device
+(`nf`) whole.  CDL carries them as `w` per finger and `m=N`, which the kit's LVS reads as W times M.
+`nf` may name a size (`nf={nf_in}`), so the sizing loop can move finger counts too.
 
 ## Rows: ends, taps, decaps and fills
 
