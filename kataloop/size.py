@@ -16,7 +16,7 @@ and down, all of them up and all down together, plus the template's sizing.paire
 parameters at once (drawn by a random.Random seeded with sizing.seed), and accepts the cheapest candidate
 if it beats the current point.  When none does, the next reach of the template's sizing.reach (coarse
 strides first, then single bound steps) takes over; the search ends after the last reach or after
-sizing.max_steps accepted steps.  A layout change (a column more, a route of its own) makes the cost
+sizing.max_steps accepted steps (the template's, or the cell's own where it sets a smaller one).  A layout change (a column more, a route of its own) makes the cost
 rough in the widths, so the strides and the moves of all sizes together step over small bumps.  Ties break on the sizes, so
 two runs give the same sizes.  A line per accepted step while it runs; at the end the chosen sizes go
 into cell.yaml (its `sizes:` line) and the trajectory into reports/size/<cell>.md.
@@ -189,9 +189,9 @@ def run(name, pool, log=print):
         tools.fail(f"{name}: the start sizes cannot be evaluated: {cur['error']}")
     traj = [{"step": 0, "move": "start", **_row(cur)}]
     log(f"size {name} step 0: {_line(cur)}")
-    step = 0
+    step, limit = 0, min(t.max_steps, cell.sizing.get("max_steps", t.max_steps))
     for reach in t.reach:                   # coarse strides first, then the bound steps themselves
-        while step < t.max_steps:
+        while step < limit:
             cands = get(moves(cell, cur["sizes"], rnd, reach))
             best = min(cands, key=lambda r: (r["cost"], tag(r["sizes"])))
             if not best["cost"] < cur["cost"] - 1e-6:
@@ -203,7 +203,7 @@ def run(name, pool, log=print):
             log(f"size {name} step {step}: {_describe(cur['sizes'], best['sizes'])}: {_line(best)}")
             cur = best
         else:
-            log(f"size {name}: stopped at the step limit ({t.max_steps})")
+            log(f"size {name}: stopped at the step limit ({limit})")
             break
     return traj, cur, len(cache)
 

@@ -192,8 +192,11 @@ def _check_sizing(cell, ypath):
     if not isinstance(start, dict) or set(start) != set(cell.sizes) \
             or any(k in b and not b[k][0] <= v <= b[k][1] for k, v in start.items()):
         _err(ypath, "sizing start must give every size, within its bounds")
-    if set(cell.sizing) - {"weights", "bounds", "start"}:
-        _err(ypath, f"unknown sizing key(s) {sorted(set(cell.sizing) - {'weights', 'bounds', 'start'})}")
+    ms = cell.sizing.get("max_steps")
+    if ms is not None and (not isinstance(ms, int) or ms < 0):
+        _err(ypath, "sizing max_steps must be a whole number >= 0")
+    if set(cell.sizing) - {"weights", "bounds", "start", "max_steps"}:
+        _err(ypath, f"unknown sizing key(s) {sorted(set(cell.sizing) - {'weights', 'bounds', 'start', 'max_steps'})}")
 
 
 DEV_RE = re.compile(r"^(M\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*)$", re.I)
