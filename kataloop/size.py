@@ -9,7 +9,8 @@ each term the cell's figure over its kit reference's (cell.yaml reference), on t
 D the worst tpd ratio and E the worst energy-per-event ratio over corners and loads, A the area ratio.
 Every candidate is laid out (kataloop.layout), extracted (kataloop.pex) and simulated (kataloop.compare)
 in a run folder of its own, build/size/<cell>/<sizes>/, by a process of its own (KL_JOBS at once); no
-estimate stands in for a layout.  A candidate that cannot be laid out costs infinity.
+estimate stands in for a layout.  A rerun takes a candidate's record from its folder where the inputs it
+was made from (fingerprint: the stages' code, the template, the cell's spec less its sizes) are the same.  A candidate that cannot be laid out costs infinity.
 
 The search: from cell.yaml's sizing start, each step tries every sized parameter `reach` bound steps up
 and down, all of them up and all down together, plus the template's sizing.paired_moves moves of two
@@ -22,6 +23,7 @@ two runs give the same sizes.  A line per accepted step while it runs; at the en
 into cell.yaml (its `sizes:` line) and the trajectory into reports/size/<cell>.md.
 """
 import argparse
+import hashlib
 import json
 import math
 import os
@@ -33,7 +35,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import paths, spec, tools
-from .template import ROOT, load
+from .template import ROOT, TEMPLATE_FILE, load
 
 REPORTS = ROOT / "reports" / "size"
 EPS = 1e-9
@@ -82,10 +84,30 @@ def evaluate_here(name, sizes, run_dir):
     return {"result": res, "width": cl.width / 1000}
 
 
-def evaluate(name, sizes, root):
-    """A candidate in a process and a run folder of its own; returns its record (cached in the folder
-    for this run of the loop only: the folder is cleared first)."""
+def fingerprint(name):
+    """What a candidate's figures depend on besides its sizes: the stages' code (every kataloop module
+    but this one), the template, and the cell's schematic and cell.yaml less its sizes and step limit."""
+    h = hashlib.sha256()
+    for p in sorted((ROOT / "kataloop").glob("*.py")):
+        if p.name != "size.py":
+            h.update(p.name.encode() + p.read_bytes())
+    h.update(TEMPLATE_FILE.read_bytes())
+    d = spec.CELLS_DIR / name
+    h.update((d / "schematic.sp").read_bytes())
+    h.update(re.sub(r"^(sizes: .*|  max_steps: .*)$", "", (d / "cell.yaml").read_text(), flags=re.M).encode())
+    return h.hexdigest()
+
+
+def evaluate(name, sizes, root, fp=None):
+    """A candidate in a process and a run folder of its own; returns its record.  A record left in the
+    folder by an earlier run with the same fingerprint is taken as it is (that candidate was laid out,
+    extracted and simulated from the same inputs); otherwise the folder is cleared and made anew."""
     run = Path(root) / tag(sizes)
+    out = run / "result.json"
+    if fp and out.exists():
+        rec = json.loads(out.read_text())
+        if rec.get("fingerprint") == fp and rec.get("sizes") == sizes:
+            return rec
     if run.exists():
         import shutil
         shutil.rmtree(run)
@@ -95,12 +117,14 @@ def evaluate(name, sizes, root):
                         "--out", str(run / "result.json")], cwd=ROOT, env=env, stdin=subprocess.DEVNULL,
                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (run / "eval.out").write_text(p.stdout)
-    out = run / "result.json"
     if p.returncode != 0 or not out.exists():
         last = (p.stdout.strip().splitlines() or [f"exit {p.returncode}"])[-1]
         return {"sizes": sizes, "error": last, "cost": math.inf}
     rec = json.loads(out.read_text())
     rec["sizes"] = sizes
+    if fp:
+        rec["fingerprint"] = fp
+        tools.write_atomic(out, json.dumps(rec))
     return rec
 
 
@@ -176,10 +200,11 @@ def run(name, pool, log=print):
     rnd = random.Random(f"{t.seed}:{name}")
     root = paths.BUILD / "size" / name
     cache = {}
+    fp = fingerprint(name)
 
     def get(batch):
         todo = [s for s in batch if tag(s) not in cache]
-        for s, rec in zip(todo, pool.map(lambda s: evaluate(name, s, root), todo)):
+        for s, rec in zip(todo, pool.map(lambda s: evaluate(name, s, root, fp), todo)):
             cache[tag(s)] = score(cell, rec)
         return [cache[tag(s)] for s in batch]
 

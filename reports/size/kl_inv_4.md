@@ -1,12 +1,12 @@
 # kl_inv_4: sizing
 
-cost = 1 x delay + 0.5 x energy + 1 x area, each over sg13g2_inv_4 on the kit-comparison bench (input ramp 96.6 ps 20-80 %, loads 10 and 23.4 fF, corners typ and slow): delay the worst tpd ratio, energy the worst energy-per-event ratio over corners and loads.  `make size CELLS=kl_inv_4` (seed 1, 27 candidates laid out, extracted and simulated).
+cost = 1 x delay + 0.5 x energy + 1 x area, each over sg13g2_inv_4 on the kit-comparison bench (input ramp 96.6 ps 20-80 %, loads 10 and 23.4 fF, corners typ and slow): delay the worst tpd ratio, energy the worst energy-per-event ratio over corners and loads.  `make size CELLS=kl_inv_4` (seed 1, 26 candidates laid out, extracted and simulated).
 
 | step | move | wn | wp | cost | delay | energy | area |
 |---|---|---|---|---|---|---|---|
-| 0 | start | 0.56 | 0.86 | 2.4614 | 1.116 | 0.913 | 0.889 |
-| 1 | wn 0.56->0.66, wp 0.86->0.96 | 0.66 | 0.96 | 2.4092 | 1.055 | 0.931 | 0.889 |
-| 2 | wp 0.96->1.06 | 0.66 | 1.06 | 2.3725 | 1.009 | 0.949 | 0.889 |
+| 0 | start | 0.56 | 0.86 | 2.4338 | 1.100 | 0.889 | 0.889 |
+| 1 | wp 0.86->0.96 | 0.56 | 0.96 | 2.4071 | 1.065 | 0.906 | 0.889 |
+| 2 | wn 0.56->0.66, wp 0.96->1.06 | 0.66 | 1.06 | 2.3725 | 1.009 | 0.949 | 0.889 |
 | 3 | wn 0.66->0.76, wp 1.06->1.16 | 0.76 | 1.16 | 2.3622 | 0.978 | 0.991 | 0.889 |
 | 4 | wp 1.16->1.23 | 0.76 | 1.23 | 2.3471 | 0.955 | 1.006 | 0.889 |
 
