@@ -19,22 +19,28 @@ MACRO kl_buf_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-    ANTENNAGATEAREA 0.1196 LAYER Metal1 ;
+    ANTENNAGATEAREA 0.1846 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.520 1.955 0.730 2.245 ;
-        RECT 0.545 1.760 0.705 1.955 ;
+        RECT 0.245 1.390 0.640 1.550 ;
+        RECT 0.405 1.325 0.615 1.390 ;
+        RECT 0.405 1.550 0.615 1.615 ;
     END
   END A
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.4828 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.6528 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.170 0.695 1.380 0.985 ;
+        RECT 1.170 0.695 1.380 0.760 ;
+        RECT 1.170 0.760 1.610 0.985 ;
         RECT 1.195 0.340 1.355 0.695 ;
-        RECT 1.195 0.985 1.355 3.020 ;
+        RECT 1.195 1.990 1.610 2.180 ;
+        RECT 1.195 2.180 1.355 3.020 ;
+        RECT 1.320 1.835 1.610 1.990 ;
+        RECT 1.335 0.985 1.610 1.155 ;
+        RECT 1.450 1.155 1.610 1.835 ;
     END
   END X
   PIN VDD
@@ -57,13 +63,19 @@ MACRO kl_buf_1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.175 0.340 0.475 0.610 ;
-      RECT 0.175 0.970 0.985 1.130 ;
-      RECT 0.175 1.130 0.335 3.020 ;
-      RECT 0.315 0.610 0.475 0.970 ;
-      RECT 0.685 0.140 0.845 0.610 ;
-      RECT 0.685 2.630 0.845 3.220 ;
-      RECT 0.825 1.130 0.985 1.390 ;
+      RECT 0.175 0.340 0.335 0.550 ;
+      RECT 0.175 0.550 0.475 0.710 ;
+      RECT 0.175 1.810 0.985 1.970 ;
+      RECT 0.175 1.970 0.335 3.020 ;
+      RECT 0.315 0.710 0.475 0.970 ;
+      RECT 0.315 0.970 0.985 1.130 ;
+      RECT 0.685 0.140 0.845 0.710 ;
+      RECT 0.685 2.310 0.845 3.220 ;
+      RECT 0.825 1.130 0.985 1.180 ;
+      RECT 0.825 1.180 1.100 1.340 ;
+      RECT 0.825 1.600 1.100 1.760 ;
+      RECT 0.825 1.760 0.985 1.810 ;
+      RECT 0.940 1.340 1.100 1.600 ;
   END
 END kl_buf_1
 
@@ -78,28 +90,23 @@ MACRO kl_buf_2
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-    ANTENNAGATEAREA 0.1846 LAYER Metal1 ;
+    ANTENNAGATEAREA 0.2171 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.290 1.535 0.605 1.825 ;
+        RECT 0.495 1.390 1.010 1.550 ;
+        RECT 0.800 1.325 1.010 1.390 ;
+        RECT 0.800 1.550 1.010 1.615 ;
     END
   END A
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.5396 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.7296 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.170 0.695 1.380 0.760 ;
-        RECT 1.170 0.760 1.495 0.970 ;
-        RECT 1.170 0.970 1.890 0.985 ;
+        RECT 1.170 0.695 1.380 0.985 ;
         RECT 1.195 0.340 1.355 0.695 ;
-        RECT 1.195 2.230 1.520 2.455 ;
-        RECT 1.195 2.455 1.355 3.020 ;
-        RECT 1.310 2.165 1.520 2.230 ;
-        RECT 1.335 0.985 1.890 1.130 ;
-        RECT 1.680 0.905 1.890 0.970 ;
-        RECT 1.680 1.130 1.890 1.195 ;
+        RECT 1.195 0.985 1.355 3.020 ;
     END
   END X
   PIN VDD
@@ -122,37 +129,29 @@ MACRO kl_buf_2
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.175 0.340 0.335 0.550 ;
-      RECT 0.175 0.550 0.475 0.710 ;
-      RECT 0.175 2.230 0.500 2.455 ;
+      RECT 0.175 0.330 0.335 0.905 ;
+      RECT 0.175 0.905 0.500 1.130 ;
+      RECT 0.175 1.810 0.500 2.455 ;
       RECT 0.175 2.455 0.335 3.020 ;
-      RECT 0.290 2.165 0.500 2.230 ;
-      RECT 0.315 0.710 0.475 0.970 ;
-      RECT 0.315 0.970 0.590 1.130 ;
-      RECT 0.430 1.130 0.590 1.180 ;
-      RECT 0.430 1.180 1.035 1.285 ;
-      RECT 0.430 1.285 1.210 1.340 ;
-      RECT 0.685 0.140 0.845 0.710 ;
-      RECT 0.685 2.310 0.845 3.220 ;
-      RECT 0.800 1.340 1.210 1.390 ;
-      RECT 0.800 1.390 1.545 1.550 ;
-      RECT 0.800 1.550 1.010 1.615 ;
-      RECT 1.705 0.140 1.865 0.710 ;
-      RECT 1.705 2.310 1.865 3.220 ;
+      RECT 0.290 1.130 0.500 1.195 ;
+      RECT 0.290 1.745 0.500 1.810 ;
+      RECT 0.685 0.140 0.845 0.930 ;
+      RECT 0.685 2.065 0.845 3.220 ;
+      RECT 1.540 1.325 1.855 1.615 ;
+      RECT 1.705 0.140 1.865 0.980 ;
+      RECT 1.705 1.990 1.865 3.220 ;
     LAYER Via1 ;
+      RECT 0.300 0.955 0.490 1.145 ;
+      RECT 0.300 1.795 0.490 1.985 ;
       RECT 0.300 2.215 0.490 2.405 ;
-      RECT 0.810 1.375 1.000 1.565 ;
-      RECT 1.320 2.215 1.510 2.405 ;
-      RECT 1.690 0.955 1.880 1.145 ;
+      RECT 1.550 1.375 1.740 1.565 ;
     LAYER Metal2 ;
-      RECT 0.250 2.210 1.005 2.410 ;
-      RECT 0.760 1.370 1.050 1.570 ;
-      RECT 0.805 1.570 1.005 2.210 ;
-      RECT 1.270 2.210 1.745 2.410 ;
-      RECT 1.545 1.370 1.885 1.570 ;
+      RECT 0.250 0.950 0.540 1.150 ;
+      RECT 0.250 1.790 0.540 1.990 ;
+      RECT 0.250 2.210 1.745 2.410 ;
+      RECT 0.295 1.150 0.495 1.790 ;
+      RECT 1.500 1.370 1.790 1.570 ;
       RECT 1.545 1.570 1.745 2.210 ;
-      RECT 1.640 0.950 1.930 1.150 ;
-      RECT 1.685 1.150 1.885 1.370 ;
   END
 END kl_buf_2
 
@@ -160,43 +159,33 @@ MACRO kl_buf_4
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN kl_buf_4 0 0 ;
-  SIZE 3.360 BY 3.360 ;
+  SIZE 3.840 BY 3.360 ;
   SYMMETRY X Y ;
   SITE kl_site ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-    ANTENNAGATEAREA 0.1846 LAYER Metal1 ;
+    ANTENNAGATEAREA 0.2678 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.520 1.115 0.835 1.405 ;
+        RECT 0.185 1.325 0.500 1.615 ;
     END
   END A
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 1.0792 LAYER Metal1 ;
+    ANTENNADIFFAREA 1.4592 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.195 0.340 1.355 0.550 ;
-        RECT 1.195 0.550 1.495 0.695 ;
-        RECT 1.195 0.695 1.520 0.710 ;
-        RECT 1.195 2.230 1.520 2.455 ;
-        RECT 1.195 2.455 1.355 3.020 ;
-        RECT 1.310 0.710 1.520 0.970 ;
-        RECT 1.310 0.970 2.515 0.985 ;
-        RECT 1.310 2.165 1.520 2.230 ;
-        RECT 1.335 0.985 2.515 1.130 ;
-        RECT 2.215 0.340 2.375 0.970 ;
-        RECT 2.215 2.230 2.540 2.455 ;
-        RECT 2.215 2.455 2.375 3.020 ;
-        RECT 2.330 2.165 2.540 2.230 ;
-        RECT 2.355 1.130 2.515 1.180 ;
-        RECT 2.355 1.180 2.630 1.325 ;
-        RECT 2.355 1.325 2.770 1.340 ;
-        RECT 2.470 1.340 2.770 1.550 ;
-        RECT 2.560 1.550 2.770 1.615 ;
+        RECT 1.680 0.695 1.890 0.760 ;
+        RECT 1.680 0.760 2.005 0.985 ;
+        RECT 1.705 0.340 1.865 0.695 ;
+        RECT 1.705 1.180 2.885 1.340 ;
+        RECT 1.705 1.340 1.865 3.020 ;
+        RECT 1.845 0.985 2.005 1.180 ;
+        RECT 2.725 0.340 2.885 1.180 ;
+        RECT 2.725 1.340 2.885 3.020 ;
     END
   END X
   PIN VDD
@@ -205,7 +194,7 @@ MACRO kl_buf_4
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.220 3.360 3.500 ;
+        RECT 0.000 3.220 3.840 3.500 ;
     END
   END VDD
   PIN VSS
@@ -214,42 +203,24 @@ MACRO kl_buf_4
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.140 3.360 0.140 ;
+        RECT 0.000 -0.140 3.840 0.140 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.175 0.340 0.335 1.600 ;
-      RECT 0.175 1.600 0.475 1.760 ;
-      RECT 0.175 2.020 0.475 2.180 ;
-      RECT 0.175 2.180 0.335 3.020 ;
-      RECT 0.315 1.760 0.475 1.810 ;
-      RECT 0.315 1.810 1.355 1.970 ;
-      RECT 0.315 1.970 0.475 2.020 ;
-      RECT 0.685 0.140 0.845 0.710 ;
-      RECT 0.685 2.310 0.845 3.220 ;
-      RECT 0.825 1.760 0.985 1.810 ;
-      RECT 0.825 1.970 0.985 2.020 ;
-      RECT 1.195 1.600 2.120 1.760 ;
-      RECT 1.195 1.760 1.495 1.810 ;
-      RECT 1.335 1.550 1.495 1.600 ;
-      RECT 1.705 0.140 1.865 0.710 ;
-      RECT 1.705 2.310 1.865 3.220 ;
-      RECT 1.845 1.550 2.005 1.600 ;
-      RECT 1.845 1.760 2.120 1.810 ;
-      RECT 1.960 1.810 2.565 1.970 ;
-      RECT 2.725 0.140 2.885 0.710 ;
-      RECT 2.725 2.310 2.885 3.220 ;
-    LAYER Via1 ;
-      RECT 1.320 2.215 1.510 2.405 ;
-      RECT 2.340 2.215 2.530 2.405 ;
-      RECT 2.570 1.375 2.760 1.565 ;
-    LAYER Metal2 ;
-      RECT 1.270 2.210 2.580 2.410 ;
-      RECT 2.335 1.790 2.765 1.990 ;
-      RECT 2.335 1.990 2.535 2.210 ;
-      RECT 2.520 1.370 2.810 1.570 ;
-      RECT 2.565 1.570 2.765 1.790 ;
+      RECT 0.175 0.140 0.335 0.615 ;
+      RECT 0.175 2.410 0.335 3.220 ;
+      RECT 0.685 0.340 0.985 0.615 ;
+      RECT 0.685 0.970 1.495 1.130 ;
+      RECT 0.685 1.130 0.845 3.020 ;
+      RECT 0.825 0.615 0.985 0.970 ;
+      RECT 1.195 0.140 1.355 0.615 ;
+      RECT 1.195 2.410 1.355 3.220 ;
+      RECT 1.335 1.130 1.495 1.600 ;
+      RECT 2.215 0.140 2.375 0.980 ;
+      RECT 2.215 1.990 2.375 3.220 ;
+      RECT 3.235 0.140 3.395 0.980 ;
+      RECT 3.235 1.990 3.395 3.220 ;
   END
 END kl_buf_4
 
@@ -338,51 +309,81 @@ MACRO kl_dxor2_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-    ANTENNAGATEAREA 0.3276 LAYER Metal1 ;
+    ANTENNAGATEAREA 0.3146 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 5.645 1.760 5.805 1.810 ;
-        RECT 5.645 1.810 6.965 1.955 ;
-        RECT 5.645 1.955 6.990 1.970 ;
-        RECT 5.645 1.970 5.805 2.020 ;
-        RECT 6.780 1.970 7.105 2.020 ;
-        RECT 6.780 2.020 7.985 2.180 ;
-        RECT 6.780 2.180 7.105 2.230 ;
-        RECT 6.780 2.230 6.990 2.245 ;
-        RECT 7.825 2.180 8.125 2.390 ;
-        RECT 7.965 2.390 8.125 2.440 ;
+        RECT 6.105 1.390 9.030 1.405 ;
+        RECT 6.105 1.405 9.005 1.550 ;
+        RECT 7.290 1.325 8.010 1.390 ;
+        RECT 7.290 1.550 8.010 1.615 ;
+        RECT 7.495 1.615 7.655 1.660 ;
+        RECT 8.820 1.115 9.030 1.130 ;
+        RECT 8.820 1.130 9.145 1.390 ;
     END
   END A
   PIN AN
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-    ANTENNAGATEAREA 0.3276 LAYER Metal1 ;
+    ANTENNAGATEAREA 0.3146 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.170 1.955 4.095 1.970 ;
-        RECT 1.170 1.970 1.380 2.245 ;
-        RECT 1.195 1.810 4.095 1.955 ;
+        RECT 0.495 2.230 1.865 2.390 ;
+        RECT 0.660 1.955 0.870 2.230 ;
+        RECT 1.680 1.745 1.890 2.035 ;
+        RECT 1.705 2.035 1.865 2.230 ;
+        RECT 3.070 1.325 3.410 1.340 ;
+        RECT 3.070 1.340 3.535 1.600 ;
+        RECT 3.070 1.600 3.410 1.615 ;
+        RECT 3.250 1.615 3.410 1.660 ;
     END
   END AN
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAMODEL OXIDE1 ;
-    ANTENNAGATEAREA 0.1092 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 9.190 1.955 9.505 2.245 ;
+        RECT 1.565 0.760 1.865 0.920 ;
+        RECT 1.565 0.920 1.725 1.115 ;
+        RECT 1.565 1.115 1.890 1.390 ;
+        RECT 1.565 1.390 2.375 1.550 ;
+        RECT 1.705 0.340 1.865 0.760 ;
+        RECT 2.190 2.165 2.400 2.455 ;
+        RECT 2.215 1.550 2.375 2.165 ;
+        RECT 2.215 2.455 2.375 3.020 ;
+        RECT 4.995 2.165 5.295 2.180 ;
+        RECT 4.995 2.180 5.205 2.455 ;
+        RECT 5.020 2.020 5.295 2.165 ;
+        RECT 5.135 1.810 6.710 1.970 ;
+        RECT 5.135 1.970 5.295 2.020 ;
+        RECT 6.270 0.905 6.480 1.195 ;
+        RECT 6.270 1.745 6.480 1.810 ;
+        RECT 6.270 1.970 6.710 2.035 ;
+        RECT 6.295 0.340 6.455 0.905 ;
+        RECT 6.550 2.035 6.710 2.230 ;
+        RECT 6.550 2.230 6.825 2.390 ;
+        RECT 6.665 2.390 6.825 2.650 ;
+        RECT 6.665 2.650 6.965 2.810 ;
+        RECT 6.805 2.810 6.965 3.020 ;
     END
   END B
   PIN BN
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAMODEL OXIDE1 ;
-    ANTENNAGATEAREA 0.1092 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 4.880 1.395 5.090 1.825 ;
+        RECT 2.700 1.745 2.910 2.035 ;
+        RECT 2.725 2.035 2.885 3.020 ;
+        RECT 3.720 0.485 3.955 0.775 ;
+        RECT 3.745 0.340 3.905 0.485 ;
+        RECT 7.290 0.485 7.525 0.775 ;
+        RECT 7.315 0.340 7.475 0.485 ;
+        RECT 7.800 1.955 8.010 2.020 ;
+        RECT 7.800 2.020 8.520 2.035 ;
+        RECT 7.800 2.035 8.495 2.180 ;
+        RECT 7.800 2.180 8.010 2.245 ;
+        RECT 8.310 1.745 8.520 2.020 ;
+        RECT 8.335 2.180 8.495 3.020 ;
     END
   END BN
   PIN Z
@@ -391,11 +392,15 @@ MACRO kl_dxor2_1
     ANTENNADIFFAREA 0.3024 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.150 0.695 0.360 0.985 ;
-        RECT 0.175 0.340 0.335 0.695 ;
-        RECT 0.175 0.985 0.335 1.600 ;
-        RECT 0.175 1.600 0.845 1.760 ;
-        RECT 0.685 1.760 0.845 3.020 ;
+        RECT 4.625 1.600 4.925 1.760 ;
+        RECT 4.625 1.760 4.785 2.650 ;
+        RECT 4.625 2.650 4.925 2.810 ;
+        RECT 4.740 1.115 4.950 1.405 ;
+        RECT 4.765 0.340 5.435 0.500 ;
+        RECT 4.765 0.500 4.925 1.115 ;
+        RECT 4.765 1.405 4.925 1.600 ;
+        RECT 4.765 2.810 4.925 3.020 ;
+        RECT 5.275 0.500 5.435 0.640 ;
     END
   END Z
   PIN ZN
@@ -404,10 +409,12 @@ MACRO kl_dxor2_1
     ANTENNADIFFAREA 0.3024 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 9.840 1.535 10.535 1.550 ;
-        RECT 9.840 1.550 10.050 1.825 ;
-        RECT 9.865 1.390 10.535 1.535 ;
-        RECT 9.865 1.825 10.025 3.020 ;
+        RECT 9.865 2.650 10.165 2.810 ;
+        RECT 9.865 2.810 10.025 3.020 ;
+        RECT 9.980 1.535 10.535 1.550 ;
+        RECT 9.980 1.550 10.190 1.825 ;
+        RECT 10.005 1.390 10.535 1.535 ;
+        RECT 10.005 1.825 10.165 2.650 ;
         RECT 10.375 0.340 10.535 1.390 ;
     END
   END ZN
@@ -431,180 +438,153 @@ MACRO kl_dxor2_1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.175 2.700 0.335 3.220 ;
-      RECT 0.185 2.165 0.500 2.455 ;
-      RECT 0.925 0.905 1.240 1.195 ;
-      RECT 1.195 0.140 1.355 0.640 ;
+      RECT 0.175 0.140 0.335 0.640 ;
+      RECT 0.175 2.750 0.335 3.220 ;
+      RECT 0.290 1.325 0.500 1.615 ;
+      RECT 0.315 0.970 0.705 1.130 ;
+      RECT 0.315 1.130 0.475 1.325 ;
+      RECT 0.520 2.585 0.730 2.650 ;
+      RECT 0.520 2.650 0.845 2.875 ;
+      RECT 0.545 0.550 0.870 0.775 ;
+      RECT 0.545 0.775 0.705 0.970 ;
+      RECT 0.660 0.485 0.870 0.550 ;
+      RECT 0.685 0.340 0.845 0.485 ;
+      RECT 0.685 2.875 0.845 3.020 ;
+      RECT 1.170 0.905 1.380 1.195 ;
+      RECT 1.195 0.340 1.355 0.905 ;
       RECT 1.195 2.700 1.355 3.220 ;
-      RECT 1.425 1.325 3.025 1.340 ;
-      RECT 1.425 1.340 1.635 1.615 ;
-      RECT 1.450 1.180 3.025 1.325 ;
-      RECT 1.565 0.550 1.865 0.710 ;
-      RECT 1.565 0.710 1.725 1.180 ;
-      RECT 1.680 2.165 1.890 2.455 ;
-      RECT 1.705 0.340 1.865 0.550 ;
-      RECT 1.705 2.455 1.865 3.020 ;
-      RECT 2.215 0.340 2.375 0.485 ;
-      RECT 2.215 0.485 2.540 0.710 ;
-      RECT 2.215 2.700 2.375 3.220 ;
-      RECT 2.330 0.710 2.540 0.775 ;
-      RECT 2.560 2.165 2.770 2.230 ;
-      RECT 2.560 2.230 2.885 2.455 ;
-      RECT 2.725 0.340 3.140 0.485 ;
-      RECT 2.725 0.485 3.165 0.640 ;
-      RECT 2.725 2.455 2.885 3.020 ;
-      RECT 2.840 0.640 3.165 0.775 ;
-      RECT 2.865 1.130 3.025 1.180 ;
-      RECT 2.865 1.340 3.025 1.390 ;
-      RECT 2.865 1.390 4.605 1.550 ;
-      RECT 3.070 2.165 3.280 2.230 ;
-      RECT 3.070 2.230 4.185 2.390 ;
-      RECT 3.070 2.390 3.280 2.455 ;
-      RECT 3.095 2.455 3.255 2.650 ;
-      RECT 3.095 2.650 3.395 2.810 ;
+      RECT 1.540 2.585 1.750 2.650 ;
+      RECT 1.540 2.650 1.865 2.875 ;
+      RECT 1.705 2.875 1.865 3.020 ;
+      RECT 2.050 0.485 3.025 0.500 ;
+      RECT 2.050 0.500 2.260 0.775 ;
+      RECT 2.075 0.340 3.025 0.485 ;
+      RECT 2.075 0.775 2.235 1.180 ;
+      RECT 2.815 0.970 3.075 1.130 ;
+      RECT 2.865 0.500 3.025 0.970 ;
+      RECT 3.235 0.340 3.395 0.550 ;
+      RECT 3.235 0.550 3.535 0.710 ;
+      RECT 3.235 2.650 3.535 2.810 ;
       RECT 3.235 2.810 3.395 3.020 ;
-      RECT 3.745 0.340 3.905 0.760 ;
-      RECT 3.745 0.760 4.045 0.920 ;
+      RECT 3.375 0.710 3.535 0.970 ;
+      RECT 3.375 0.970 4.415 1.130 ;
+      RECT 3.375 2.020 4.415 2.180 ;
+      RECT 3.375 2.180 3.535 2.650 ;
       RECT 3.745 2.700 3.905 3.220 ;
-      RECT 3.885 0.920 4.045 0.970 ;
-      RECT 3.885 0.970 5.445 1.025 ;
-      RECT 3.885 1.025 5.435 1.130 ;
-      RECT 3.975 2.165 4.185 2.230 ;
-      RECT 3.975 2.390 4.185 2.455 ;
-      RECT 4.255 0.340 4.415 0.485 ;
-      RECT 4.255 0.485 4.580 0.710 ;
-      RECT 4.255 2.650 4.555 2.810 ;
-      RECT 4.255 2.810 4.415 3.020 ;
-      RECT 4.370 0.710 4.580 0.775 ;
-      RECT 4.370 1.745 4.580 2.035 ;
-      RECT 4.395 2.035 4.555 2.650 ;
-      RECT 4.765 0.140 4.925 0.640 ;
-      RECT 4.765 2.650 5.065 2.810 ;
-      RECT 4.765 2.810 4.925 3.020 ;
-      RECT 4.905 2.230 6.315 2.390 ;
-      RECT 4.905 2.390 5.065 2.650 ;
-      RECT 5.020 2.020 5.435 2.230 ;
-      RECT 5.135 0.760 5.435 0.865 ;
-      RECT 5.135 0.865 5.445 0.970 ;
-      RECT 5.275 0.340 5.435 0.760 ;
-      RECT 5.275 1.130 5.435 2.020 ;
+      RECT 4.255 0.140 4.415 0.640 ;
+      RECT 4.255 1.130 4.555 1.390 ;
+      RECT 4.255 1.390 4.415 2.020 ;
+      RECT 4.255 2.700 4.415 3.220 ;
+      RECT 5.135 1.340 5.295 1.390 ;
+      RECT 5.135 1.390 5.715 1.550 ;
+      RECT 5.135 1.550 5.295 1.600 ;
       RECT 5.275 2.700 5.435 3.220 ;
-      RECT 5.645 0.550 5.945 0.710 ;
-      RECT 5.645 0.710 5.805 1.390 ;
-      RECT 5.645 1.390 6.340 1.550 ;
-      RECT 5.735 2.585 5.970 2.875 ;
+      RECT 5.505 1.325 5.715 1.390 ;
+      RECT 5.505 1.550 5.715 1.615 ;
+      RECT 5.530 0.970 6.085 1.130 ;
+      RECT 5.530 1.130 5.690 1.325 ;
+      RECT 5.760 2.165 5.970 2.230 ;
+      RECT 5.760 2.230 6.315 2.390 ;
+      RECT 5.760 2.390 5.970 2.455 ;
       RECT 5.785 0.340 5.945 0.550 ;
-      RECT 5.785 2.875 5.945 3.020 ;
-      RECT 6.105 0.970 6.965 1.130 ;
-      RECT 6.130 1.325 6.340 1.390 ;
-      RECT 6.130 1.550 6.340 1.615 ;
-      RECT 6.155 2.390 6.315 2.440 ;
-      RECT 6.155 2.440 6.455 2.600 ;
-      RECT 6.295 2.600 6.455 3.020 ;
-      RECT 6.805 0.340 6.965 0.970 ;
-      RECT 6.805 1.130 6.965 1.180 ;
-      RECT 6.805 1.180 7.105 1.325 ;
-      RECT 6.805 1.325 7.130 1.340 ;
-      RECT 6.805 2.700 6.965 3.220 ;
-      RECT 6.920 1.340 7.130 1.390 ;
-      RECT 6.920 1.390 7.475 1.550 ;
-      RECT 6.920 1.550 7.130 1.615 ;
-      RECT 7.290 0.905 7.500 0.970 ;
-      RECT 7.290 0.970 8.240 1.130 ;
-      RECT 7.290 1.130 7.500 1.195 ;
-      RECT 7.290 2.585 7.525 2.875 ;
-      RECT 7.315 0.140 7.475 0.640 ;
-      RECT 7.315 1.550 7.475 1.600 ;
-      RECT 7.315 1.600 8.355 1.625 ;
-      RECT 7.315 1.625 8.495 1.760 ;
-      RECT 7.315 2.875 7.475 3.020 ;
-      RECT 7.825 0.340 7.985 0.970 ;
-      RECT 7.825 2.700 7.985 3.220 ;
-      RECT 8.080 1.130 8.240 1.180 ;
-      RECT 8.080 1.180 9.005 1.340 ;
-      RECT 8.195 1.760 8.635 1.970 ;
-      RECT 8.335 0.340 8.495 0.485 ;
-      RECT 8.335 0.485 8.660 0.710 ;
-      RECT 8.335 2.650 8.660 2.875 ;
-      RECT 8.335 2.875 8.495 3.020 ;
-      RECT 8.450 0.710 8.660 0.775 ;
-      RECT 8.450 2.585 8.660 2.650 ;
-      RECT 8.475 1.970 8.635 2.020 ;
-      RECT 8.845 0.340 9.005 1.180 ;
-      RECT 8.845 1.340 9.005 3.020 ;
-      RECT 9.330 1.325 9.540 1.340 ;
-      RECT 9.330 1.340 9.655 1.600 ;
-      RECT 9.330 1.600 9.540 1.615 ;
+      RECT 5.785 0.550 6.085 0.710 ;
+      RECT 5.785 2.700 5.945 3.220 ;
+      RECT 5.925 0.710 6.085 0.970 ;
+      RECT 6.155 2.390 6.315 2.650 ;
+      RECT 6.155 2.650 6.455 2.810 ;
+      RECT 6.295 2.810 6.455 3.020 ;
+      RECT 6.665 0.920 6.990 0.970 ;
+      RECT 6.665 0.970 8.635 1.130 ;
+      RECT 6.665 1.130 6.990 1.180 ;
+      RECT 6.780 0.905 6.990 0.920 ;
+      RECT 6.780 1.180 6.990 1.195 ;
+      RECT 7.290 2.165 7.500 2.455 ;
+      RECT 7.315 2.455 7.475 3.020 ;
+      RECT 7.800 0.485 8.035 0.775 ;
+      RECT 7.825 0.340 7.985 0.485 ;
+      RECT 7.825 2.750 7.985 3.220 ;
+      RECT 8.475 0.760 9.005 0.920 ;
+      RECT 8.475 0.920 8.635 0.970 ;
+      RECT 8.475 1.130 8.635 1.180 ;
+      RECT 8.845 0.340 9.005 0.760 ;
+      RECT 8.845 2.650 9.145 2.810 ;
+      RECT 8.845 2.810 9.005 3.020 ;
+      RECT 8.985 2.020 9.260 2.180 ;
+      RECT 8.985 2.180 9.145 2.650 ;
+      RECT 9.100 1.810 9.515 1.970 ;
+      RECT 9.100 1.970 9.260 2.020 ;
       RECT 9.355 0.140 9.515 0.640 ;
+      RECT 9.355 0.970 10.165 1.130 ;
+      RECT 9.355 1.130 9.515 1.810 ;
       RECT 9.355 2.700 9.515 3.220 ;
-      RECT 9.875 0.905 10.190 1.195 ;
-      RECT 10.210 2.165 10.550 2.180 ;
-      RECT 10.210 2.180 10.420 2.455 ;
-      RECT 10.235 1.810 10.560 2.035 ;
-      RECT 10.235 2.035 10.550 2.165 ;
-      RECT 10.350 1.745 10.560 1.810 ;
+      RECT 9.435 2.230 9.825 2.390 ;
+      RECT 9.470 2.165 9.680 2.230 ;
+      RECT 9.470 2.390 9.680 2.460 ;
+      RECT 9.530 0.855 10.165 0.970 ;
+      RECT 9.700 0.485 9.910 0.550 ;
+      RECT 9.700 0.550 10.165 0.855 ;
+      RECT 10.005 1.130 10.165 1.180 ;
       RECT 10.375 2.700 10.535 3.220 ;
     LAYER Via1 ;
-      RECT 0.300 2.215 0.490 2.405 ;
-      RECT 1.040 0.955 1.230 1.145 ;
-      RECT 1.435 1.375 1.625 1.565 ;
-      RECT 1.690 2.215 1.880 2.405 ;
-      RECT 2.340 0.535 2.530 0.725 ;
-      RECT 2.570 2.215 2.760 2.405 ;
-      RECT 2.965 0.535 3.155 0.725 ;
-      RECT 3.080 2.215 3.270 2.405 ;
-      RECT 3.985 2.215 4.175 2.405 ;
-      RECT 4.380 0.535 4.570 0.725 ;
-      RECT 4.380 1.795 4.570 1.985 ;
-      RECT 5.770 2.635 5.960 2.825 ;
-      RECT 6.140 1.375 6.330 1.565 ;
-      RECT 6.930 1.375 7.120 1.565 ;
-      RECT 7.300 0.955 7.490 1.145 ;
-      RECT 7.300 2.635 7.490 2.825 ;
-      RECT 8.460 0.535 8.650 0.725 ;
-      RECT 8.460 2.635 8.650 2.825 ;
-      RECT 9.340 1.375 9.530 1.565 ;
-      RECT 9.990 0.955 10.180 1.145 ;
-      RECT 10.220 2.215 10.410 2.405 ;
-      RECT 10.360 1.795 10.550 1.985 ;
+      RECT 0.300 1.375 0.490 1.565 ;
+      RECT 0.530 2.635 0.720 2.825 ;
+      RECT 0.670 0.535 0.860 0.725 ;
+      RECT 1.180 0.955 1.370 1.145 ;
+      RECT 1.550 2.635 1.740 2.825 ;
+      RECT 1.690 1.795 1.880 1.985 ;
+      RECT 2.060 0.535 2.250 0.725 ;
+      RECT 2.200 2.215 2.390 2.405 ;
+      RECT 2.710 1.795 2.900 1.985 ;
+      RECT 3.080 1.375 3.270 1.565 ;
+      RECT 3.730 0.535 3.920 0.725 ;
+      RECT 5.005 2.215 5.195 2.405 ;
+      RECT 5.515 1.375 5.705 1.565 ;
+      RECT 5.770 2.215 5.960 2.405 ;
+      RECT 6.280 0.955 6.470 1.145 ;
+      RECT 6.280 1.795 6.470 1.985 ;
+      RECT 6.790 0.955 6.980 1.145 ;
+      RECT 7.300 0.535 7.490 0.725 ;
+      RECT 7.300 1.375 7.490 1.565 ;
+      RECT 7.300 2.215 7.490 2.405 ;
+      RECT 7.810 0.535 8.000 0.725 ;
+      RECT 7.810 1.375 8.000 1.565 ;
+      RECT 8.320 1.795 8.510 1.985 ;
+      RECT 9.480 2.215 9.670 2.405 ;
+      RECT 9.710 0.535 9.900 0.725 ;
     LAYER Metal2 ;
-      RECT 0.250 2.210 0.540 2.410 ;
-      RECT 0.295 2.410 0.495 2.630 ;
-      RECT 0.295 2.630 6.335 2.830 ;
-      RECT 0.990 0.950 2.765 1.150 ;
-      RECT 1.385 1.370 1.885 1.570 ;
-      RECT 1.640 2.210 1.930 2.410 ;
-      RECT 1.685 1.570 1.885 2.210 ;
-      RECT 2.290 0.530 2.580 0.730 ;
-      RECT 2.335 0.730 2.535 0.950 ;
-      RECT 2.520 2.210 2.810 2.410 ;
-      RECT 2.565 1.150 2.765 2.210 ;
-      RECT 2.915 0.530 3.275 0.730 ;
-      RECT 3.030 2.210 3.320 2.410 ;
-      RECT 3.075 0.730 3.275 2.210 ;
-      RECT 3.935 2.210 5.825 2.410 ;
-      RECT 4.330 0.530 8.005 0.730 ;
-      RECT 4.330 1.790 4.620 1.990 ;
-      RECT 4.375 0.730 4.575 1.790 ;
-      RECT 5.625 0.950 7.540 1.150 ;
-      RECT 5.625 1.150 5.825 2.210 ;
-      RECT 6.090 1.370 6.380 1.570 ;
-      RECT 6.135 1.570 6.335 2.630 ;
-      RECT 6.880 1.370 7.495 1.570 ;
-      RECT 7.250 2.630 7.540 2.830 ;
-      RECT 7.295 1.570 7.495 2.630 ;
-      RECT 7.805 0.730 8.005 0.950 ;
-      RECT 7.805 0.950 9.280 1.150 ;
-      RECT 8.410 0.530 9.790 0.730 ;
-      RECT 8.410 2.630 10.415 2.830 ;
-      RECT 9.080 1.150 9.280 1.370 ;
-      RECT 9.080 1.370 9.580 1.570 ;
-      RECT 9.590 0.730 9.790 0.950 ;
-      RECT 9.590 0.950 10.555 1.150 ;
-      RECT 10.170 2.210 10.460 2.410 ;
-      RECT 10.215 2.410 10.415 2.630 ;
-      RECT 10.310 1.790 10.600 1.990 ;
-      RECT 10.355 1.150 10.555 1.790 ;
+      RECT 0.155 1.370 0.540 1.570 ;
+      RECT 0.155 1.570 0.355 2.630 ;
+      RECT 0.155 2.630 0.770 2.830 ;
+      RECT 0.620 0.530 2.300 0.730 ;
+      RECT 1.130 0.950 1.420 1.150 ;
+      RECT 1.175 1.150 1.375 2.210 ;
+      RECT 1.175 2.210 1.630 2.410 ;
+      RECT 1.430 2.410 1.630 2.630 ;
+      RECT 1.430 2.630 9.675 2.830 ;
+      RECT 1.640 1.790 2.395 1.990 ;
+      RECT 2.150 2.210 5.245 2.410 ;
+      RECT 2.195 1.370 3.320 1.570 ;
+      RECT 2.195 1.570 2.395 1.790 ;
+      RECT 2.660 1.790 3.925 1.990 ;
+      RECT 3.680 0.530 7.540 0.730 ;
+      RECT 3.725 0.730 3.925 1.790 ;
+      RECT 5.465 1.370 5.755 1.570 ;
+      RECT 5.510 1.570 5.710 2.210 ;
+      RECT 5.510 2.210 6.010 2.410 ;
+      RECT 6.230 0.950 6.520 1.150 ;
+      RECT 6.230 1.790 6.520 1.990 ;
+      RECT 6.275 1.150 6.475 1.790 ;
+      RECT 6.740 0.950 7.030 1.150 ;
+      RECT 6.785 1.150 6.985 2.210 ;
+      RECT 6.785 2.210 7.540 2.410 ;
+      RECT 7.250 1.370 8.050 1.570 ;
+      RECT 7.295 0.730 7.495 0.950 ;
+      RECT 7.295 0.950 8.515 1.150 ;
+      RECT 7.760 0.530 9.950 0.730 ;
+      RECT 8.270 1.790 8.560 1.990 ;
+      RECT 8.315 1.150 8.515 1.790 ;
+      RECT 9.430 2.210 9.720 2.410 ;
+      RECT 9.475 2.410 9.675 2.630 ;
   END
 END kl_dxor2_1
 
@@ -754,16 +734,16 @@ MACRO kl_inv_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-    ANTENNAGATEAREA 0.1846 LAYER Metal1 ;
+    ANTENNAGATEAREA 0.2522 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.520 1.115 0.835 1.405 ;
+        RECT 0.520 1.325 0.835 1.615 ;
     END
   END A
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.4828 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.6596 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.150 0.695 0.360 0.985 ;
@@ -791,8 +771,8 @@ MACRO kl_inv_1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.685 0.140 0.845 0.710 ;
-      RECT 0.685 2.310 0.845 3.220 ;
+      RECT 0.685 0.140 0.845 0.955 ;
+      RECT 0.685 1.955 0.845 3.220 ;
   END
 END kl_inv_1
 
@@ -807,31 +787,21 @@ MACRO kl_inv_2
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-    ANTENNAGATEAREA 0.3692 LAYER Metal1 ;
+    ANTENNAGATEAREA 0.5174 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.290 1.115 0.500 1.390 ;
-        RECT 0.290 1.390 0.985 1.405 ;
-        RECT 0.315 1.405 0.985 1.550 ;
-        RECT 0.315 1.550 0.475 1.600 ;
-        RECT 0.825 1.340 0.985 1.390 ;
-        RECT 0.825 1.550 0.985 1.600 ;
+        RECT 0.185 1.325 0.500 1.615 ;
     END
   END A
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.5396 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.7562 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.660 0.695 0.870 0.760 ;
-        RECT 0.660 0.760 0.985 0.970 ;
-        RECT 0.660 0.970 1.355 0.985 ;
+        RECT 0.660 0.695 0.870 0.985 ;
         RECT 0.685 0.340 0.845 0.695 ;
-        RECT 0.685 1.810 1.355 1.970 ;
-        RECT 0.685 1.970 0.845 3.020 ;
-        RECT 0.825 0.985 1.355 1.130 ;
-        RECT 1.195 1.130 1.355 1.810 ;
+        RECT 0.685 0.985 0.845 3.020 ;
     END
   END Y
   PIN VDD
@@ -854,10 +824,10 @@ MACRO kl_inv_2
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.175 0.140 0.335 0.710 ;
-      RECT 0.175 2.310 0.335 3.220 ;
-      RECT 1.195 0.140 1.355 0.710 ;
-      RECT 1.195 2.310 1.355 3.220 ;
+      RECT 0.175 0.140 0.335 0.980 ;
+      RECT 0.175 1.955 0.335 3.220 ;
+      RECT 1.195 0.140 1.355 0.980 ;
+      RECT 1.195 1.955 1.355 3.220 ;
   END
 END kl_inv_2
 
@@ -872,40 +842,26 @@ MACRO kl_inv_4
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-    ANTENNAGATEAREA 0.7384 LAYER Metal1 ;
+    ANTENNAGATEAREA 1.0348 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.315 1.760 0.475 1.810 ;
-        RECT 0.315 1.810 2.055 1.970 ;
-        RECT 0.315 1.970 0.475 2.020 ;
-        RECT 1.170 1.535 1.380 1.600 ;
-        RECT 1.170 1.600 1.545 1.705 ;
-        RECT 1.170 1.705 1.720 1.810 ;
+        RECT 0.185 1.325 0.500 1.615 ;
     END
   END A
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 1.0792 LAYER Metal1 ;
+    ANTENNADIFFAREA 1.5124 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.685 0.340 0.845 0.550 ;
-        RECT 0.685 0.550 0.985 0.695 ;
-        RECT 0.685 0.695 1.010 0.710 ;
-        RECT 0.685 2.230 1.010 2.455 ;
-        RECT 0.685 2.455 0.845 3.020 ;
-        RECT 0.800 0.710 1.010 0.970 ;
-        RECT 0.800 0.970 1.355 0.985 ;
-        RECT 0.800 2.165 1.010 2.230 ;
-        RECT 0.825 0.985 1.355 1.130 ;
-        RECT 1.195 1.130 1.355 1.180 ;
-        RECT 1.195 1.180 2.120 1.325 ;
-        RECT 1.195 1.325 2.145 1.340 ;
+        RECT 0.660 0.695 0.870 0.760 ;
+        RECT 0.660 0.760 0.985 0.985 ;
+        RECT 0.685 0.340 0.845 0.695 ;
+        RECT 0.685 1.180 1.865 1.340 ;
+        RECT 0.685 1.340 0.845 3.020 ;
+        RECT 0.825 0.985 0.985 1.180 ;
         RECT 1.705 0.340 1.865 1.180 ;
-        RECT 1.705 2.230 2.030 2.455 ;
-        RECT 1.705 2.455 1.865 3.020 ;
-        RECT 1.820 2.165 2.030 2.230 ;
-        RECT 1.935 1.340 2.145 1.615 ;
+        RECT 1.705 1.340 1.865 3.020 ;
     END
   END Y
   PIN VDD
@@ -928,20 +884,12 @@ MACRO kl_inv_4
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.175 0.140 0.335 0.710 ;
-      RECT 0.175 2.310 0.335 3.220 ;
-      RECT 1.195 0.140 1.355 0.710 ;
-      RECT 1.195 2.310 1.355 3.220 ;
-      RECT 2.215 0.140 2.375 0.710 ;
-      RECT 2.215 2.310 2.375 3.220 ;
-    LAYER Via1 ;
-      RECT 0.810 2.215 1.000 2.405 ;
-      RECT 1.830 2.215 2.020 2.405 ;
-      RECT 1.945 1.375 2.135 1.565 ;
-    LAYER Metal2 ;
-      RECT 0.760 2.210 2.070 2.410 ;
-      RECT 1.825 1.370 2.185 1.570 ;
-      RECT 1.825 1.570 2.025 2.210 ;
+      RECT 0.175 0.140 0.335 0.980 ;
+      RECT 0.175 1.955 0.335 3.220 ;
+      RECT 1.195 0.140 1.355 0.980 ;
+      RECT 1.195 1.955 1.355 3.220 ;
+      RECT 2.215 0.140 2.375 0.980 ;
+      RECT 2.215 1.955 2.375 3.220 ;
   END
 END kl_inv_4
 

@@ -10,31 +10,31 @@ module kl_buf_1 (X, A);
   input A;
   assign X = A;
   specify
-    (A +=> X) = (0.0813069, 0.083827);
+    (A +=> X) = (0.0706722, 0.0728511);
   endspecify
 endmodule
 `endcelldefine
 
 `celldefine
-// buffer, drive 2 (output stage as kl_inv_2)
+// buffer, drive 2 (output stage: 2 fingers of kl_buf_1's output stage)
 module kl_buf_2 (X, A);
   output X;
   input A;
   assign X = A;
   specify
-    (A +=> X) = (0.0721804, 0.076923);
+    (A +=> X) = (0.0687496, 0.0738678);
   endspecify
 endmodule
 `endcelldefine
 
 `celldefine
-// buffer, drive 4 (output stage as kl_inv_4)
+// buffer, drive 4 (output stage: 4 fingers of kl_buf_1's output stage)
 module kl_buf_4 (X, A);
   output X;
   input A;
   assign X = A;
   specify
-    (A +=> X) = (0.0825797, 0.0908173);
+    (A +=> X) = (0.078026, 0.0780288);
   endspecify
 endmodule
 `endcelldefine
@@ -52,29 +52,29 @@ endmodule
 `endcelldefine
 
 `celldefine
-// dual-rail EOR of seed 001 (transmission-gate cell): inputs A/AN, B/BN, outputs Z/ZN. An invalid input pair, (1,1) or (0,0), always gives an invalid output pair.
+// dual-rail EOR of seed 001 (transmission-gate cell, 24 transistors): inputs A/AN, B/BN, outputs Z/ZN. A and AN select through local inverters, B and BN pass the transmission gates unbuffered. An invalid input pair, (1,1) or (0,0), always gives an invalid output pair.
 module kl_dxor2_1 (Z, ZN, A, AN, B, BN);
   output Z, ZN;
   input A, AN, B, BN;
-  assign Z = (A&BN)|(AN&B);
-  assign ZN = (A&B)|(AN&BN);
+  assign Z = (A&~B)|(AN&~BN);
+  assign ZN = (A&~BN)|(AN&~B);
   specify
-    if (AN == 1'b0 && B == 1'b0 && BN == 1'b1) (A +=> Z) = (0.132205, 0.135173);
-    ifnone (A +=> Z) = (0.132205, 0.135173);
-    if (A == 1'b0 && B == 1'b1 && BN == 1'b0) (AN +=> Z) = (0.119034, 0.124566);
-    ifnone (AN +=> Z) = (0.119034, 0.124566);
-    if (A == 1'b0 && AN == 1'b1 && BN == 1'b0) (B +=> Z) = (0.157789, 0.215072);
-    ifnone (B +=> Z) = (0.157789, 0.215072);
-    if (A == 1'b1 && AN == 1'b0 && B == 1'b0) (BN +=> Z) = (0.15373, 0.209026);
-    ifnone (BN +=> Z) = (0.15373, 0.209026);
-    if (AN == 1'b0 && B == 1'b1 && BN == 1'b0) (A +=> ZN) = (0.124914, 0.1309);
-    ifnone (A +=> ZN) = (0.124914, 0.1309);
-    if (A == 1'b0 && B == 1'b0 && BN == 1'b1) (AN +=> ZN) = (0.134195, 0.138455);
-    ifnone (AN +=> ZN) = (0.134195, 0.138455);
-    if (A == 1'b1 && AN == 1'b0 && BN == 1'b0) (B +=> ZN) = (0.166917, 0.230473);
-    ifnone (B +=> ZN) = (0.166917, 0.230473);
-    if (A == 1'b0 && AN == 1'b1 && B == 1'b0) (BN +=> ZN) = (0.157876, 0.212221);
-    ifnone (BN +=> ZN) = (0.157876, 0.212221);
+    if (AN == 1'b0 && B == 1'b0 && BN == 1'b1) (A +=> Z) = (0.105095, 0.126067);
+    ifnone (A +=> Z) = (0.105095, 0.126067);
+    if (A == 1'b0 && B == 1'b1 && BN == 1'b0) (AN +=> Z) = (0.108517, 0.129313);
+    ifnone (AN +=> Z) = (0.108517, 0.129313);
+    if (A == 1'b1 && AN == 1'b0 && BN == 1'b0) (B -=> Z) = (0.0952538, 0.105708);
+    ifnone (B -=> Z) = (0.0952538, 0.105708);
+    if (A == 1'b0 && AN == 1'b1 && B == 1'b0) (BN -=> Z) = (0.100634, 0.113481);
+    ifnone (BN -=> Z) = (0.100634, 0.113481);
+    if (AN == 1'b0 && B == 1'b1 && BN == 1'b0) (A +=> ZN) = (0.104898, 0.125586);
+    ifnone (A +=> ZN) = (0.104898, 0.125586);
+    if (A == 1'b0 && B == 1'b0 && BN == 1'b1) (AN +=> ZN) = (0.115227, 0.143043);
+    ifnone (AN +=> ZN) = (0.115227, 0.143043);
+    if (A == 1'b0 && AN == 1'b1 && BN == 1'b0) (B -=> ZN) = (0.102248, 0.117062);
+    ifnone (B -=> ZN) = (0.102248, 0.117062);
+    if (A == 1'b1 && AN == 1'b0 && B == 1'b0) (BN -=> ZN) = (0.0954346, 0.106461);
+    ifnone (BN -=> ZN) = (0.0954346, 0.106461);
   endspecify
 endmodule
 `endcelldefine
@@ -116,7 +116,7 @@ module kl_inv_1 (Y, A);
   input A;
   assign Y = ~A;
   specify
-    (A -=> Y) = (0.0487545, 0.0455886);
+    (A -=> Y) = (0.042367, 0.0420731);
   endspecify
 endmodule
 `endcelldefine
@@ -128,7 +128,7 @@ module kl_inv_2 (Y, A);
   input A;
   assign Y = ~A;
   specify
-    (A -=> Y) = (0.0381155, 0.0363354);
+    (A -=> Y) = (0.0332081, 0.0324341);
   endspecify
 endmodule
 `endcelldefine
@@ -140,7 +140,7 @@ module kl_inv_4 (Y, A);
   input A;
   assign Y = ~A;
   specify
-    (A -=> Y) = (0.0318464, 0.0307566);
+    (A -=> Y) = (0.0280461, 0.0278039);
   endspecify
 endmodule
 `endcelldefine

@@ -24,6 +24,13 @@ key), and a row whose item is built must go.
 
 ## Figures not met
 
+The first column names a cell and a target of its cell.yaml (`targets`: ours / kit reference at most, at
+every corner and load of the `make compare` bench); `tests/test_unmet.py` holds these rows to the worst
+ratio in the committed `reports/compare.md`.
+
 | what | measured | target | since |
 |---|---|---|---|
-| `kl_dxor2_1`'s fast Liberty against the fine reference (`tests/test_char_speed.py`) | 20 of 2377 figures per corner beyond: the output-fall energy of the A and AN arcs at 0.01 ns input slew and 5 to 60 fF, +0.53 to +0.64 %; the reference is the one off there (its 4 ps step: with 0.25 ps steps the worst points come out 0.01 % from the fast figures and 0.6 % from the reference's, `make char-bench`) | every figure within 0.5 % or 0.3 ps | issue 6, item 4 |
+| kl_buf_4 tpd | 1.007x sg13g2_buf_4 (slow, 10 fF: 144.9 against 143.9 ps; its input stage is at the kit cell's input widths, the bound the spec sets) | <= 1x | issue 6 |
+| kl_dxor2_1 tpd | 1.398x sg13g2_xor2_1 / sg13g2_xnor2_1 (slow, 10 fF; 2.105x before the 24-transistor circuit) | <= 1x | issue 6 |
+| kl_dxor2_1 area | 1.278x sg13g2_xor2_1 + sg13g2_xnor2_1 (37.09 against 29.03 um2: 24 transistors in 23 sites; nearly every size change widens it by two or four sites) | <= 0.8x | issue 6 |
+| kl_dxor2_1 energy | 1.007x sg13g2_xor2_1 + sg13g2_xnor2_1 (slow, 10 fF; energy per event with the input charge) | <= 1x | issue 6 |
