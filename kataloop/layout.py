@@ -235,7 +235,8 @@ class Builder:
             bounds={"M1": (90, w - 90), "M2": (105, w - 105), "V1": (110, w - 110),
                     "PO": (90, w - 90), "CO": (90, w - 90)},
             rails=(RAIL_HALF, H - RAIL_HALF), window=2 * SLOT,
-            metal2_vertical=bool(T.router.metal2_vertical))
+            metal2_vertical=bool(T.router.metal2_vertical), height=H,
+            escape=bool(T.router.get("pin_escape", False)))
         return self
 
     def pin_rows(self):

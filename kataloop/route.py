@@ -4,8 +4,9 @@ that carry their real rectangles.
 The grid: Metal1 nodes at every (column, row), Metal1 steps between neighbouring nodes both ways,
 Metal2 nodes and steps along the Metal2 rows (horizontal: the block's Metal2 runs vertical),
 Via1 at any Metal2 node, pin sites (room for the block router's Via1: its Metal1 pad is drawn,
-its cut and Metal2 pad kept free) and the gate-contact options of kataloop.layout (poly pad,
-contact, Metal1 pad).  The kit's width, spacing and enclosure rules hold by construction:
+its cut and Metal2 pad kept free; with Problem.escape, its Metal2 kept free from the pad straight up
+to the top edge of the cell or straight down to the bottom edge) and the gate-contact options of
+kataloop.layout (poly pad, contact, Metal1 pad).  The kit's width, spacing and enclosure rules hold by construction:
 
   * two elements whose Metal1 (Metal2) rectangles are closer than M1.b (M2.b) never belong to
     two different nets; two vias, contacts or poly pads closer than V1.b, Cnt.b or Gat.b are
@@ -33,7 +34,8 @@ VIA = 190                       # V1.a
 VIA_M1_V = (210, 290)           # Metal1 around Via1: V1.c 0.01 across, V1.c1 0.05 end caps along y
 VIA_M1_H = (290, 210)           # ... or along x, where the vertical form comes too near a rail
 VIA_M2 = (290, 200)             # Metal2 around Via1: M2.c 0.005 across, M2.c1 0.05 along the row
-PIN_M2 = (200, 290)             # the block router's vertical Metal2 end on a pin
+PIN_M2 = (200, 290)             # the block router's vertical Metal2 end on a pin (its width, its end
+                                # cap's length), which goes on straight to the top or the bottom edge
 COST = {"M1": 1, "M2": 3, "M2v": 8, "V1": 700}     # per nm of wire; per via
 BIN = 1000
 SAME_SPOT = ({"opt", "M1"}, {"pin", "M1"})      # a gate contact or pin site and its own node
@@ -129,6 +131,8 @@ class Problem:
     rails: tuple = (0, 0)       # (VSS rail top, VDD rail bottom): chooses the via pad form
     window: int = 510           # how far beyond its terminals a net may wander
     metal2_vertical: bool = False   # may Metal2 run up and down between its rows too?
+    height: int = 0             # the cell's height: a pin's Metal2 escape runs to y = 0 or y = height
+    escape: bool = False        # does a pin site keep a straight Metal2 escape free (else its pad only)?
 
 
 class Unroutable(Exception):
@@ -159,6 +163,7 @@ class Router:
     def __init__(self, pb):
         self.pb = pb
         self.with_pins = True     # route the pin sites too (run(..., warm=False) sets it)
+        self.pin_ways = ("up", "down") if pb.escape else ("pad",)   # the Metal2 a pin site keeps free
         self.nets = sorted((n for n, ts in pb.terminals.items() if len(ts) + (n in pb.pins) >= 2),
                            key=lambda n: (-len(pb.terminals[n]), n))
         self.cols = list(pb.cols)
@@ -175,8 +180,11 @@ class Router:
                 self._add(("via", x, y), {"V1": [centred(x, y, VIA, VIA)], "M1": [centred(x, y, *via_m1(pb, y))],
                                           "M2": [centred(x, y, *VIA_M2)]})
             for y in pb.pin_rows:
-                self._add(("pin", x, y), {"M1": [centred(x, y, *VIA_M1_V)], "V1": [centred(x, y, VIA, VIA)],
-                                          "M2": [centred(x, y, *PIN_M2)]})
+                pad = centred(x, y, *PIN_M2)
+                m2 = {"pad": pad, "up": Box(pad.x1, pad.y1, pad.x2, pb.height), "down": Box(pad.x1, 0, pad.x2, pad.y2)}
+                for way in self.pin_ways:
+                    self._add(("pin", x, y, way), {"M1": [centred(x, y, *VIA_M1_V)], "V1": [centred(x, y, VIA, VIA)],
+                                                   "M2": [m2[way]]})
         for net in self.nets:
             for ti, t in enumerate(pb.terminals[net]):
                 for oi, o in enumerate(t.options):
@@ -223,8 +231,8 @@ class Router:
                         ki, kj = keys[i][0], keys[j][0]
                         if node[i] == node[j] and ({ki, kj} <= {"M1", "M2", "via"} or {ki, kj} in SAME_SPOT):
                             continue      # parts of one net's wiring at one spot
-                        # the block's Metal2 on a pin site must clear all of the cell's Metal2,
-                        # which the LEF turns into obstructions whatever its net
+                        # the block's Metal2 on a pin site and its escape must clear all of the
+                        # cell's Metal2, which the LEF turns into obstructions whatever its net
                         if l in BY_NET and not (l == "M2" and "pin" in (ki, kj)):
                             self.conf_net[i].append(j)
                             self.conf_net[j].append(i)
@@ -276,9 +284,12 @@ class Router:
             for x in self.cols:
                 if lo <= x <= hi:
                     for y in self.pb.pin_rows:
-                        i = self.elem[("pin", x, y)]
-                        if self.legal(i, net) and self.legal(self.elem[("M1", x, y)], net):
-                            out[("M1", x, y)] = (self.price(i, net), i)
+                        for way in self.pin_ways:
+                            i = self.elem[("pin", x, y, way)]
+                            if self.legal(i, net) and self.legal(self.elem[("M1", x, y)], net):
+                                c = self.price(i, net)
+                                if c < out.get(("M1", x, y), (float("inf"),))[0]:
+                                    out[("M1", x, y)] = (c, i)
             return out
         for x, y in t.nodes:
             out[("M1", x, y)] = (0.0, None)

@@ -120,6 +120,9 @@ builds the layouts and extractions it needs into `build/` and runs the tests in 
   block with 4 threads); `run_drc.py` then stops between decks, so such a run is run again, twice at
   most in all (`kataloop/drc.py`).  A run that ends is never retried.
 - Metal2 is used inside `kl_dxor2_1` (the n-to-p crossings of a transmission-gate cell do not fit
-  in Metal1 at 3.36 um); every signal pin keeps a free site for the block router's Via1.
+  in Metal1 at 3.36 um); every signal pin keeps a free site for the block router's Via1.  The router
+  places the pins last, into wiring already free of conflicts (`kataloop/route.py`); with template
+  `router.pin_escape: true` (off) a pin site also keeps a straight Metal2 escape to the top or bottom
+  edge free, off the block's track grid.
 - What is not done is listed in `UNMET.md` (items of the brief not built, figures not met), which
   `.ci/run` prints.
