@@ -236,7 +236,7 @@ class Builder:
                     "PO": (90, w - 90), "CO": (90, w - 90)},
             rails=(RAIL_HALF, H - RAIL_HALF), window=2 * SLOT,
             metal2_vertical=bool(T.router.metal2_vertical), height=H,
-            escape=bool(T.router.get("pin_escape", False)))
+            escape=bool(T.router.get("pin_escape", False) or self.cell.pin_escape))
         return self
 
     def pin_rows(self):

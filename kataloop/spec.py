@@ -54,6 +54,7 @@ class Cell:
     reference: list = field(default_factory=list)   # [{cell: kit cell, pins: {kit pin: our pin}}] (compare, size)
     sizing: dict = field(default_factory=dict)  # {weights: {delay, energy, area}, bounds: {size: [lo, hi, step]}}
     targets: dict = field(default_factory=dict)  # {area|tpd|trans|energy: most ours / reference} (UNMET.md)
+    pin_escape: bool = False         # its pin sites keep a straight Metal2 escape free (template router.pin_escape)
     ports: list = field(default_factory=list)   # .subckt port order
     devices: list = field(default_factory=list)
     path: Path = None
@@ -110,7 +111,8 @@ def load_cell(name, cells_dir=CELLS_DIR, sizes=None):
                 pins=dict(pins), function={k: str(v) for k, v in (y.get("function") or {}).items()},
                 sizes=dict(y.get("sizes") or {}), dual_rail=dict(y.get("dual_rail") or {}),
                 dc=dict(y.get("dc") or {}), reference=list(y.get("reference") or []),
-                sizing=dict(y.get("sizing") or {}), targets=dict(y.get("targets") or {}), path=d)
+                sizing=dict(y.get("sizing") or {}), targets=dict(y.get("targets") or {}),
+                pin_escape=y.get("pin_escape", False) is True, path=d)
     sizes = sizes or (_TRIAL.get(name) if Path(cells_dir) == CELLS_DIR else None)
     if sizes:
         unknown = set(sizes) - set(cell.sizes)

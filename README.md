@@ -26,7 +26,7 @@ Every cell is 3.36 um high; area in um2 (the kit's cell of the same role, 3.78 u
 | `kl_inv_1`, `kl_inv_2`, `kl_inv_4` | logic | inverters; drive N is N fingers, each sized by `make size` (nMOS / pMOS 0.71 / 1.23, 0.76 / 1.23, 0.76 / 1.23 um per finger) | 1.44, 1.92, 2.88 | 4.84, 6.45, 9.68 (5.44, 7.26, 10.89) |
 | `kl_buf_1`, `kl_buf_2`, `kl_buf_4` | logic | buffers: an input inverter (sized by `make size` within the kit cell's input widths; two fingers in `kl_buf_4`) and an output inverter of N fingers of `kl_buf_1`'s output stage (0.76 / 1.16 um) | 1.92, 2.40, 3.84 | 6.45, 8.06, 12.90 (7.26, 9.07, 14.52) |
 | `kl_tiehi`, `kl_tielo` | tie | the output through a transistor whose gate a diode-connected device holds at the other rail | 1.44 | 4.84 (7.26) |
-| `kl_dxor2_1` | logic | dual-rail EOR of seed 001: inputs A/AN, B/BN, outputs Z = A&BN \| AN&B, ZN = A&B \| AN&BN; an invalid input pair always gives an invalid output pair | 11.04 | 37.09 |
+| `kl_dxor2_1` | logic | dual-rail EOR of seed 001, 24 transistors: inputs A/AN, B/BN, outputs Z = A&!B \| AN&!BN, ZN = A&!BN \| AN&!B (A xor B and its complement on valid pairs); an invalid input pair always gives an invalid output pair | 11.04 | 37.09 (29.03 for sg13g2_xor2_1 + sg13g2_xnor2_1) |
 | `kl_decap_4`, `kl_decap_8` | decap | MOS capacitors between the rails (nMOS gate on VDD, pMOS gate on VSS, L = 1.0 and 1.25 um) | 1.92, 3.84 | 6.45, 12.90 (7.26, 12.70) |
 | `kl_fill_1`, `_2`, `_4`, `_8` | fill | rails, NWell and pSD only | 0.48 x N | |
 | `kl_tap` | tap | NWell tie to VDD, substrate tie to VSS (logic cells are tapless) | 1.44 | 4.84 |
@@ -37,10 +37,12 @@ tt and 1.0800 V at ss (the rail) through 2.46 kOhm (tt) and 3.41 kOhm (ss); `kl_
 through 1.45 and 2.18 kOhm; `kl_decap_4` 18.2 fF and `kl_decap_8` 45.2 fF between VDD and VSS at tt
 (17.3 and 43.1 fF at ss), leaking 0.38 and 0.94 nA at tt.
 
-`kl_dxor2_1` is the transmission-gate form: each input is restored by a local inverter, four
-transmission gates with pull-ups form t1..t4 = !(A&BN), !(AN&B), !(A&B), !(AN&BN), and two NAND2
-give Z and ZN.  It is static for all 16 input states, the invalid pairs included
-(`cells/kl_dxor2_1/schematic.sp`).
+`kl_dxor2_1` is the transmission-gate form: A and AN select through local inverters (Ab, ANb), B and
+BN pass four transmission gates unbuffered, pull-ups on the selects form t1..t4 = A ? B : 1,
+AN ? BN : 1, A ? BN : 1, AN ? B : 1, and two NAND2 give Z and ZN.  Every t node is driven by exactly
+one of VDD or one input, so the cell is static for all 16 input states, the invalid pairs included
+(`cells/kl_dxor2_1/schematic.sp`).  Dropping the earlier B/BN input inverters (28 transistors) took
+its worst delay from 2.1x to 1.4x the kit's xor2/xnor2 at the same area (`reports/compare.md`).
 
 Drive N pulls N times the _1: from the Liberty tables, the delay slope over load of each drive N lies
 within 20 % of 1/N of the _1's at both corners (a test holds it).
