@@ -312,13 +312,18 @@ MACRO kl_dxor2_1
     ANTENNAGATEAREA 0.3276 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 6.155 1.760 6.315 1.810 ;
-        RECT 6.155 1.810 7.845 1.970 ;
-        RECT 6.155 1.970 6.315 2.020 ;
-        RECT 7.685 1.600 9.540 1.760 ;
-        RECT 7.685 1.760 7.845 1.810 ;
-        RECT 9.330 1.535 9.540 1.600 ;
-        RECT 9.330 1.760 9.540 1.825 ;
+        RECT 6.105 1.390 7.220 1.550 ;
+        RECT 7.060 1.180 7.985 1.340 ;
+        RECT 7.060 1.340 7.220 1.390 ;
+        RECT 7.825 1.340 7.985 1.390 ;
+        RECT 7.825 1.390 8.495 1.550 ;
+        RECT 8.335 1.550 8.495 1.600 ;
+        RECT 8.335 1.600 9.145 1.760 ;
+        RECT 8.760 1.760 9.145 1.810 ;
+        RECT 8.760 1.810 9.515 1.865 ;
+        RECT 8.935 1.865 9.515 1.970 ;
+        RECT 9.330 1.115 9.540 1.405 ;
+        RECT 9.355 1.405 9.515 1.810 ;
     END
   END A
   PIN AN
@@ -328,18 +333,12 @@ MACRO kl_dxor2_1
     ANTENNAGATEAREA 0.3276 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.150 1.535 0.360 1.825 ;
-        RECT 0.175 1.825 0.335 2.020 ;
-        RECT 0.175 2.020 0.475 2.165 ;
-        RECT 0.175 2.165 0.500 2.180 ;
-        RECT 0.290 2.180 0.500 2.455 ;
-        RECT 1.170 2.165 1.380 2.180 ;
-        RECT 1.170 2.180 1.495 2.230 ;
-        RECT 1.170 2.230 2.005 2.390 ;
-        RECT 1.170 2.390 1.495 2.440 ;
-        RECT 1.170 2.440 1.380 2.455 ;
-        RECT 1.845 1.810 3.585 1.970 ;
-        RECT 1.845 1.970 2.005 2.230 ;
+        RECT 0.520 1.535 0.730 1.825 ;
+        RECT 0.545 1.825 0.705 2.020 ;
+        RECT 0.545 2.020 1.610 2.180 ;
+        RECT 0.545 2.180 0.705 2.230 ;
+        RECT 1.450 1.810 3.585 1.970 ;
+        RECT 1.450 1.970 1.610 2.020 ;
     END
   END AN
   PIN B
@@ -347,19 +346,26 @@ MACRO kl_dxor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.705 0.340 2.885 0.485 ;
-        RECT 1.705 0.485 2.910 0.500 ;
+        RECT 1.705 0.340 2.375 0.500 ;
         RECT 1.705 0.500 1.865 0.640 ;
-        RECT 2.190 0.695 2.400 0.985 ;
-        RECT 2.215 0.500 2.375 0.695 ;
-        RECT 2.215 2.230 2.655 2.455 ;
-        RECT 2.215 2.455 2.490 2.625 ;
-        RECT 2.215 2.625 2.375 3.020 ;
-        RECT 2.445 2.165 2.655 2.230 ;
-        RECT 2.700 0.500 2.910 0.775 ;
-        RECT 6.130 0.485 6.455 0.710 ;
-        RECT 6.130 0.710 6.340 0.775 ;
-        RECT 6.295 0.340 6.455 0.485 ;
+        RECT 1.935 2.165 2.145 2.230 ;
+        RECT 1.935 2.230 2.235 2.455 ;
+        RECT 2.075 2.455 2.235 2.650 ;
+        RECT 2.075 2.650 2.375 2.810 ;
+        RECT 2.190 0.905 2.400 1.195 ;
+        RECT 2.215 0.500 2.375 0.550 ;
+        RECT 2.215 0.550 3.025 0.710 ;
+        RECT 2.215 0.710 2.375 0.905 ;
+        RECT 2.215 2.810 2.375 3.020 ;
+        RECT 2.700 0.710 3.025 0.970 ;
+        RECT 2.700 0.970 4.580 0.985 ;
+        RECT 2.865 0.985 4.580 1.130 ;
+        RECT 4.370 0.905 4.580 0.970 ;
+        RECT 4.370 1.130 4.580 1.195 ;
+        RECT 6.130 0.905 6.340 1.195 ;
+        RECT 6.155 0.550 6.455 0.710 ;
+        RECT 6.155 0.710 6.315 0.905 ;
+        RECT 6.295 0.340 6.455 0.550 ;
         RECT 6.640 2.165 6.850 2.455 ;
         RECT 6.665 2.455 6.825 2.650 ;
         RECT 6.665 2.650 6.965 2.810 ;
@@ -376,53 +382,49 @@ MACRO kl_dxor2_1
         RECT 2.865 2.230 3.165 2.455 ;
         RECT 2.865 2.455 3.025 2.650 ;
         RECT 2.955 2.165 3.165 2.230 ;
-        RECT 3.580 0.905 3.790 1.195 ;
-        RECT 3.605 0.550 3.905 0.710 ;
-        RECT 3.605 0.710 3.765 0.905 ;
-        RECT 3.745 0.340 3.905 0.550 ;
-        RECT 5.505 1.325 5.715 1.390 ;
-        RECT 5.505 1.390 6.315 1.550 ;
-        RECT 5.505 1.550 5.715 1.615 ;
-        RECT 6.155 0.970 6.850 0.985 ;
-        RECT 6.155 0.985 6.825 1.130 ;
-        RECT 6.155 1.130 6.315 1.390 ;
-        RECT 6.640 0.695 6.850 0.970 ;
-        RECT 6.665 0.340 7.475 0.485 ;
-        RECT 6.665 0.485 7.500 0.500 ;
-        RECT 6.665 0.500 6.825 0.695 ;
-        RECT 7.290 0.500 7.500 0.775 ;
-        RECT 8.310 2.585 8.545 2.875 ;
-        RECT 8.335 2.875 8.495 3.020 ;
+        RECT 3.720 0.485 3.955 0.775 ;
+        RECT 3.745 0.340 3.905 0.485 ;
+        RECT 6.640 0.905 7.500 0.920 ;
+        RECT 6.640 0.920 6.850 1.195 ;
+        RECT 6.665 0.760 7.500 0.905 ;
+        RECT 7.060 0.550 7.475 0.695 ;
+        RECT 7.060 0.695 7.500 0.760 ;
+        RECT 7.175 0.920 7.500 0.985 ;
+        RECT 7.315 0.340 7.475 0.550 ;
+        RECT 7.800 1.745 8.010 2.020 ;
+        RECT 7.800 2.020 8.635 2.035 ;
+        RECT 7.825 2.035 8.635 2.180 ;
+        RECT 8.335 2.650 8.635 2.810 ;
+        RECT 8.335 2.810 8.495 3.020 ;
+        RECT 8.475 2.180 8.635 2.650 ;
     END
   END BN
   PIN Z
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.3024 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.3364 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 4.625 1.600 4.925 1.760 ;
-        RECT 4.625 1.760 4.785 2.220 ;
-        RECT 4.625 2.220 4.910 2.375 ;
-        RECT 4.625 2.375 5.090 2.665 ;
-        RECT 4.625 2.665 5.065 2.810 ;
-        RECT 4.765 0.340 5.435 0.500 ;
-        RECT 4.765 0.500 4.925 1.600 ;
-        RECT 4.765 2.810 4.925 3.020 ;
-        RECT 5.275 0.500 5.435 0.640 ;
+        RECT 4.740 2.375 4.950 2.665 ;
+        RECT 4.765 0.550 5.435 0.710 ;
+        RECT 4.765 0.710 4.925 2.375 ;
+        RECT 4.765 2.665 4.925 3.020 ;
+        RECT 5.275 0.340 5.435 0.550 ;
     END
   END Z
   PIN ZN
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.3024 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.3364 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 9.840 1.535 10.535 1.550 ;
-        RECT 9.840 1.550 10.050 1.825 ;
-        RECT 9.865 1.390 10.535 1.535 ;
-        RECT 9.865 1.825 10.025 3.020 ;
-        RECT 10.375 0.340 10.535 1.390 ;
+        RECT 9.865 2.650 10.190 2.665 ;
+        RECT 9.865 2.665 10.165 2.810 ;
+        RECT 9.865 2.810 10.025 3.020 ;
+        RECT 9.980 2.375 10.535 2.390 ;
+        RECT 9.980 2.390 10.190 2.650 ;
+        RECT 10.005 2.230 10.535 2.375 ;
+        RECT 10.375 0.340 10.535 2.230 ;
     END
   END ZN
   PIN VDD
@@ -445,152 +447,161 @@ MACRO kl_dxor2_1
   END VSS
   OBS
     LAYER Metal1 ;
+      RECT 0.150 2.165 0.360 2.455 ;
       RECT 0.175 0.140 0.335 0.640 ;
+      RECT 0.175 1.180 1.355 1.340 ;
+      RECT 0.175 1.340 0.335 2.165 ;
       RECT 0.175 2.700 0.335 3.220 ;
-      RECT 0.660 0.485 0.870 0.775 ;
-      RECT 0.685 0.340 0.845 0.485 ;
-      RECT 0.685 0.775 0.845 3.020 ;
-      RECT 1.170 0.905 1.380 1.195 ;
-      RECT 1.195 0.340 1.355 0.905 ;
+      RECT 0.520 2.585 0.730 2.650 ;
+      RECT 0.520 2.650 0.845 2.875 ;
+      RECT 0.685 0.340 0.845 1.180 ;
+      RECT 0.685 2.875 0.845 3.020 ;
+      RECT 1.195 0.340 1.355 0.485 ;
+      RECT 1.195 0.485 1.520 0.710 ;
+      RECT 1.195 1.340 1.355 1.390 ;
+      RECT 1.195 1.390 3.025 1.550 ;
       RECT 1.195 2.700 1.355 3.220 ;
-      RECT 1.680 0.905 1.890 1.130 ;
-      RECT 1.680 1.130 2.005 1.180 ;
-      RECT 1.680 1.180 3.025 1.195 ;
-      RECT 1.680 2.585 1.915 2.875 ;
-      RECT 1.705 1.195 3.025 1.340 ;
+      RECT 1.310 0.710 1.520 0.775 ;
+      RECT 1.540 2.585 1.750 2.650 ;
+      RECT 1.540 2.650 1.865 2.875 ;
       RECT 1.705 2.875 1.865 3.020 ;
-      RECT 1.845 1.340 2.005 1.390 ;
-      RECT 2.865 1.130 3.025 1.180 ;
       RECT 2.865 1.340 3.025 1.390 ;
-      RECT 3.235 0.340 3.395 1.390 ;
-      RECT 3.235 1.390 4.415 1.550 ;
+      RECT 2.865 1.550 3.025 1.600 ;
+      RECT 3.210 0.485 3.445 0.775 ;
+      RECT 3.210 1.325 3.420 1.390 ;
+      RECT 3.210 1.390 4.415 1.550 ;
+      RECT 3.210 1.550 3.420 1.615 ;
+      RECT 3.235 0.340 3.395 0.485 ;
       RECT 3.235 2.650 3.535 2.810 ;
       RECT 3.235 2.810 3.395 3.020 ;
-      RECT 3.375 2.230 4.160 2.390 ;
+      RECT 3.375 2.230 4.555 2.390 ;
       RECT 3.375 2.390 3.535 2.650 ;
       RECT 3.745 2.700 3.905 3.220 ;
-      RECT 4.000 1.550 4.160 2.230 ;
-      RECT 4.255 0.140 4.415 0.640 ;
-      RECT 4.255 1.180 4.555 1.390 ;
+      RECT 4.255 0.140 4.415 0.690 ;
+      RECT 4.255 1.550 4.415 1.600 ;
+      RECT 4.255 1.600 4.555 1.760 ;
       RECT 4.255 2.700 4.415 3.220 ;
-      RECT 4.395 1.130 4.555 1.180 ;
-      RECT 5.135 0.920 5.295 0.970 ;
-      RECT 5.135 0.970 5.945 1.130 ;
-      RECT 5.135 1.130 5.295 1.810 ;
-      RECT 5.135 1.810 5.435 1.970 ;
-      RECT 5.275 1.970 5.435 2.230 ;
-      RECT 5.275 2.230 6.315 2.390 ;
+      RECT 4.395 1.760 4.555 2.230 ;
+      RECT 5.135 2.180 5.435 2.390 ;
+      RECT 5.135 2.390 5.295 2.440 ;
+      RECT 5.275 2.020 6.315 2.180 ;
       RECT 5.275 2.700 5.435 3.220 ;
+      RECT 5.530 0.970 5.945 1.130 ;
+      RECT 5.530 1.130 5.690 2.020 ;
       RECT 5.785 0.340 5.945 0.970 ;
       RECT 5.785 2.700 5.945 3.220 ;
-      RECT 6.155 2.390 6.315 2.650 ;
+      RECT 6.155 2.180 6.315 2.650 ;
       RECT 6.155 2.650 6.455 2.810 ;
       RECT 6.295 2.810 6.455 3.020 ;
-      RECT 6.615 1.390 7.500 1.550 ;
-      RECT 7.290 1.325 7.730 1.340 ;
-      RECT 7.290 1.340 7.500 1.390 ;
-      RECT 7.290 1.550 7.500 1.615 ;
-      RECT 7.290 2.165 7.500 2.455 ;
-      RECT 7.315 1.180 7.730 1.325 ;
-      RECT 7.315 2.455 7.475 3.020 ;
-      RECT 7.570 0.970 8.750 1.130 ;
-      RECT 7.570 1.130 7.730 1.180 ;
-      RECT 7.800 2.165 9.655 2.180 ;
-      RECT 7.800 2.180 8.240 2.390 ;
-      RECT 7.800 2.390 8.010 2.455 ;
-      RECT 7.825 0.340 8.100 0.485 ;
-      RECT 7.825 0.485 8.265 0.710 ;
+      RECT 6.615 1.810 7.245 1.970 ;
+      RECT 7.035 1.745 7.245 1.810 ;
+      RECT 7.035 1.970 7.245 2.035 ;
+      RECT 7.315 2.650 7.615 2.810 ;
+      RECT 7.315 2.810 7.475 3.020 ;
+      RECT 7.430 2.165 7.640 2.455 ;
+      RECT 7.455 2.455 7.615 2.650 ;
+      RECT 7.800 0.485 8.035 0.775 ;
+      RECT 7.825 0.340 7.985 0.485 ;
       RECT 7.825 2.700 7.985 3.220 ;
-      RECT 8.055 0.710 8.265 0.775 ;
-      RECT 8.080 2.020 9.655 2.165 ;
-      RECT 8.590 0.550 9.005 0.710 ;
-      RECT 8.590 0.710 8.750 0.970 ;
-      RECT 8.590 1.130 8.750 1.180 ;
-      RECT 8.820 2.585 9.055 2.875 ;
-      RECT 8.845 0.340 9.005 0.550 ;
-      RECT 8.845 2.875 9.005 3.020 ;
+      RECT 8.310 0.905 8.520 1.195 ;
+      RECT 8.335 0.340 9.005 0.500 ;
+      RECT 8.335 0.500 8.495 0.905 ;
+      RECT 8.705 1.130 9.145 1.340 ;
+      RECT 8.705 1.340 8.865 1.390 ;
+      RECT 8.820 2.165 9.030 2.455 ;
+      RECT 8.845 0.500 9.005 0.550 ;
+      RECT 8.845 0.550 9.145 0.710 ;
+      RECT 8.845 0.995 9.145 1.130 ;
+      RECT 8.845 2.455 9.005 3.020 ;
+      RECT 8.985 0.710 9.145 0.995 ;
+      RECT 9.330 2.165 9.540 2.230 ;
+      RECT 9.330 2.230 9.725 2.390 ;
+      RECT 9.330 2.390 9.540 2.455 ;
       RECT 9.355 0.140 9.515 0.640 ;
       RECT 9.355 2.700 9.515 3.220 ;
-      RECT 9.470 0.905 9.680 0.970 ;
-      RECT 9.470 0.970 10.165 1.130 ;
-      RECT 9.470 1.130 9.680 1.195 ;
-      RECT 9.495 2.180 9.655 2.440 ;
-      RECT 10.005 0.920 10.165 0.970 ;
-      RECT 10.005 1.130 10.165 1.180 ;
+      RECT 9.700 1.745 10.040 1.760 ;
+      RECT 9.700 1.760 10.165 2.020 ;
+      RECT 9.700 2.020 10.040 2.035 ;
+      RECT 9.880 1.700 10.040 1.745 ;
       RECT 10.375 2.700 10.535 3.220 ;
     LAYER Via1 ;
-      RECT 0.300 2.215 0.490 2.405 ;
-      RECT 0.670 0.535 0.860 0.725 ;
-      RECT 1.180 0.955 1.370 1.145 ;
-      RECT 1.180 2.215 1.370 2.405 ;
-      RECT 1.690 0.955 1.880 1.145 ;
-      RECT 1.690 2.635 1.880 2.825 ;
-      RECT 2.455 2.215 2.645 2.405 ;
-      RECT 2.710 0.535 2.900 0.725 ;
+      RECT 0.160 2.215 0.350 2.405 ;
+      RECT 0.530 2.635 0.720 2.825 ;
+      RECT 1.320 0.535 1.510 0.725 ;
+      RECT 1.550 2.635 1.740 2.825 ;
+      RECT 1.945 2.215 2.135 2.405 ;
+      RECT 2.200 0.955 2.390 1.145 ;
       RECT 2.965 2.215 3.155 2.405 ;
-      RECT 3.590 0.955 3.780 1.145 ;
-      RECT 5.515 1.375 5.705 1.565 ;
-      RECT 6.140 0.535 6.330 0.725 ;
+      RECT 3.220 0.535 3.410 0.725 ;
+      RECT 3.220 1.375 3.410 1.565 ;
+      RECT 3.730 0.535 3.920 0.725 ;
+      RECT 4.380 0.955 4.570 1.145 ;
+      RECT 6.140 0.955 6.330 1.145 ;
+      RECT 6.650 0.955 6.840 1.145 ;
       RECT 6.650 2.215 6.840 2.405 ;
-      RECT 7.300 0.535 7.490 0.725 ;
-      RECT 7.300 1.375 7.490 1.565 ;
-      RECT 7.300 2.215 7.490 2.405 ;
-      RECT 7.810 2.215 8.000 2.405 ;
-      RECT 8.065 0.535 8.255 0.725 ;
-      RECT 8.320 2.635 8.510 2.825 ;
-      RECT 8.830 2.635 9.020 2.825 ;
-      RECT 9.480 0.955 9.670 1.145 ;
+      RECT 7.045 1.795 7.235 1.985 ;
+      RECT 7.440 2.215 7.630 2.405 ;
+      RECT 7.810 0.535 8.000 0.725 ;
+      RECT 7.810 1.795 8.000 1.985 ;
+      RECT 8.320 0.955 8.510 1.145 ;
+      RECT 8.830 2.215 9.020 2.405 ;
+      RECT 9.340 2.215 9.530 2.405 ;
+      RECT 9.710 1.795 9.900 1.985 ;
     LAYER Metal2 ;
-      RECT 0.250 2.210 1.420 2.410 ;
-      RECT 0.620 0.530 1.885 0.730 ;
-      RECT 1.130 0.950 1.420 1.150 ;
-      RECT 1.175 1.150 1.375 1.370 ;
-      RECT 1.175 1.370 1.885 1.570 ;
-      RECT 1.640 0.950 1.930 1.150 ;
-      RECT 1.640 2.630 4.180 2.830 ;
-      RECT 1.685 0.730 1.885 0.950 ;
-      RECT 1.685 1.570 1.885 2.630 ;
-      RECT 2.405 2.210 2.695 2.410 ;
-      RECT 2.450 1.370 2.905 1.570 ;
-      RECT 2.450 1.570 2.650 2.210 ;
-      RECT 2.660 0.530 6.380 0.730 ;
-      RECT 2.705 0.730 2.905 1.370 ;
-      RECT 2.915 2.210 3.670 2.410 ;
-      RECT 3.470 1.790 3.785 1.990 ;
-      RECT 3.470 1.990 3.670 2.210 ;
-      RECT 3.540 0.950 3.830 1.150 ;
-      RECT 3.585 1.150 3.785 1.370 ;
-      RECT 3.585 1.370 5.755 1.570 ;
-      RECT 3.585 1.570 3.785 1.790 ;
-      RECT 3.980 2.210 4.575 2.410 ;
-      RECT 3.980 2.410 4.180 2.630 ;
-      RECT 4.375 1.790 5.710 1.990 ;
-      RECT 4.375 1.990 4.575 2.210 ;
-      RECT 5.510 1.990 5.710 2.210 ;
-      RECT 5.510 2.210 6.105 2.410 ;
-      RECT 5.905 2.410 6.105 2.630 ;
-      RECT 5.905 2.630 8.005 2.830 ;
-      RECT 6.135 0.730 6.335 1.790 ;
-      RECT 6.135 1.790 6.845 1.990 ;
-      RECT 6.600 2.210 6.890 2.410 ;
-      RECT 6.645 1.990 6.845 2.210 ;
-      RECT 7.250 0.530 7.540 0.730 ;
-      RECT 7.250 1.370 7.540 1.570 ;
-      RECT 7.250 2.210 7.540 2.410 ;
-      RECT 7.295 0.730 7.495 0.950 ;
-      RECT 7.295 0.950 8.005 1.150 ;
-      RECT 7.295 1.570 7.495 2.210 ;
-      RECT 7.760 2.210 8.050 2.410 ;
-      RECT 7.805 1.150 8.005 1.370 ;
-      RECT 7.805 1.370 8.515 1.570 ;
-      RECT 7.805 2.410 8.005 2.630 ;
-      RECT 8.015 0.530 8.515 0.730 ;
-      RECT 8.270 2.630 8.560 2.830 ;
-      RECT 8.315 0.730 8.515 0.950 ;
-      RECT 8.315 0.950 9.720 1.150 ;
-      RECT 8.315 1.570 8.515 2.630 ;
-      RECT 8.780 2.630 9.070 2.830 ;
-      RECT 8.825 1.150 9.025 2.630 ;
+      RECT 0.110 2.210 0.725 2.410 ;
+      RECT 0.480 2.630 0.770 2.830 ;
+      RECT 0.525 2.410 0.725 2.630 ;
+      RECT 1.270 0.530 1.630 0.730 ;
+      RECT 1.430 0.730 1.630 2.630 ;
+      RECT 1.430 2.630 3.670 2.830 ;
+      RECT 1.895 2.210 2.185 2.410 ;
+      RECT 1.940 1.370 2.395 1.570 ;
+      RECT 1.940 1.570 2.140 2.210 ;
+      RECT 2.150 0.950 2.440 1.150 ;
+      RECT 2.195 1.150 2.395 1.370 ;
+      RECT 2.915 2.210 3.205 2.410 ;
+      RECT 2.960 1.790 3.925 1.990 ;
+      RECT 2.960 1.990 3.160 2.210 ;
+      RECT 3.170 0.530 3.460 0.730 ;
+      RECT 3.170 1.370 3.460 1.570 ;
+      RECT 3.215 0.730 3.415 1.370 ;
+      RECT 3.470 2.210 4.435 2.410 ;
+      RECT 3.470 2.410 3.670 2.630 ;
+      RECT 3.680 0.530 6.845 0.730 ;
+      RECT 3.725 0.730 3.925 1.790 ;
+      RECT 4.235 1.790 5.455 1.990 ;
+      RECT 4.235 1.990 4.435 2.210 ;
+      RECT 4.330 0.950 4.620 1.150 ;
+      RECT 4.375 1.150 4.575 1.370 ;
+      RECT 4.375 1.370 6.220 1.570 ;
+      RECT 5.255 1.990 5.455 2.210 ;
+      RECT 5.255 2.210 6.220 2.410 ;
+      RECT 6.020 0.950 6.380 1.150 ;
+      RECT 6.020 1.150 6.220 1.370 ;
+      RECT 6.020 1.570 6.220 1.790 ;
+      RECT 6.020 1.790 6.730 1.990 ;
+      RECT 6.020 2.410 6.220 2.630 ;
+      RECT 6.020 2.630 9.535 2.830 ;
+      RECT 6.530 1.990 6.730 2.210 ;
+      RECT 6.530 2.210 6.890 2.410 ;
+      RECT 6.600 0.950 6.890 1.150 ;
+      RECT 6.645 0.730 6.845 0.950 ;
+      RECT 6.645 1.150 6.845 1.370 ;
+      RECT 6.645 1.370 8.005 1.570 ;
+      RECT 6.995 1.790 7.495 1.990 ;
+      RECT 7.295 1.990 7.495 2.210 ;
+      RECT 7.295 2.210 8.515 2.410 ;
+      RECT 7.760 0.530 9.025 0.730 ;
+      RECT 7.760 1.790 8.050 1.990 ;
+      RECT 7.805 1.570 8.005 1.790 ;
+      RECT 8.270 0.950 8.560 1.150 ;
+      RECT 8.315 1.150 8.515 2.210 ;
+      RECT 8.780 2.210 9.070 2.410 ;
+      RECT 8.825 0.730 9.025 1.790 ;
+      RECT 8.825 1.790 9.950 1.990 ;
+      RECT 8.825 1.990 9.025 2.210 ;
+      RECT 9.290 2.210 9.580 2.410 ;
+      RECT 9.335 2.410 9.535 2.630 ;
   END
 END kl_dxor2_1
 

@@ -31,6 +31,6 @@ ratio in the committed `reports/compare.md`.
 | what | measured | target | since |
 |---|---|---|---|
 | kl_buf_4 tpd | 1.007x sg13g2_buf_4 (slow, 10 fF: 144.9 against 143.9 ps; its input stage is at the kit cell's input widths, the bound the spec sets) | <= 1x | issue 6 |
-| kl_dxor2_1 tpd | 1.398x sg13g2_xor2_1 / sg13g2_xnor2_1 (slow, 10 fF; 2.105x before the 24-transistor circuit) | <= 1x | issue 6 |
+| kl_dxor2_1 tpd | 1.285x sg13g2_xor2_1 / sg13g2_xnor2_1 (slow, 10 fF: 290.7 against 226.2 ps; 2.105x before this issue) | <= 1x | issue 6 |
 | kl_dxor2_1 area | 1.278x sg13g2_xor2_1 + sg13g2_xnor2_1 (37.09 against 29.03 um2: 24 transistors in 23 sites; nearly every size change widens it by two or four sites) | <= 0.8x | issue 6 |
-| kl_dxor2_1 energy | 1.007x sg13g2_xor2_1 + sg13g2_xnor2_1 (slow, 10 fF; energy per event with the input charge) | <= 1x | issue 6 |
+| kl_dxor2_1 energy | 1.035x sg13g2_xor2_1 + sg13g2_xnor2_1 (slow, 10 fF: 28.2 against 27.3 fJ per event, input charge included) | <= 1x | issue 6 |
