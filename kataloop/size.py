@@ -35,17 +35,11 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import paths, spec, tools
+from .drc import jobs
 from .template import ROOT, TEMPLATE_FILE, load
 
 REPORTS = ROOT / "reports" / "size"
 EPS = 1e-9
-
-
-def jobs():
-    try:
-        return max(1, int(os.environ.get("KL_JOBS", "2")))
-    except ValueError:
-        tools.fail(f"KL_JOBS={os.environ['KL_JOBS']!r} is not a number")
 
 
 def sizable():
