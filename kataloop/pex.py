@@ -99,10 +99,11 @@ def check(name, text):
 
 
 def tidy(text):
-    """Magic's netlist with its capacitors in a fixed order and numbering (Magic writes them in a
-    different order from run to run) and without the ones it rounds to 0."""
+    """Magic's netlist with its capacitors in a fixed order and numbering and each capacitor's two nodes
+    in name order (Magic writes both in a different order from run to run: `C1 A BN` in one run is
+    `C16 BN A` in the next), and without the ones it rounds to 0."""
     lines = text.splitlines()
-    caps = sorted(l.split()[1:] for l in lines if l.startswith("C"))
+    caps = sorted(sorted(l.split()[1:3]) + l.split()[3:] for l in lines if l.startswith("C"))
     caps = [c for c in caps if float(c[2].rstrip("fF").replace("p", "e3") or 0) > 0]
     body = [l for l in lines if not l.startswith("C")]
     end = max(i for i, l in enumerate(body) if l.lower().startswith(".ends"))
@@ -136,8 +137,8 @@ def run(name, gds, run_dir, dest=None):
     return dest, time.monotonic() - t0
 
 
-def extract(name, run_dir, lib=None):
-    return run(*prepare(name, run_dir, lib))
+def extract(name, run_dir, lib=None, dest=None):
+    return run(*prepare(name, run_dir, lib), dest=dest)
 
 
 def main(argv=None):

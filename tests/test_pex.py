@@ -4,14 +4,17 @@ cell's pins (VDD and VSS included) in Magic's order; the cell is extracted besid
 every pMOS bulk is VDD and every nMOS bulk VSS (see kataloop.pex)."""
 import pytest
 
-from kataloop import pex, spec
+from kataloop import paths, pex, spec
 
 CELLS = spec.names()
 
 
 @pytest.mark.parametrize("name", CELLS)
 def test_extraction(name, run_dir):
-    path, seconds = pex.extract(name, run_dir)
+    """Extracted again in the test's own folder, the netlist is byte for byte the build's (the stages
+    after pex and the fixtures that carry its sha256 rely on that)."""
+    path, seconds = pex.extract(name, run_dir, dest=run_dir / f"{name}.pex.spice")
+    assert path.read_bytes() == paths.pex(name).read_bytes(), f"{name}: extraction differs from {paths.pex(name)}"
     ports, devices, caps = pex.parse(path.read_text())
     cell = spec.load_cell(name)
     print(f"{name}: ports {ports}, {len(devices)} devices, {len(caps)} capacitors, {seconds:.1f} s")
@@ -42,3 +45,13 @@ def test_check_refuses_a_floating_conductor():
             "C0 m2_393_232# A 0.00854f\nC1 m2_393_232# VSS 0.04393f $ **FLOATING\nC2 A Y 0.1f\n.ends\n")
     problems = pex.check("kl_inv_1", text)
     assert problems == ["floating conductor(s) m2_393_232#: on no device and no pin"]
+
+
+def test_tidy_is_one_text_for_any_order_magic_writes():
+    """Magic writes the capacitors, and the two nodes of each, in a different order from run to run;
+    tidy makes one text of them (and drops the ones rounded to 0)."""
+    head = ".subckt kl_inv_1 A Y VDD VSS\nX0 VDD A Y VDD sg13_lv_pmos w=0.86u l=0.13u\n"
+    one = head + "C0 A Y 0.1f\nC1 Y VSS 0.2f\nC2 A VSS 0f\nC3 A VDD 0.3f\n.ends\n"
+    two = head + "C7 VDD A 0.3f\nC8 Y A 0.1f\nC9 VSS Y 0.2f\n.ends\n"
+    assert pex.tidy(one) == pex.tidy(two)
+    assert "C0 A VDD 0.3f\nC1 A Y 0.1f\nC2 VSS Y 0.2f\n" in pex.tidy(two)
