@@ -106,8 +106,10 @@ the NWell and pSD edges) leave room for the wiring.  The decaps take Magic's mul
 | `size` | `size.py` | the sizing loop: from each logic cell's `sizing.start`, widths (and finger counts, where a spec bounds them) are moved against cost = w_delay x delay + w_energy x energy + w_area x area, each term the cell over its kit reference on the `compare` bench (delay and energy: the worst ratio over typ/slow and both loads); every candidate is laid out, extracted and simulated in a folder of its own (`KL_JOBS` at once); strides of two bound steps, then single steps, all sizes together and seeded paired moves; a line per accepted step; the result goes into `cell.yaml` `sizes` and `reports/size/<cell>.md`, then `make library` |
 | `kitxor`, `damage` | `kitxor.py`, `damage.py` | no cell equals a kit cell (XOR of Activ, GatPoly, Metal1); damaged copies of every cell are caught (a spacing cut below M1.b, Act.b or NW.b, a node's only contact removed, two pins swapped, an inner node cut) |
 | `block`, `block-kit` | `block.py`, `block/` | OpenROAD-flow-scripts places and routes `kl_parity4` (a dual-rail parity of four pairs, hand-mapped so that it uses every cell: buffers, inverters, ties, the EOR; row ends, taps, decaps and fills from the platform) on this library and on `sg13g2_stdcell`; the merged GDS passes `run_drc.py` and `run_lvs.py` |
+| `views-check` | `views.py` | the views as data: every timing table of both corners rises with load at every slew; the slow/typical delay ratio of every arc and table point lies in the range the kit's `sg13g2_stdcell` shows between the same corners (least and largest over every point of its combinational cell_rise/cell_fall tables: 1.261 to 1.934); pin names, directions, functions and power pins agree between `cell.yaml`, both Liberty files, the LEF, the Verilog and the CDL/SPICE netlists (the netlists' functions by a switch-level evaluation of their transistors) |
+| `fingerprint`, `fingerprint-check` | `fingerprint.py` | per cell and layer (Activ, GatPoly, Cont, nSD, pSD, NWell, Metal1, Via1, Metal2; numbers from the kit's `sg13g2.lyp`) the merged layer's polygon count, area, bounding box and a digest of its shapes, in the committed `views/kataloop_sg13g2.fingerprint.yaml`; the tests compare the rebuilt GDS with it, so a layout change that keeps DRC and LVS clean is still seen and committed on purpose |
 
-`make library` runs layout, pex, liberty, verilog and lef and rewrites `views/`; `make test`
+`make library` runs layout, pex, liberty, verilog, lef and fingerprint and rewrites `views/`; `make test`
 builds the layouts and extractions it needs into `build/` and runs the tests in `tests/`
 (pytest-xdist, one run folder per worker).  `KL_BUILD` moves the build folder.
 
