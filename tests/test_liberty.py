@@ -56,6 +56,94 @@ def test_damaged_liberty_is_caught(run_dir, record_property):
     record_property("caught", f"Liberty delay halved -> Liberty check: {probs[0]}")
 
 
+# ---------------------------------------------------------------- the regeneration gate at its limits
+NUM = r"-?[\d.]+(?:e[-+]?\d+)?"
+# each kind of figure: (Liberty name, table or attribute, which value: the first that satisfies the test)
+FIGURES = {
+    "delay": ("cell_rise", "table", lambda v: v >= 0.1),           # 1 % of it is over 0.5 ps
+    "small delay": ("cell_fall", "table", lambda v: v < 0.04),     # 1 % of it is under 0.5 ps
+    "transition": ("rise_transition", "table", lambda v: v >= 0.1),
+    "energy": ("rise_power", "table", lambda v: v > 0.001),
+    "capacitance": ("rise_capacitance", "attr", lambda v: v > 0),
+    "leakage": ("value", "attr", lambda v: v > 1),
+}
+PCT, PS = "rel", "abs"
+# (figure kind, how far it is moved, in % or ps, and whether the comparison must still pass): up and down
+REGEN_LIMITS = [(k, how, s * d, ok) for k in FIGURES if k != "small delay"
+                for how, d, ok in ((PCT, 1.5, False), (PCT, 0.5, True)) for s in (1, -1)] + \
+               [("small delay", PS, s * d, ok) for d, ok in ((0.6, False), (0.4, True)) for s in (1, -1)]
+
+
+def move_figure(text, kind, how, by):
+    """A copy of Liberty text with the first figure of `kind` (FIGURES) moved by `by` % (how=PCT) or ps
+    (how=PS, time figures are in ns).  Returns (new text, old value, new value)."""
+    name, where, pick = FIGURES[kind]
+    if where == "table":
+        blocks = re.finditer(rf"{name} \(\w+\) \{{.*?values \((.*?)\);", text, re.S)
+        spans = [(b.start(1), b.group(1)) for b in blocks]
+    else:
+        spans = [(m.start(1), m.group(1)) for m in re.finditer(rf"(?m)^\s*{name} : ({NUM});", text)]
+    for start, chunk in spans:
+        for m in re.finditer(NUM, chunk):
+            v = float(m.group(0))
+            if pick(v):
+                new = v * (1 + by / 100) if how == PCT else v + by / 1000
+                a, b = start + m.start(), start + m.end()
+                return text[:a] + f"{new:.6g}" + text[b:], v, new
+    raise AssertionError(f"no {kind} figure in the Liberty text")
+
+
+REGEN_IDS = [f"{k.replace(' ', '_')}{b:+g}{'%' if h == PCT else 'ps'}" for k, h, b, _ in REGEN_LIMITS]
+
+
+@pytest.mark.parametrize("kind,how,by,passes", REGEN_LIMITS, ids=REGEN_IDS)
+def test_regeneration_gate_at_its_limits(kind, how, by, passes, run_dir, record_property):
+    """liberty.compare (what the regeneration test uses): a figure moved 1.5 % up or down fails, 0.5 %
+    passes, for a delay, a transition, an energy, a pin capacitance and a leakage; a small delay (under
+    50 ps, where 0.5 ps is more than 1 %) moved 0.6 ps fails and 0.4 ps passes."""
+    src = committed("typ")
+    text, old, new = move_figure(src.read_text(), kind, how, by)
+    moved = run_dir / src.name
+    moved.write_text(text)
+    probs = liberty.compare(src, moved)
+    what = f"{kind} {old:g} moved {by:+g} {'%' if how == PCT else 'ps'} to {new:.6g}"
+    print(what, "->", probs or "passes")
+    if passes:
+        assert probs == []
+    else:
+        assert len(probs) == 1 and f"committed {old:g}" in probs[0], probs
+        record_property("caught", f"Liberty {what} -> Liberty regeneration check: {probs[0]}")
+
+
+# ---------------------------------------------------------------- the re-simulation gate
+RESIM_REL, RESIM_ABS = 0.05, 0.002        # 5 % of the table's value or 2 ps (ns), the larger
+
+
+def resim_tolerance(want):
+    return max(RESIM_REL * abs(want), RESIM_ABS)
+
+
+def resim_off(got, want):
+    """Is a re-simulated time (ns) off the table's interpolated value by more than the tolerance?
+    (A relative 1e-9 of slack for float rounding at the limit.)"""
+    return abs(got - want) > resim_tolerance(want) * (1 + 1e-9)
+
+
+@pytest.mark.parametrize("want", [0.2, 0.02], ids=["5pct", "2ps"])
+def test_resim_gate_at_its_limits(want, record_property):
+    """At 0.2 ns the 5 % limit binds (10 ps), at 0.02 ns the 2 ps floor: a time exactly at the limit
+    passes and one 1 % of the tolerance past it fails, slower and faster."""
+    tol = resim_tolerance(want)
+    assert tol == pytest.approx(0.01 if want == 0.2 else 0.002)
+    for s, side in ((1, "slower"), (-1, "faster")):
+        assert not resim_off(want + s * tol, want)
+        got = want + s * tol * 1.01
+        assert resim_off(got, want)
+        record_property("caught", f"re-simulated time {got * 1000:.2f} ps against a table's {want * 1000:g} ps "
+                                  f"({side}, 1 % past the limit) -> re-simulation check: off by more than "
+                                  f"{tol * 1000:g} ps")
+
+
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("name", LOGIC)
 def test_resimulated_arc_matches_table(name, corner, run_dir):
@@ -72,10 +160,9 @@ def test_resimulated_arc_matches_table(name, corner, run_dir):
         i1, i2, vals = tabs[k]
         assert i1[0] < slew < i1[-1] and slew not in i1 and load_pf not in i2
         want = liberty.interpolate(i1, i2, vals, slew, load_pf)
-        tol = max(0.05 * abs(want), 0.002)
         print(f"{name} {corner} {arc.pin}->{arc.out} {k} at {slew} ns / {load_pf} pF: "
-              f"simulated {got[k]:.5f} ns, table {want:.5f} ns (tolerance {tol:.5f})")
-        assert abs(got[k] - want) <= tol
+              f"simulated {got[k]:.5f} ns, table {want:.5f} ns (tolerance {resim_tolerance(want):.5f})")
+        assert not resim_off(got[k], want)
 
 
 def test_opensta_reads_both_without_warnings(run_dir):
