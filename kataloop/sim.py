@@ -247,12 +247,29 @@ def states(cell):
 STEP = 2e-9       # one input state per step
 EDGE = 50e-12     # input edge between steps
 CLOAD = 5e-15     # output load during the functional check
+LOW, HIGH = 0.10, 0.90    # a settled 0 is at most 10 % of VDD, a settled 1 at least 90 %
+SETTLE = 0.01             # and it moves at most 1 % of VDD from 75 % of its step to the end
+EPS = 1e-9                # of VDD: float rounding at a limit
+
+
+def level_problem(want, v_mid, v_end, vdd):
+    """Why an output measured at 75 % of its step (v_mid) and at the end (v_end) is not a settled
+    `want` (0 or 1); '' when it is.  A level exactly at a limit passes."""
+    eps = EPS * vdd
+    if want and v_end < HIGH * vdd - eps:
+        return f"below {HIGH:.0%} of VDD"
+    if not want and v_end > LOW * vdd + eps:
+        return f"above {LOW:.0%} of VDD"
+    if abs(v_end - v_mid) > SETTLE * vdd + eps:
+        return f"moves more than {SETTLE:.0%} of VDD after 75 % of the step"
+    return ""
 
 
 def function_check(cell_name, corner_name, source="pex", run_dir=None):
     """One ngspice run per cell and corner: a PWL sequence through every input state (invalid dual-rail
     pairs included); each output is measured at 75 % and at the end of its step and must equal the
-    function with a settled level beyond 10 %/90 % of VDD. Returns (rows, failures)."""
+    function with a settled level (level_problem: at most 10 % / at least 90 % of VDD, moving at most
+    1 % of VDD in the last quarter of the step). Returns (rows, failures)."""
     cell = spec.load_cell(cell_name)
     if cell.kind != "logic":
         tools.fail(f"{cell_name} is a {cell.kind} cell: no function to check")
@@ -299,12 +316,11 @@ def function_check(cell_name, corner_name, source="pex", run_dir=None):
                 continue
             v_mid, v_end = meas[key_m], meas[key_e]
             row[out] = (want, v_end)
-            ok_level = v_end > 0.9 * vdd if want else v_end < 0.1 * vdd
-            settled = abs(v_end - v_mid) < 0.01 * vdd
-            if not (ok_level and settled):
+            why = level_problem(want, v_mid, v_end, vdd)
+            if why:
                 failures.append(f"{cell.name} {corner.name} state "
-                                f"{''.join(f'{p}={v} ' for p, v in st.items())}: {out}={v_end:.3f} V "
-                                f"(at 75 %: {v_mid:.3f} V), want {'1' if want else '0'}")
+                                f"{' '.join(f'{p}={v}' for p, v in st.items())}: {out}={v_end:.4f} V "
+                                f"(at 75 %: {v_mid:.4f} V), want {'1' if want else '0'}: {why}")
         rows.append(row)
     return rows, failures
 

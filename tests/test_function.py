@@ -64,3 +64,65 @@ def test_function_check_catches_a_missing_pulldown(run_dir):
     rows, failures = sim.function_check("kl_inv_1", "typ", str(bad), run_dir / "no_nmos")
     print("caught: kl_inv_1 without its nMOS ->", failures)
     assert len(failures) == 1 and "A=1" in failures[0] and "want 0" in failures[0]
+
+
+# ---------------------------------------------------------------- the settled thresholds at their limits
+MV = 0.001
+# (case, low output at 75 % and at the end of its step, high output likewise: fractions of VDD and volts
+# added, the state that must fail or None).  The stand-in kl_inv_1 drives Y from these levels.
+THRESHOLD_CASES = [
+    ("at the limits", (0.09, 0), (0.10, 0), (0.91, 0), (0.90, 0), None),
+    ("low 1 mV above 10 %", (0.09, MV), (0.10, MV), (0.91, 0), (0.90, 0), "A=1"),
+    ("high 1 mV below 90 %", (0.09, 0), (0.10, 0), (0.91, -MV), (0.90, -MV), "A=0"),
+    ("low moving 1 % + 1 mV", (0.09, -MV), (0.10, 0), (0.91, 0), (0.90, 0), "A=1"),
+    ("high moving 1 % + 1 mV", (0.09, 0), (0.10, 0), (0.91, MV), (0.90, 0), "A=0"),
+]
+
+
+def level_stand_in(path, vdd, lo_mid, lo_end, hi_mid, hi_end):
+    """A kl_inv_1 netlist whose Y is an ideal source: the `hi` levels while A is low (the first 2 ns
+    step of function_check), the `lo` levels while A is high (the second), each switching from its
+    75 % value to its end value between 80 % and 85 % of the step."""
+    def v(level):
+        frac, dv = level
+        return frac * vdd + dv
+    step = sim.STEP
+
+    def pts(k, a, b):
+        t0 = k * step
+        return f"0 {v(a):.9g} {t0 + 0.80 * step:.6g} {v(a):.9g} {t0 + 0.85 * step:.6g} {v(b):.9g}"
+    path.write_text(
+        ".subckt kl_inv_1 A Y VDD VSS\n"
+        f"Vhi hi VSS pwl({pts(0, hi_mid, hi_end)})\n"
+        f"Vlo lo VSS pwl({pts(1, lo_mid, lo_end)})\n"
+        "B1 Y VSS V = V(A, VSS) > 0.5 * V(VDD, VSS) ? V(lo, VSS) : V(hi, VSS)\n"
+        ".ends\n")
+    return path
+
+
+@pytest.mark.parametrize("corner", sim.corners())
+@pytest.mark.parametrize("case", THRESHOLD_CASES, ids=[c[0].replace(" ", "_") for c in THRESHOLD_CASES])
+def test_function_thresholds_at_their_limits(case, corner, run_dir, record_property):
+    """function_check on a stand-in whose output sits exactly at 10 % / 90 % of VDD and moves exactly
+    1 % of VDD in the last quarter of the step passes; 1 mV past any of these, for the low and for the
+    high output, fails in that state."""
+    what, lo_mid, lo_end, hi_mid, hi_end, bad_state = case
+    vdd = sim.Corner(corner).vdd
+    net = level_stand_in(run_dir / "stand_in.spice", vdd, lo_mid, lo_end, hi_mid, hi_end)
+    rows, failures = sim.function_check("kl_inv_1", corner, str(net), run_dir / "sim")
+    print(what, corner, [r["Y"] for r in rows], failures)
+    assert len(rows) == 2
+    if bad_state is None:
+        assert failures == []
+    else:
+        assert len(failures) == 1 and bad_state in failures[0], failures
+        record_property("caught", f"output {what} ({corner}) -> function check: {failures[0]}")
+
+
+def test_level_problem_at_its_limits():
+    """sim.level_problem itself, at 1.2 V and 1.08 V: exactly at a limit passes, 1 uV past fails."""
+    for vdd in (1.2, 1.08):
+        lo, hi, mv = sim.LOW * vdd, sim.HIGH * vdd, sim.SETTLE * vdd
+        assert not sim.level_problem(0, lo - mv, lo, vdd) and not sim.level_problem(1, hi + mv, hi, vdd)
+        assert sim.level_problem(0, lo, lo + 1e-6, vdd) and sim.level_problem(1, hi, hi - 1e-6, vdd)
+        assert sim.level_problem(0, lo - mv - 1e-6, lo, vdd) and sim.level_problem(1, hi + mv + 1e-6, hi, vdd)
