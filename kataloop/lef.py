@@ -283,7 +283,7 @@ def check(lef_path, gds_of=paths.gds, cells=None):
                     off = _boxes_region([b]) - shape
                     if not off.is_empty():
                         problems.append(f"{name}.{pin}: RECT {' '.join(um(x) for x in b)} is not on a "
-                                        f"Metal1 pin shape labelled {pin} ({um(off.area() / 1000)} um2 off)")
+                                        f"Metal1 pin shape labelled {pin} ({off.area() * DBU * DBU:.6f} um2 off)")
                 covered += _boxes_region(boxes)
         for pin in sorted(set(v.pins) - set(m["pins"])):
             problems.append(f"{name}.{pin}: labelled pin shape has no PIN in the LEF")

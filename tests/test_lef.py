@@ -1,10 +1,14 @@
 """LEF view: regenerated == committed, every pin rect on its labelled pin shape (OBS covers the
-rest), and a pin rect moved off its shape is caught.  The writer is also tested on a small GDS made
-here by klayout.db (not a cell of the library: only the conventions)."""
+rest), and a pin rect moved off its shape is caught; at the limits, one database unit off (a pin or
+OBS edge in or out, a coordinate in make lef-check's byte comparison) fails.  The writer is also
+tested on a small GDS made here by klayout.db (not a cell of the library: only the conventions)."""
+import subprocess
+
 import klayout.db as db
 import pytest
 
 from kataloop import lef, paths, spec, tools
+from kataloop.template import ROOT
 
 LEF = paths.VIEWS / "kataloop_sg13g2.lef"
 
@@ -171,3 +175,86 @@ def test_lef_writer_refuses_bad_pins(run_dir, fault, capsys):
         lef.write(run_dir / "x.lef", cells=ALL, gds_of=gds_of)
     err = capsys.readouterr().err
     assert err.count("kataloop: error:") == 1 and "kl_dxor2_1" in err
+
+
+# ------------------------------------------------------------------ the LEF gates at their limits
+SIDES = {"left": (0, -1), "bottom": (1, -1), "right": (2, 1), "top": (3, 1)}   # coordinate, outward sign
+
+
+def edit_rect(text, cell, section, side, dx_um):
+    """A copy of the LEF with one edge of the first RECT of cell's `section` ("PIN A" or "OBS") moved
+    dx_um outward (negative: inward)."""
+    out, in_macro, in_sec, done = [], False, False, False
+    for line in text.splitlines(keepends=True):
+        tok = line.split()
+        if tok[:1] == ["MACRO"]:
+            in_macro = tok[1:2] == [cell]
+        elif in_macro and " ".join(tok[:2]) == section:
+            in_sec = True
+        elif in_sec and tok[:1] == ["RECT"] and not done:
+            xy = [float(v) for v in tok[1:5]]
+            k, sign = SIDES[side]
+            xy[k] += sign * dx_um
+            line = line[:line.index("RECT")] + "RECT " + " ".join(f"{v:.3f}" for v in xy) + " ;\n"
+            done = True
+        elif tok[:1] == ["END"]:
+            in_sec = False
+        out.append(line)
+    assert done, f"no RECT in {cell} {section}"
+    return "".join(out)
+
+
+# (section, side, um outward, the problem the LEF check must give): one database unit (0.001 um)
+# each way on every side of kl_inv_1's pin A and on the outer sides of its first OBS rect
+LEF_LIMITS = [("PIN A", side, s * 0.001, "not on a Metal1 pin shape" if s > 0 else "missing from the LEF PIN")
+              for side in SIDES for s in (1, -1)] + \
+             [("OBS", side, s * 0.001, "where the GDS has no Metal1" if s > 0 else "not covered by PIN or OBS")
+              for side in ("left", "right") for s in (1, -1)]
+
+
+LEF_LIMIT_IDS = [f"{s.replace(' ', '_')}-{side}{'+' if dx > 0 else '-'}1nm" for s, side, dx, _ in LEF_LIMITS]
+
+
+@pytest.mark.parametrize("section,side,dx,message", LEF_LIMITS, ids=LEF_LIMIT_IDS)
+def test_lef_check_one_dbu_off(section, side, dx, message, run_dir, record_property):
+    """lef.check (make lef-check's second half): the committed LEF passes (test_lef_pins_on_labelled_
+    shapes); one edge of a pin RECT or an OBS RECT moved by one database unit, out or in, fails."""
+    need_gds()
+    bad = run_dir / "one_dbu.lef"
+    bad.write_text(edit_rect(committed_lef(), "kl_inv_1", section, side, dx))
+    problems = lef.check(bad)
+    print(problems)
+    hit = [p for p in problems if message in p]
+    assert hit and all(p.startswith("kl_inv_1") for p in problems), problems
+    record_property("caught", f"LEF kl_inv_1 {section} RECT {side} edge moved {dx * 1000:+.0f} nm -> "
+                              f"LEF check: {'; '.join(problems)}")
+
+
+def lef_check_make(views):
+    r = subprocess.run(["make", "-C", str(ROOT), "--no-print-directory", "lef-check", f"KL_VIEWS={views}"],
+                       stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    return r.returncode, r.stdout + r.stderr
+
+
+@pytest.mark.parametrize("change", ["none", "coordinate+1nm", "coordinate-1nm", "one_byte_more"])
+def test_make_lef_check_at_its_limit(change, run_dir, record_property):
+    """make lef-check requires byte equality of the committed LEF with the one regenerated from the
+    GDS: the committed copy passes; one coordinate one database unit up or down, or one byte more
+    (a blank line at the end), fails with one error line."""
+    need_gds()
+    views = run_dir / "views"
+    views.mkdir(exist_ok=True)
+    text = committed_lef()
+    if change.startswith("coordinate"):
+        text = edit_rect(text, "kl_inv_1", "PIN A", "left", 0.001 if change.endswith("+1nm") else -0.001)
+    elif change == "one_byte_more":
+        text += "\n"
+    (views / LEF.name).write_text(text)
+    rc, out = lef_check_make(views)
+    print(out[-2000:])
+    if change == "none":
+        assert rc == 0 and "OK" in out
+    else:
+        errors = [l for l in out.splitlines() if l.startswith("kataloop: error:")]
+        assert rc != 0 and len(errors) == 1 and "differs from the one regenerated" in errors[0], out
+        record_property("caught", f"LEF with {change.replace('_', ' ')} -> make lef-check: {errors[0]}")
