@@ -11,6 +11,7 @@
                  rows: for every other cell, each mirroring (R0, MY) and each row orientation
                  (flipped or not), a short row  endcap | cell | fill .. tap .. fill | cell | endcap.
   rowend_control()  one of those row-end rows without its two endcaps (must fail NW.c or pSD.c).
+  tap_problems() the tap policy (template tap) on placed rows: tap pitch and row ends.
   lvs_wrapper()  a flat arrangement plus the CDL that describes it (see kataloop.lvs).
   pex_frame()    a flat kl_tap | cell named like the cell (see kataloop.pex).
 
@@ -231,6 +232,56 @@ def abutment(lib, path, names=None):
     report = {"width_um": (width + 2 * lib.width(end)) / 1000, "rows": 3 + len(ends), "tap_pitch_um": spacing / 1000,
               "pairs": len(pairs), "rowend_rows": len(ends), "cells": len(list(top.each_inst()))}
     return top.name, report
+
+
+def tap_spans(lib, seq):
+    """One placed row [(x, name, mirrored)] (row_sequences): (largest distance between neighbouring tap
+    centres, largest distance from an inner end of the row -- a row-end cell's inner edge, else the
+    row's end -- to the nearest tap centre), dbu; None for a row without a tap.  The same measures
+    as the block's (kataloop.block)."""
+    tap, end = tap_name(), rowend_name()
+    xs = [x + lib.width(n) / 2 for x, n, _ in seq if n == tap]
+    if not xs:
+        return None
+    lo = seq[0][0] + lib.width(seq[0][1]) if seq[0][1] == end else seq[0][0]
+    hi = seq[-1][0] if seq[-1][1] == end else seq[-1][0] + lib.width(seq[-1][1])
+    between = max((b - a for a, b in zip(xs, xs[1:])), default=0)
+    return between, max(xs[0] - lo, hi - xs[-1])
+
+
+def tap_problems(lib, rows):
+    """The tap policy (template tap) on placed rows {row: [(x, name, mirrored)]}: every row has a tap,
+    tap centres at most max_spacing apart, a row's inner ends at most max_spacing / 2 from the nearest
+    tap centre.  It keeps every device within the kit's LU.a / LU.b (template tap.lu_limit) of a tie.
+    Returns {row: [problem lines]} of the rows that break it."""
+    limit = dbu(load().tap.max_spacing)
+    out = {}
+    for r, seq in sorted(rows.items()):
+        spans = tap_spans(lib, seq)
+        if spans is None:
+            out[r] = [f"row {r}: no {tap_name()}"]
+            continue
+        between, end = spans
+        probs = []
+        if between > limit:
+            probs.append(f"row {r}: tap centres {between / 1000:g} um apart, more than {limit / 1000:g} um")
+        if 2 * end > limit:
+            probs.append(f"row {r}: a row end {end / 1000:g} um from the nearest tap centre, more than "
+                         f"{limit / 2000:g} um")
+        if probs:
+            out[r] = probs
+    return out
+
+
+def activ_span(lib, name, implant):
+    """(left, right) dbu of a cell's P+ (implant 'p') or N+ ('n') Activ, all its polygons together."""
+    t = load()
+    act = db.Region(lib.cells[name].begin_shapes_rec(lib.layout.layer(*t.layers["Activ"])))
+    psd = db.Region(lib.cells[name].begin_shapes_rec(lib.layout.layer(*t.layers["pSD"])))
+    b = ((act & psd) if implant == "p" else (act - psd)).bbox()
+    if b.empty():
+        tools.fail(f"{name} has no {implant.upper()}+ Activ")
+    return b.left, b.right
 
 
 def rowend_name():
