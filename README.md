@@ -126,5 +126,17 @@ builds the layouts and extractions it needs into `build/` and runs the tests in 
   places the pins last, into wiring already free of conflicts (`kataloop/route.py`); with template
   `router.pin_escape: true` (off) a pin site also keeps a straight Metal2 escape to the top or bottom
   edge free, off the block's track grid.
+- Every gate is tested at its limit: a case at the limit passes and one just past it, each way,
+  fails (a "caught" line each): the Liberty regeneration (a figure 0.5 % off passes, 1.5 % fails; a
+  delay under 50 ps 0.4 ps off passes, 0.6 ps fails), the re-simulation tolerance (5 % / 2 ps), the
+  LEF check and `make lef-check` (one database unit), the function test's 10 % / 90 % levels and 1 %
+  settling, the kit's DRC, and the tap policy.  For the DRC, `kataloop/drclimits.py` draws
+  `tests/cases/drc_limits.yaml` (spacings of Metal1, Metal2, Activ, GatPoly and Cont, enclosures of
+  Cont and Via1, LU.a / LU.b) at the kit's value, read from its rule tables, and one 0.005 um step
+  past it, one GDS and one DRC run per kind, each marker given to its case by where it lies.  The
+  kit's deck checks latch-up at its own 20 um, not the tap policy's 36 um (in a row of `kl_tap`,
+  fills and `kl_inv_1`, LU.a binds first: P+ Activ 19.725 um from the NWell tie passes, 20.205 um
+  fails), so a row one site past 36 um is clean in the kit's DRC and the policy's own check
+  (`arrays.tap_problems`) holds that limit.
 - What is not done is listed in `UNMET.md` (items of the brief not built, figures not met), which
   `.ci/run` prints.
