@@ -11,15 +11,23 @@ JOBS       ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 export KL_JOBS ?= $(JOBS)
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
-export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
+# The kit: kataloop_sg13g2 is for ihp-sg13g2 alone.  PDK (environment or make variable) names it or is
+# unset; any other name, or a PDK_ROOT without ihp-sg13g2, stops every target here, before anything is
+# read or written (no .venv, no build/), with one line naming the kit.  `make clean` needs no kit.
+export PDK ?= ihp-sg13g2
+KIT_ERROR := $(if $(filter-out ihp-sg13g2,$(PDK))$(if $(PDK),,none),unknown kit PDK='$(PDK)': kataloop_sg13g2 is made for ihp-sg13g2 alone,$(if $(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech),,nokit: no ihp-sg13g2 under PDK_ROOT='$(PDK_ROOT)'))
+ifneq ($(KIT_ERROR),)
+ifneq ($(MAKECMDGOALS),clean)
+$(error kataloop: error: $(KIT_ERROR))
+endif
+endif
 export KL_BUILD ?= build
 export KL_VIEWS ?= views
 
 .PHONY: setup library test clean
 setup: $(VENV)/.done
 $(VENV)/.done: requirements.txt
-	@test -d "$(PDK_ROOT)/ihp-sg13g2/libs.tech" || { echo "nokit: no ihp-sg13g2 under PDK_ROOT=$(PDK_ROOT)"; exit 2; }
 	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
 	$(PY) -m pip install --quiet -r requirements.txt
 	@touch $@

@@ -33,12 +33,32 @@ def quiet(fn, *args):
         _local.quiet = False
 
 
-def pdk():
+KIT = "ihp-sg13g2"
+
+
+def kit_problem():
+    """Why the kit cannot be used, in one line naming it, or None.  The library is for ihp-sg13g2
+    alone: PDK (environment) may name it or be unset, and it must be under PDK_ROOT."""
+    name = os.environ.get("PDK", KIT)
+    if name != KIT:
+        return f"unknown kit PDK={name!r}: kataloop_sg13g2 is made for {KIT} alone"
     root = os.environ.get("PDK_ROOT", "")
-    kit = Path(root) / "ihp-sg13g2"
-    if not root or not (kit / "libs.tech").is_dir():
-        fail(f"nokit: no ihp-sg13g2 under PDK_ROOT={root!r}")
-    return kit
+    if not root or not (Path(root) / KIT / "libs.tech").is_dir():
+        return f"nokit: no {KIT} under PDK_ROOT={root!r}"
+    return None
+
+
+def check_kit():
+    """The first step of every `python -m kataloop.<module>`: an unknown kit stops it before anything
+    is read or written."""
+    problem = kit_problem()
+    if problem:
+        fail(problem)
+
+
+def pdk():
+    check_kit()
+    return Path(os.environ["PDK_ROOT"]) / KIT
 
 
 def python_exe():

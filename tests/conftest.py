@@ -1,17 +1,16 @@
-"""Shared test set-up: the kit must be there (nokit fails), and each xdist worker gets its own run folder."""
-import os
+"""Shared test set-up: the kit must be there (an unknown kit or nokit stops the session with one
+line, kataloop.tools.kit_problem), and each xdist worker gets its own run folder."""
 from pathlib import Path
 
 import pytest
 
-from kataloop import paths
-
-KIT = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2"
+from kataloop import paths, tools
 
 
 def pytest_sessionstart(session):
-    if not (KIT / "libs.tech").is_dir():
-        raise pytest.UsageError(f"nokit: no ihp-sg13g2 under PDK_ROOT={os.environ.get('PDK_ROOT', '')!r}")
+    problem = tools.kit_problem()
+    if problem:
+        raise pytest.UsageError(problem)
 
 
 @pytest.fixture(scope="session")
