@@ -8,6 +8,11 @@ Two variants share the machinery:
     python -m kataloop.block flow  --variant kl     # platform overlay + ORFS + CDL + summary
     python -m kataloop.block drc   --variant kl     # run_drc.py --no_density on the final GDS
     python -m kataloop.block lvs   --variant kl     # run_lvs.py --run_mode=deep, pass from the log
+    python -m kataloop.block sta   --variant kl     # the timing gate: OpenSTA on the final netlist and SPEF
+
+The SDC and the analysis corners come from the block's spec (block/design/kl_parity4.spec.yaml,
+kataloop.blockspec); after the flow, what the run used is read back and compared with the spec, and
+a difference stops `make block` (no summary is written).
 
 The platform is copied out of $FLOW_HOME (small files copied, the big lef/lib/gds folders linked)
 and changed there: never inside $FLOW_HOME.
@@ -21,6 +26,7 @@ import sys
 import time
 from pathlib import Path
 
+from . import blockspec
 from . import drc as kl_drc
 from . import paths, spec, tools
 from .netlist import cdl as cell_cdl
@@ -134,10 +140,19 @@ def cell_names():
     return spec.names()
 
 
-def lib_files():
-    v = views_dir()
-    corners = load().corners
-    return {c: v / f"{LIB_NAME}_{corners[c].liberty}.lib" for c in ("typ", "slow")}
+def lib_dir(variant):
+    """Where the variant's Liberty files are: our views, or the ORFS platform's lib/."""
+    return views_dir() if variant == "kl" else flow_home() / "platforms" / "ihp-sg13g2" / "lib"
+
+
+def lib_files(variant="kl"):
+    """{corner: Liberty} of the block's analysis corners (the spec's)."""
+    return blockspec.liberty(blockspec.load(), variant, lib_dir(variant))
+
+
+def sdc_file(variant):
+    """The SDC the flow reads, written from the spec into the run folder."""
+    return run_root(variant) / f"{DESIGN}.sdc"
 
 
 def our_inputs():
@@ -181,6 +196,7 @@ def make_platform(variant, dest):
 
 
 def flow_env(variant, plan, root):
+    bspec = blockspec.load()
     e = {
         "KL_BLOCK_DIR": str(BLOCK_SRC),
         "KL_PLATFORM_DIR": str(root / "platform"),
@@ -191,13 +207,13 @@ def flow_env(variant, plan, root):
         "WORK_HOME": str(root / "flow"),
         "TMPDIR": "/tmp",
         "PYTHON_EXE": os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3"),
+        "KL_SDC": str(sdc_file(variant)),
     }
+    # the analysis corners: CORNERS and <CORNER>_LIB_FILES, from the spec
+    e.update(blockspec.flow_env(bspec, variant, lib_dir(variant)))
     if variant == "kl":
-        libs = lib_files()
         e.update({
             "KL_LEF": str(views_dir() / f"{LIB_NAME}.lef"),
-            "KL_LIB_TYP": str(libs["typ"]),
-            "KL_LIB_SLOW": str(libs["slow"]),
             "KL_GDS": " ".join(str(paths.BUILD / "cells" / c / f"{c}.gds") for c in cell_names()),
             "KL_CDL": str(root / "platform" / "kataloop_sg13g2.cdl"),
         })
@@ -205,7 +221,7 @@ def flow_env(variant, plan, root):
 
 
 def results_dir(variant):
-    return run_root(variant) / "flow" / "results" / "ihp-sg13g2" / nickname(variant) / "base"
+    return blockspec.run_dirs(run_root(variant), nickname(variant))[0]
 
 
 def nickname(variant):
@@ -232,13 +248,15 @@ def flow(variant):
     flow_home()
     if variant == "kl":
         our_inputs()
-    for sub in ("flow", "final.cdl", "drc", "lvs", "lvs_damaged"):
+    bspec = blockspec.load()
+    for sub in ("flow", "final.cdl", "drc", "lvs", "lvs_damaged", "sta", "spec.json"):
         p = root / sub
         if p.is_dir():
             shutil.rmtree(p)
         elif p.exists():
             p.unlink()
     plan = make_platform(variant, root / "platform")
+    tools.write_atomic(sdc_file(variant), blockspec.sdc(bspec))
     env = flow_env(variant, plan, root)
     config = BLOCK_SRC / variant / "config.mk"
     t0 = time.monotonic()
@@ -249,9 +267,39 @@ def flow(variant):
     if rc != 0 or not gds.exists():
         tail = "; ".join(l for l in out.splitlines()[-200:] if "rror" in l)[-600:]
         tools.fail(f"flow failed for {variant} (rc={rc}, see {root / 'flow.log'}): {tail}")
+    # what the run used, against the spec: a difference stops here, before the summary
+    bad = check_spec(variant)
+    if bad:
+        tools.fail(f"the {variant} run differs from {blockspec.SPEC_FILE.name} ({len(bad)}; see "
+                   f"{root / 'spec.json'}): " + "; ".join(bad[:3]))
     write_cdl_and_summary(variant, env, {"flow_wall_s": round(wall, 1), "num_cores": int(env["NUM_CORES"]),
                                          "or_seed": OR_SEED})
     return gds
+
+
+def check_spec(variant, root=None):
+    """The run's SDC, corners and RC against the spec: the lines that differ (also in spec.json)."""
+    root = Path(root or run_root(variant))
+    bspec = blockspec.load()
+    u = blockspec.used(root, nickname(variant))
+    bad = blockspec.compare(bspec, u, variant, root, lib_dir(variant))
+    tools.write_atomic(root / "spec.json", json.dumps({"differences": bad, "used": u}, indent=1, default=str) + "\n")
+    return bad
+
+
+def sta(variant, sdc_text=None, run_dir=None):
+    """The block's timing gate on the routed result (OpenSTA, final netlist and SPEF, every analysis
+    corner of the spec).  sdc_text: another SDC (the limit cases of tests/test_block.py).  Returns
+    (result, failures); the result also goes to <run_dir>/result.json."""
+    bspec = blockspec.load()
+    res_dir = results_dir(variant)
+    if not (res_dir / "6_final.spef").exists():
+        tools.fail(f"no routed block SPEF in {res_dir}: run `{make_target(variant)}` first")
+    run_dir = Path(run_dir or run_root(variant) / "sta")
+    res = blockspec.timing(bspec, variant, res_dir, lib_dir(variant), sdc_text or blockspec.sdc(bspec), run_dir)
+    bad = blockspec.timing_failures(res)
+    tools.write_atomic(run_dir / "result.json", json.dumps({"result": res, "failures": bad}, indent=1) + "\n")
+    return res, bad
 
 
 REPORT_TCL = """\
@@ -317,10 +365,10 @@ set nrows [llength [[ord::get_db_block] getRows]]
 set cnt [dict create]
 foreach inst [[ord::get_db_block] getInsts] {{ dict incr cnt [[$inst getMaster] getName] }}
 set die [[ord::get_db_block] getDieArea]
-# input and output delays are 0 on the virtual clock: delay = period - worst slack
-set period [get_property [get_clocks vclk] period]
+# the block's delay: arrival - input delay = period - output delay - worst slack - input delay
+set period [get_property [get_clocks {clock}] period]
 set slack [get_property [lindex [find_timing_paths -path_delay max -sort_by_slack] 0] slack]
-set worst [expr {{$period - $slack}}]
+set worst [expr {{$period - $slack - {io_delay}}}]
 set pw [sta::design_power [sta::cmd_scene]]
 # the flow of the kl variant repairs no antenna (no diode cell): count what the router left
 set antenna_nets [check_antennas]
@@ -354,11 +402,11 @@ file rename -force {out}.tmp {out}
 def write_cdl_and_summary(variant, env, extra=None):
     root = run_root(variant)
     res = results_dir(variant)
-    if variant == "kl":
-        libs = [env["KL_LIB_TYP"]]
-    else:
-        libs = [str(flow_home() / "platforms" / "ihp-sg13g2" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib")]
+    bspec = blockspec.load()
+    libs = [lib_files(variant)["typ"]]          # the summary's figures: the typical corner
     tcl = REPORT_TCL.format(odb=res / "6_final.odb", read_libs="\n".join(f"read_liberty {l}" for l in libs),
+                            clock=bspec["clock"]["name"],
+                            io_delay=bspec["input_delay_ns"] + bspec["output_delay_ns"],
                             sdc=res / "6_final.sdc", out=root / "summary.json", masters=masters_cdl(variant),
                             cdl=root / "final.cdl", spef=res / "6_final.spef")
     (root / "report.tcl").write_text(tcl + "exit\n")
@@ -469,7 +517,7 @@ def lvs_passed(log_text):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="kataloop.block")
-    ap.add_argument("stage", choices=["platform", "flow", "drc", "lvs"])
+    ap.add_argument("stage", choices=["platform", "flow", "drc", "lvs", "sta"])
     ap.add_argument("--variant", choices=["kl", "kit"], default="kl")
     a = ap.parse_args(argv)
     if a.stage == "platform":
@@ -487,6 +535,15 @@ def main(argv=None):
         ok = lvs(a.variant)
         print(f"block LVS ({a.variant}): {'match' if ok else 'MISMATCH'} (see {run_root(a.variant) / 'lvs' / 'lvs.log'})")
         if not ok:
+            sys.exit(1)
+    elif a.stage == "sta":
+        res, bad = sta(a.variant)
+        setup = ", ".join(f"{c} {s:.4f} ns" for c, (s, _, _) in res["setup"].items())
+        print(f"block timing ({a.variant}): setup slack {setup}; " + "; ".join(
+            f"{k} slack {res[k][0]:.4g} of {res[k][1]:.4g}" for k in ("max_slew", "max_capacitance", "max_fanout")))
+        for line in bad:
+            print(f"kataloop: error: block timing ({a.variant}): {line}", file=sys.stderr)
+        if bad:
             sys.exit(1)
 
 

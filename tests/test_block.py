@@ -3,19 +3,27 @@ keep the machinery proven, on the kit's sg13g2_stdcell); the merged GDS passes t
 run_drc.py --no_density with zero errors and run_lvs.py --run_mode=deep matches (decided from the
 log text), and a rewired schematic does not match.
 
-Each variant is one test (flow, DRC and LVS in order) so that pytest-xdist never runs two flows
-on the same folder.  The flow runs through make, which reuses a result newer than its sources.
+The block's spec is a file (block/design/kl_parity4.spec.yaml): each variant's test reads the SDC and
+flow settings its run used (every SDC a stage read, the Liberty each corner read, the RC script and its
+numbers, the OpenRCX rules) and compares them with the spec; each value, changed on a copy of the run's
+files, is caught.  The timing gate (OpenSTA on the final netlist and SPEF, every corner of the spec)
+passes at the limit -- a period equal to the worst path, a max transition, capacitance or fanout equal to
+the largest of any pin -- and fails one step past it.
+
+Each variant is one test (flow, spec, timing, DRC and LVS in order) so that pytest-xdist never runs two
+flows on the same folder.  The flow runs through make, which reuses a result newer than its sources.
 A missing kit or tool fails the test with one line (the kit: 'nokit: ...'); nothing is skipped."""
 import json
 import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
-from kataloop import block
+from kataloop import block, blockspec
 from kataloop.template import ROOT, load
 
 TOOLS = ("make", "openroad", "yosys", "klayout")
@@ -45,16 +53,21 @@ def make(target):
 
 
 def period():
-    sdc = (ROOT / "block" / "design" / "kl_parity4.sdc").read_text()
-    return float(re.search(r"^set clk_period (\S+)", sdc, re.M).group(1))
+    return blockspec.load()["clock"]["period_ns"]
 
 
-def run_variant(variant, prefix):
+def run_variant(variant, prefix, run_dir, record_property):
     need_flow()
     make(prefix)
     root = block.run_root(variant)
     summary = json.loads((root / "summary.json").read_text())
     print(json.dumps(summary, indent=1))
+    # what the run used is the spec, and every value changed on a copy of its files is caught
+    assert block.check_spec(variant) == [], f"the {variant} run differs from the spec"
+    planted_spec_changes(variant, run_dir / "run_copy", record_property)
+    # the timing gate on the routed result, and its limits
+    make(f"{prefix}-sta")
+    timing_limits(variant, run_dir / "sta", record_property)
     make(f"{prefix}-drc")
     drc = json.loads((root / "drc" / "result.json").read_text())
     assert drc["rc"] == 0 and drc["errors"] == 0, f"block DRC: {drc}"
@@ -70,6 +83,168 @@ def run_variant(variant, prefix):
     return summary
 
 
+# ------------------------------------------------------------------ the spec, changed on a copy of the run
+def run_copy(variant, dest):
+    """The run's SDCs, final netlist, stage logs, RC script and OpenRCX rules under dest, the logs'
+    paths into the run moved to dest.  Returns {key: file} of the files the plants change."""
+    root, nick = block.run_root(variant), block.nickname(variant)
+    (res, logs), (cres, clogs) = blockspec.run_dirs(root, nick), blockspec.run_dirs(dest, nick)
+    if dest.exists():
+        shutil.rmtree(dest)
+    for d in (cres, clogs, dest / "platform"):
+        d.mkdir(parents=True)
+    for f in [*res.glob("*.sdc"), res / "6_final.v"]:
+        shutil.copy2(f, cres / f.name)
+    for f in logs.glob("*.log"):
+        (clogs / f.name).write_text(f.read_text(errors="replace").replace(str(root), str(dest)))
+    spec = blockspec.load()
+    rc = spec["rc_corners"]["platform"]
+    for name in (rc["set_rc"], rc["rcx_rules"]):
+        shutil.copy2(root / "platform" / name, dest / "platform" / name)
+    return {"sdc": cres / "6_final.sdc", "place_sdc": cres / "3_place.sdc", "log": clogs / "6_report.log",
+            "rc": dest / "platform" / rc["set_rc"], "rcx": dest / "platform" / rc["rcx_rules"]}
+
+
+def sub(pattern, repl):
+    """A plant: the first match of pattern replaced (a plant that matches nothing is an error)."""
+    def f(text):
+        new, n = re.subn(pattern, repl, text, count=1, flags=re.M)
+        assert n == 1, f"plant pattern {pattern!r} matched nothing"
+        return new
+    return f
+
+
+def append(line):
+    return lambda text: text + line + "\n"
+
+
+def scale(cmd_re, opt, factor=1.01):
+    """A plant on the RC script: the number after opt on the first line matching cmd_re, times factor."""
+    def f(text):
+        m = re.search(rf"^{cmd_re}.*$", text, re.M)
+        assert m, f"no line {cmd_re!r}"
+        line = m.group(0)
+        w = line.split()
+        i = w.index(opt) + 1
+        w[i] = repr(float(w[i]) * factor)
+        return text.replace(line, " ".join(w), 1)
+    return f
+
+
+def spec_plants(variant):
+    """(what was planted, file key, change, words the check's line must hold)."""
+    spec = blockspec.load()
+    libs = {c: str(p) for c, p in block.lib_files(variant).items()}
+    plants = [
+        ("clock period 2.0 -> 2.001 ns", "sdc", sub(r"-period 2\.0000", "-period 2.0010"), "clocks"),
+        ("clock period changed in a stage's SDC (3_place.sdc)", "place_sdc", sub(r"-period 2\.0000", "-period 1.9990"),
+         "3_place.sdc: clocks"),
+        ("input delay of a0 0 -> 0.001 ns", "sdc", sub(r"^set_input_delay 0\.0000 (.*\{a0\}\])$", r"set_input_delay 0.0010 \1"),
+         "input delay (ns) of a0 "),
+        ("output delay of p 0 -> 0.001 ns", "sdc", sub(r"^set_output_delay 0\.0000 (.*\{p\}\])$", r"set_output_delay 0.0010 \1"),
+         "output delay (ns) of p "),
+        ("input transition of a0 0.1 -> 0.101 ns", "sdc", sub(r"^set_input_transition 0\.1000 (.*\{a0\}\])$",
+                                                              r"set_input_transition 0.1010 \1"), "input transition (ns) of a0 "),
+        ("input transition of a3n removed", "sdc", sub(r"^set_input_transition .*\{a3n\}\]\n", ""),
+         "input transition (ns) of a3n is not set"),
+        ("output load of p 0.005 -> 0.0051 pF", "sdc", sub(r"^set_load -pin_load 0\.0050 (.*\{p\}\])$",
+                                                            r"set_load -pin_load 0.0051 \1"), "output load (pF) of p "),
+        ("timing derate early 1.0 -> 0.99", "sdc", append("set_timing_derate -early 0.9900"), "timing derate -early"),
+        ("timing derate late 1.0 -> 1.01", "sdc", append("set_timing_derate -late 1.0100"), "timing derate -late"),
+        ("max transition 0.6 -> 0.601 ns", "sdc", sub(r"^set_max_transition 0\.6000", "set_max_transition 0.6010"),
+         "max transition (ns) 0.601"),
+        ("max capacitance 0.06 -> 0.0601 pF", "sdc", sub(r"^set_max_capacitance 0\.0600", "set_max_capacitance 0.0601"),
+         "max capacitance (pF) 0.0601"),
+        ("max fanout 8 -> 9", "sdc", sub(r"^set_max_fanout 8\.0000", "set_max_fanout 9.0000"), "max fanout 9"),
+        ("a false path added to the SDC", "sdc", append("set_false_path -from [get_ports {a0}]"),
+         "a constraint the spec does not hold: set_false_path"),
+        ("typ corner read the slow Liberty", "log", sub(rf"^read_liberty -corner typ {re.escape(libs['typ'])}$",
+                                                        f"read_liberty -corner typ {libs['slow']}"), "Liberty read per corner"),
+        ("slow corner read the typ Liberty", "log", sub(rf"^read_liberty -corner slow {re.escape(libs['slow'])}$",
+                                                        f"read_liberty -corner slow {libs['typ']}"), "Liberty read per corner"),
+        ("no analysis corners (one Liberty, no -corner)", "log",
+         lambda t: sub(rf"^read_liberty -corner slow .*\n", "")(sub(r"^read_liberty -corner typ ", "read_liberty ")(t)),
+         "Liberty read per corner {'(no corner)'"),
+        ("another RC script after the SDC (LAYER_PARASITICS_FILE)", "log", sub(r"^source (\S+)/setRC\.tcl$", r"source \1/other_rc.tcl"),
+         "after the SDC it sourced"),
+        ("a platform derate.tcl sourced after the SDC", "log", sub(r"^(read_sdc \S+)$", r"\1\nsource /x/platform/derate.tcl"),
+         "derates set outside the SDC"),
+        ("Metal2 r for the slow corner only", "rc", append(f"set_layer_rc -corner slow -layer Metal2 -resistance "
+                                                            f"{spec['rc_corners']['platform']['layers']['Metal2']['r'] * 1.01!r} "
+                                                            f"-capacitance {spec['rc_corners']['platform']['layers']['Metal2']['c']!r}"),
+         "setRC.tcl (slow corner): layer Metal2 r"),
+        ("OpenRCX rules changed (a line added)", "rcx", append("Metal 1 OVER 0"), "sha256"),
+        ("OpenRCX rules of another file", "log", sub(r"Reading extraction model file (\S+)/rcx_patterns\.rules",
+                                                    r"Reading extraction model file \1/other.rules"), "OpenRCX read rules"),
+        ("OpenRCX model index 0 -> 1", "log", sub(r"ext_model_index 0", "ext_model_index 1"), "OpenRCX model index 1"),
+    ]
+    rc = spec["rc_corners"]["platform"]
+    for layer in rc["layers"]:
+        for q, opt in (("r", "-resistance"), ("c", "-capacitance")):
+            plants.append((f"{layer} {q} x 1.01", "rc", scale(rf"set_layer_rc -layer {layer} ", opt), f"layer {layer} {q} "))
+    for via in rc["vias"]:
+        plants.append((f"{via} r x 1.01", "rc", scale(rf"set_layer_rc -via {via} ", "-resistance"), f"via {via} r "))
+    for kind in rc["wire"]:
+        for q, opt in (("r", "-resistance"), ("c", "-capacitance")):
+            plants.append((f"wire {kind} {q} x 1.01", "rc", scale(rf"set_wire_rc -{kind} ", opt), f"wire {kind} {q} "))
+    return plants
+
+
+def planted_spec_changes(variant, dest, record_property):
+    files = run_copy(variant, dest)
+    assert block.check_spec(variant, root=dest) == [], "the copy of the run differs from the spec"
+    for what, key, change, words in spec_plants(variant):
+        good = files[key].read_text()
+        files[key].write_text(change(good))
+        try:
+            bad = block.check_spec(variant, root=dest)
+        finally:
+            files[key].write_text(good)
+        hits = [b for b in bad if words in b]
+        assert hits, f"{variant}: planted '{what}' not caught (looked for {words!r}): {bad}"
+        record_property("caught", f"block {variant} spec: {what} -> block spec check: {hits[0]}")
+
+
+# ------------------------------------------------------------------ the timing gate at its limits
+def timing_limits(variant, run_dir, record_property):
+    """The gate on the spec as it is, then each limit: at it passes, one step past fails."""
+    res = json.loads((block.run_root(variant) / "sta" / "result.json").read_text())
+    assert res["failures"] == [], res
+    spec = blockspec.load()
+    r = res["result"]
+    worst = min(r["setup"], key=lambda c: r["setup"][c][0])           # the corner of the worst slack
+    limit_period = r["arrival_ns"][worst] + spec["output_delay_ns"]
+    print(f"block {variant}: worst path {r['arrival_ns'][worst]:.4f} ns at {worst}; largest transition "
+          f"{r['max_slew'][3]} ns, capacitance {r['max_capacitance'][3]} pF, fanout {r['max_fanout'][3]}")
+    cases = [("clock", "period_ns", limit_period, 0.001, "setup slack", "period 1 ps under the worst path"),
+             (None, "max_transition_ns", r["max_slew"][3], 0.001, "max_slew", "max transition 1 ps under the largest"),
+             (None, "max_capacitance_pf", r["max_capacitance"][3], 0.0001, "max_capacitance",
+              "max capacitance 0.1 fF under the largest"),
+             (None, "max_fanout", r["max_fanout"][3], 1, "max_fanout", "max fanout one under the largest")]
+    for group, key, at, step, words, what in cases:
+        for value, passes in ((at, True), (at - step, False)):
+            s = json.loads(json.dumps(spec))
+            (s[group] if group else s)[key] = value
+            _, bad = block.sta(variant, sdc_text=blockspec.sdc(s), run_dir=run_dir / f"{key}_{'at' if passes else 'past'}")
+            if passes:
+                assert bad == [], f"{variant}: {key} = {value} (at the limit) fails the timing gate: {bad}"
+            else:
+                hits = [b for b in bad if words in b]
+                assert hits, f"{variant}: {key} = {value} (past the limit) passes the timing gate: {bad}"
+                record_property("caught", f"block {variant}: {what} -> block timing gate (OpenSTA): {hits[0]}")
+
+
+def test_spec_values_fit_the_sdc(tmp_path):
+    """A spec value with more decimals than write_sdc keeps stops with one line."""
+    text = blockspec.SPEC_FILE.read_text().replace("output_load_pf: 0.005 ", "output_load_pf: 0.00512 ")
+    assert text != blockspec.SPEC_FILE.read_text()
+    (tmp_path / "s.yaml").write_text(text)
+    r = subprocess.run([sys.executable, "-c", f"from kataloop import blockspec; blockspec.load({str(tmp_path / 's.yaml')!r})"],
+                       cwd=ROOT, capture_output=True, text=True)
+    assert r.returncode == 2 and r.stderr.strip().splitlines() == [
+        f"kataloop: error: block spec {tmp_path / 's.yaml'}: output_load_pf 0.00512 has more than the 4 decimals write_sdc keeps"]
+
+
 def rewire_ip(cdl):
     out = []
     for line in cdl.splitlines(keepends=True):
@@ -83,8 +258,8 @@ LOGIC = {"kl_dxor2_1": 4, "kl_buf_1": 2, "kl_inv_1": 2, "kl_inv_2": 1, "kl_inv_4
          "kl_buf_4": 1, "kl_tiehi": 1, "kl_tielo": 1}          # block/design/kl_parity4.v
 
 
-def test_block_on_kataloop():
-    s = run_variant("kl", "block")
+def test_block_on_kataloop(run_dir, record_property):
+    s = run_variant("kl", "block", run_dir, record_property)
     m = s["masters"]
     assert set(m) == set(block.cell_names()), f"cells the block does not use: {set(block.cell_names()) - set(m)}"
     assert {k: v for k, v in m.items() if k in LOGIC} == LOGIC
@@ -94,8 +269,8 @@ def test_block_on_kataloop():
     assert s["tap_between_um"] <= t.tap.max_spacing and s["tap_end_um"] <= t.tap.max_spacing / 2
 
 
-def test_block_on_kit_library():
-    s = run_variant("kit", "block-kit")
+def test_block_on_kit_library(run_dir, record_property):
+    s = run_variant("kit", "block-kit", run_dir, record_property)
     m = s["masters"]
     assert all(k.startswith("sg13g2_") for k in m), m
     kit = {k.replace("kl_", "sg13g2_"): v for k, v in LOGIC.items() if k != "kl_dxor2_1"}
@@ -137,7 +312,7 @@ def test_platform_overlay_outside_flow_home(run_dir):
                  "TIEHI_CELL_AND_PORT = kl_tiehi HI", "TIELO_CELL_AND_PORT = kl_tielo LO",
                  "ABC_DRIVER_CELL = kl_buf_1", "TAPCELL_TCL ?= $(PLATFORM_DIR)/tapcell.tcl",
                  "PRE_FILLCELL_TCL ?= $(PLATFORM_DIR)/decap.tcl",
-                 "SLOW_LIB_FILES = $(KL_LIB_SLOW)", "GDS_FILES = $(KL_GDS)"):
+                 "LIB_FILES = $(TYP_LIB_FILES)", "GDS_FILES = $(KL_GDS)"):
         assert line in config, line
     tap = (p / "tapcell.tcl").read_text()
     assert f"findMaster {t.tap.cell}" in tap and f"{t.tap.max_spacing:.3f}" in tap

@@ -8,7 +8,8 @@ export PLATFORM_DIR = $(KL_PLATFORM_DIR)
 # Hand-instantiated netlist: synthesis would merge the complementary rails.
 export VERILOG_FILES = $(KL_BLOCK_DIR)/design/kl_parity4.v
 export SYNTH_NETLIST_FILES = $(KL_BLOCK_DIR)/design/kl_parity4.v
-export SDC_FILE = $(KL_BLOCK_DIR)/design/kl_parity4.sdc
+# the SDC kataloop.blockspec writes from block/design/kl_parity4.spec.yaml into the run folder
+export SDC_FILE = $(KL_SDC)
 
 export DIE_AREA = $(KL_DIE_AREA)
 export CORE_AREA = $(KL_CORE_AREA)

@@ -7,8 +7,9 @@ export PROCESS = ihp-sg13g2
 # the cells) is read after it.
 export TECH_LEF = $(PLATFORM_DIR)/lef/sg13g2_tech.lef
 export SC_LEF = $(KL_LEF)
-export TYP_LIB_FILES = $(KL_LIB_TYP)
-export SLOW_LIB_FILES = $(KL_LIB_SLOW)
+# The Liberty of each analysis corner (CORNERS, TYP_LIB_FILES, SLOW_LIB_FILES) comes from the environment,
+# which kataloop.block sets from the block's spec (block/design/kl_parity4.spec.yaml); the typical one is
+# the flow's own.
 export LIB_FILES = $(TYP_LIB_FILES)
 export GDS_FILES = $(KL_GDS)
 export CDL_FILE = $(KL_CDL)

@@ -1,7 +1,0 @@
-# Combinational block: a virtual clock times input -> output paths.
-current_design kl_parity4
-set clk_period 2.0
-create_clock -name vclk -period $clk_period
-set_input_delay 0.0 -clock vclk [all_inputs]
-set_output_delay 0.0 -clock vclk [all_outputs]
-set_load 0.005 [all_outputs]

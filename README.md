@@ -9,8 +9,10 @@ Both commands do all the set-up on a fresh machine of this workplace's `chip` ki
 virtual environment `.venv` on top of `$PYTHON_EXE` (default `/opt/eda/bin/python3`, which brings
 klayout, NumPy and PyYAML) and install `requirements.txt` into it.  The tools they call are the
 machine's: Magic, ngspice, KLayout, Yosys, OpenROAD / OpenROAD-flow-scripts (`$FLOW_HOME`, default `/opt/orfs/flow`) and the
-IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`).  Without `ihp-sg13g2` under `PDK_ROOT` every
-test fails with one line starting `nokit:`.
+IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`).  The library is for `ihp-sg13g2` alone: `PDK`
+(environment or make variable) names it or is unset.  Another name (`PDK=nokit`), or a `PDK_ROOT`
+without `ihp-sg13g2`, stops every make target and every `python -m kataloop.<module>` before
+anything is written, with one line naming the kit (`tests/test_nokit.py`); `.ci/run` sets `PDK`.
 
 A standard-cell library for IHP SG13G2 (130 nm, 1.2 V `sg13_lv_nmos` / `sg13_lv_pmos`), denser
 than the kit's `sg13g2_stdcell`: rows of 3.36 um (8 Metal1 tracks of 0.42) instead of 3.78 um.
@@ -105,7 +107,7 @@ the NWell and pSD edges) leave room for the wiring.  The decaps take Magic's mul
 | `compare` | `compare.py` | each logic cell beside its kit reference(s) (`cell.yaml` `reference`; the kit cells cut from the kit GDS and extracted alone with Magic as ours are) on one bench, one ngspice run per cell and corner: worst tpd and 20-80 % transition, energy per event and area, ours / kit, in the committed `reports/compare.md` (bench conditions: template `compare`) |
 | `size` | `size.py` | the sizing loop: from each logic cell's `sizing.start`, widths (and finger counts, where a spec bounds them) are moved against cost = w_delay x delay + w_energy x energy + w_area x area, each term the cell over its kit reference on the `compare` bench (delay and energy: the worst ratio over typ/slow and both loads); every candidate is laid out, extracted and simulated in a folder of its own (`KL_JOBS` at once); strides of two bound steps, then single steps, all sizes together and seeded paired moves; a line per accepted step; the result goes into `cell.yaml` `sizes` and `reports/size/<cell>.md`, then `make library` |
 | `kitxor`, `damage` | `kitxor.py`, `damage.py` | no cell equals a kit cell (XOR of Activ, GatPoly, Metal1); damaged copies of every cell are caught (a spacing cut below M1.b, Act.b or NW.b, a node's only contact removed, two pins swapped, an inner node cut) |
-| `block`, `block-kit` | `block.py`, `block/` | OpenROAD-flow-scripts places and routes `kl_parity4` (a dual-rail parity of four pairs, hand-mapped so that it uses every cell: buffers, inverters, ties, the EOR; row ends, taps, decaps and fills from the platform) on this library and on `sg13g2_stdcell`; the merged GDS passes `run_drc.py` and `run_lvs.py` |
+| `block`, `block-kit` | `block.py`, `blockspec.py`, `block/` | OpenROAD-flow-scripts places and routes `kl_parity4` (a dual-rail parity of four pairs, hand-mapped so that it uses every cell: buffers, inverters, ties, the EOR; row ends, taps, decaps and fills from the platform) on this library and on `sg13g2_stdcell`; the merged GDS passes `run_drc.py` and `run_lvs.py`.  The SDC and the analysis corners (typ and slow Liberty, the platform's RC) are written from the spec `block/design/kl_parity4.spec.yaml` (`blockspec.py`); the flow stops when what its run used differs from it; `block-sta` / `block-kit-sta`: OpenSTA on the final netlist and SPEF, setup and max transition, capacitance and fanout slack >= 0 at each corner |
 
 `make library` runs layout, pex, liberty, verilog and lef and rewrites `views/`; `make test`
 builds the layouts and extractions it needs into `build/` and runs the tests in `tests/`
