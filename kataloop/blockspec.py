@@ -317,7 +317,7 @@ def compare_sdc(spec, name, s, ports):
     bad = []
     clk = spec["clock"]
     if s is None:
-        return [f"{name}: a stage read it, but it is not in results/"]
+        return [f"{name}: not found in results/"]
     if s["design"] != spec["design"]:
         bad.append(f"{name}: current_design {s['design']}, the spec says {spec['design']}")
     if s["clocks"] != {clk["name"]: s["clocks"].get(clk["name"])} or not _same(s["clocks"][clk["name"]], clk["period_ns"]):
@@ -472,7 +472,7 @@ def timing(spec, variant, results, lib_dir, sdc_text, run_dir):
 def timing_failures(res):
     """The gate: setup slack >= 0 at every corner, and no max transition, capacitance or fanout over its
     limit (slack >= 0).  One line per failure."""
-    bad = [f"setup slack {s:.6f} ns < 0 at the {c} corner ({a} -> {b})"
+    bad = [f"setup slack {s:.6g} ns < 0 at the {c} corner ({a} -> {b})"
            for c, (s, a, b) in res["setup"].items() if s < 0]
     for k in ("max_slew", "max_capacitance", "max_fanout"):
         slack, limit, n, _ = res[k]

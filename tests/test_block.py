@@ -216,10 +216,11 @@ def timing_limits(variant, run_dir, record_property):
     limit_period = r["arrival_ns"][worst] + spec["output_delay_ns"]
     print(f"block {variant}: worst path {r['arrival_ns'][worst]:.4f} ns at {worst}; largest transition "
           f"{r['max_slew'][3]} ns, capacitance {r['max_capacitance'][3]} pF, fanout {r['max_fanout'][3]}")
-    cases = [("clock", "period_ns", limit_period, 0.001, "setup slack", "period 1 ps under the worst path"),
-             (None, "max_transition_ns", r["max_slew"][3], 0.001, "max_slew", "max transition 1 ps under the largest"),
-             (None, "max_capacitance_pf", r["max_capacitance"][3], 0.0001, "max_capacitance",
-              "max capacitance 0.1 fF under the largest"),
+    # one step past: 1 fs, 0.1 aF (far above the float resolution of OpenSTA's figures), one fanout
+    cases = [("clock", "period_ns", limit_period, 1e-6, "setup slack", "period 1 fs under the worst path"),
+             (None, "max_transition_ns", r["max_slew"][3], 1e-6, "max_slew", "max transition 1 fs under the largest"),
+             (None, "max_capacitance_pf", r["max_capacitance"][3], 1e-7, "max_capacitance",
+              "max capacitance 0.1 aF under the largest"),
              (None, "max_fanout", r["max_fanout"][3], 1, "max_fanout", "max fanout one under the largest")]
     for group, key, at, step, words, what in cases:
         for value, passes in ((at, True), (at - step, False)):
