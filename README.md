@@ -1,8 +1,8 @@
 # kata-loop: kataloop_sg13g2
 
 ```
-make library     # set up, then build the library from source: layouts, extraction, Liberty, LEF, Verilog
-make test        # set up, then run every sign-off check (what .ci/run calls)
+PDK=ihp-sg13g2 make library     # set up, then build the library from source: layouts, extraction, Liberty, LEF, Verilog
+PDK=ihp-sg13g2 make test        # set up, then run every sign-off check (what .ci/run calls)
 ```
 
 Both commands do all the set-up on a fresh machine of this workplace's `chip` kind: they make a
@@ -10,7 +10,8 @@ virtual environment `.venv` on top of `$PYTHON_EXE` (default `/opt/eda/bin/pytho
 klayout, NumPy and PyYAML) and install `requirements.txt` into it.  The tools they call are the
 machine's: Magic, ngspice, KLayout, Yosys, OpenROAD / OpenROAD-flow-scripts (`$FLOW_HOME`, default `/opt/orfs/flow`) and the
 IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`).  The library is for `ihp-sg13g2` alone: `PDK`
-(environment or make variable) names it or is unset.  Another name (`PDK=nokit`), or a `PDK_ROOT`
+(environment or make variable) names it or is unset; the two commands above name it, since a shell of
+this workplace may set `PDK` to another kit of the machine.  Another name (`PDK=nokit`), or a `PDK_ROOT`
 without `ihp-sg13g2`, stops every make target and every `python -m kataloop.<module>` before
 anything is written, with one line naming the kit (`tests/test_nokit.py`); `.ci/run` sets `PDK`.
 
