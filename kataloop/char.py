@@ -8,24 +8,38 @@ energy and input charge are measured apart).  The input rises at T1 and falls at
 window of the point's STEP_GROUPS group (_window); every output must settle inside its window (checked).
 
 Two modes measure the same figures over the same windows:
-- "fast" (the default, `make liberty`): one ngspice run per arc, one `tran` per point under the
+- "fast" (the default, `make liberty`): one ngspice run per arc and way, one `tran` per point under the
   simulator's own truncation-error control (FAST_OPTIONS), waveforms measured here; about 10 CPU-s per
   arc and corner on kl_dxor2_1 (`make char-bench`).  See "fast benches" below.
-- "fine" (the reference, `--fine`, `make char-fine`): one run per (arc, slew, STEP_GROUPS group) holding
+- "fine" (the reference, `--fine`, `make char-fine`): one run per (arc, way, slew, STEP_GROUPS group) holding
   one copy per load, with the largest time step forced to 1 ps (loads below 5 fF, and every load at input
   slews up to FINE_SLEW_1P) or 4 ps, measured by
   ngspice's .meas; about 90 CPU-s per arc and corner on kl_dxor2_1.
 tests/test_char_speed.py holds the fast Liberty of kl_dxor2_1 to the fine tables (0.5 % or 0.3 ps).
 
 Internal energy (per edge of the output): supply energy of the copy over the window minus its static
-(leakage) power times the window, minus C_load*VDD^2 on an output rise (the switching energy the tool adds
-back is 0.5*C*VDD^2 per toggle); the static power is the supply current averaged over the last 0.2 ns
-of the window.  Units: ns, pF, V, pJ; leakage in pW.
+(leakage) power times the window, minus C*VDD^2 for every output that rises in the window (the arc's
+output with its load, any other with LOADS[0]: the switching energy the tool adds back is 0.5*C*VDD^2 per
+toggle); the static power is the supply current averaged over the last 0.2 ns of the window.  Only the
+supply counts: what the input sources deliver is the driver's, through the pin capacitance.
+Units: ns, pF, V, pJ; leakage in pW.
 
 Arcs: every input that the output depends on.  The side inputs hold one sensitising state, chosen by:
 the pin's dual-rail partner at 0 first (the spacer -> data move of a dual-rail code), then valid other
-pairs, then the lowest binary state; it is written to the arc as `when`.  Pin capacitance: the input
-charge of the copy at (slew 0.05 ns, load 0.005 pF), rise and fall, largest over the pin's arcs.
+pairs, then the lowest binary state.  A dual-rail input (cell.yaml `dual_rail`) is used in two ways,
+and its arc is simulated in both (WAYS), each figure of every table point the worse (larger) of the two:
+"held", the partner at 0 (spacer -> data), and "pair", the partner ramping the other way at the same
+time with the same ramp (data -> data: the pin rises while the partner falls, and the reverse).  The
+pair way must give the arc's output edges (checked); it also switches the other output of the pair the
+other way.  Its energy is the supply energy of that whole move by the rule above: both rails' input
+stages, both outputs' edges (the other output's at LOADS[0]) and everything inside; so on an arc whose
+pair way is the larger, the energy of a data -> data move is written on each output's arc, and a power
+tool that adds both outputs' edges counts the move's internal energy about twice (an upper bound).
+`when` (and sdf_cond) name the side inputs that hold through both ways, not the partner: it changes in
+the pair way (and its (1, 1) state, invalid in a dual-rail code, is not used).  Pin capacitance: the
+input charge of the copy at (slew 0.05 ns, load 0.005 pF), rise and fall, largest over the pin's arcs
+and their ways (a pin's charge grows with the partner moving against it, through the coupling between
+the two).
 Leakage: one .op over every input state (one copy per state), VDD supply power.  Tie and decap cells
 have no input: their one state gives their leakage, and they have no arc.
 """
@@ -65,19 +79,37 @@ def jobs():
         tools.fail(f"KL_JOBS must be an integer, not {os.environ['KL_JOBS']!r}")
 
 
+WAYS = ("held", "pair")   # how a dual-rail input's partner moves during its arc (see the docstring)
+
+
 @dataclass
 class Arc:
     pin: str
     out: str
     sense: str          # positive_unate | negative_unate
-    side: dict          # side inputs -> 0/1
+    side: dict          # side inputs -> 0/1 (the dual-rail partner, if any, at 0: its "held" way)
+    mate: str = None    # the pin's dual-rail partner, which the "pair" way moves against the pin
 
     @property
     def name(self):
         return f"{self.pin}_{self.out}"
 
+    def ways(self):
+        return WAYS if self.mate else WAYS[:1]
+
+    def cond(self):
+        """The side inputs that hold through every way of the arc (the partner does not)."""
+        return {p: v for p, v in self.side.items() if p != self.mate}
+
     def when(self):
-        return "&".join(p if v else f"!{p}" for p, v in self.side.items())
+        return "&".join(p if v else f"!{p}" for p, v in self.cond().items())
+
+    def states(self, way):
+        """(before, after) the input's rising edge: every input's value in that way of the arc."""
+        before, after = {**self.side, self.pin: 0}, {**self.side, self.pin: 1}
+        if way == "pair":
+            before[self.mate] = 1
+        return before, after
 
 
 def sense_of(cell, out, pin):
@@ -127,8 +159,36 @@ def arcs(cell):
                 continue
             cands = sensitising_states(cell, o, p)
             side = min(((c, i) for i, c in enumerate(cands)), key=lambda ci: _side_key(cell, p, ci[0], ci[1]))[0]
-            out.append(Arc(p, o, s, side))
+            mate = partner(cell, p)
+            arc = Arc(p, o, s, side, mate)
+            if mate:
+                if side[mate] or edges(cell, arc, "pair")[o] != edges(cell, arc, "held")[o]:
+                    tools.fail(f"{cell.name}: arc {p}->{o}: with {mate} moving against {p} the output does not "
+                               f"make the arc's edges; such a dual-rail cell is not supported")
+            out.append(arc)
     return out
+
+
+def edges(cell, arc, way):
+    """{output: (value before, after the input's rising edge)} in one way of the arc."""
+    before, after = arc.states(way)
+    return {o: (sim.evaluate(cell.function[o], before), sim.evaluate(cell.function[o], after))
+            for o in cell.outputs}
+
+
+def rising_load(cell, arc, way, load_pf):
+    """Load (pF) on the outputs that rise after the input's rising edge ("1") and after its falling edge
+    ("2") in one way of the arc: the arc's output carries load_pf, the others LOADS[0]."""
+    res = {"1": 0.0, "2": 0.0}
+    for o, (a, b) in edges(cell, arc, way).items():
+        if a != b:
+            res["1" if b else "2"] += load_pf if o == arc.out else LOADS[0]
+    return res
+
+
+def worse(results):
+    """Per figure, the worse (larger) of the ways' results (dicts of run_arc / run_arc_fast figures)."""
+    return {k: max(r[k] for r in results) for k in results[0]}
 
 
 # ---------------------------------------------------------------- benches
@@ -148,14 +208,15 @@ def _prepare(cell, netlist, run_dir):
     return sim.subckt_ports(run_dir / "cell.spice", cell.name)
 
 
-def arc_deck(cell, corner, arc, ports, slew_ns, loads_pf, tag="", tmax="1p"):
-    """Deck text: one copy of the cell per load, input ramp of slew_ns."""
+def arc_deck(cell, corner, arc, ports, slew_ns, loads_pf, tag="", tmax="1p", way="held"):
+    """Deck text: one copy of the cell per load, input ramp of slew_ns; way "pair": the partner's
+    source ramps the other way at the same time (same ramp)."""
     vdd = corner.vdd
     ramp, h = _window(slew_ns, loads_pf)
     t2 = T1 + h
     tstop = t2 + h
     out_rises_first = arc.sense == "positive_unate"
-    L = [f"* {cell.name} arc {arc.pin}->{arc.out} when {arc.when() or '1'} slew {slew_ns} ns {tag}",
+    L = [f"* {cell.name} arc {arc.pin}->{arc.out} when {arc.when() or '1'} way {way} slew {slew_ns} ns {tag}",
          sim.header(corner).rstrip(), ".include cell.spice"]
     for s, v in arc.side.items():
         L.append(f"V{s} side_{s.lower()} 0 {v * vdd}")
@@ -163,6 +224,9 @@ def arc_deck(cell, corner, arc, ports, slew_ns, loads_pf, tag="", tmax="1p"):
     for j, c in enumerate(loads_pf):
         nodes = {p: f"side_{p.lower()}" for p in arc.side}
         nodes[arc.pin] = f"in{j}"
+        if way == "pair":
+            nodes[arc.mate] = f"mate{j}"
+            L.append(f"Vmate{j} mate{j} 0 {sim.pwl(_mate_points(vdd, ramp, h))}")
         for o in cell.outputs:
             nodes[o] = f"o{j}_{o.lower()}"
         for p, d in cell.pins.items():
@@ -198,21 +262,25 @@ def arc_deck(cell, corner, arc, ports, slew_ns, loads_pf, tag="", tmax="1p"):
     return "\n".join(L) + "\n", h
 
 
-def run_arc(cell, corner, arc, ports, slew_ns, loads_pf, run_dir, name):
-    """Simulate one arc at one slew over loads (one deck per STEP_GROUPS group). Returns a list
-    (per load) of dicts in ns/pF/pJ units."""
-    res, done = [], 0
-    for g, (below, tmax) in enumerate(STEP_GROUPS):
-        group = [c for c in loads_pf[done:] if c < below]
-        if group:
-            step = "1p" if slew_ns <= FINE_SLEW_1P else tmax
-            res += _run_deck(cell, corner, arc, ports, slew_ns, group, run_dir, f"{name}_{'ab'[g]}", step)
-            done += len(group)
-    return res
+def run_arc(cell, corner, arc, ports, slew_ns, loads_pf, run_dir, name, ways=None):
+    """Simulate one arc at one slew over loads (one deck per way and STEP_GROUPS group). Returns a list
+    (per load) of dicts in ns/pF/pJ units, each figure the worse of `ways` (default: all of the arc's)."""
+    per_way = []
+    for way in ways or arc.ways():
+        res, done = [], 0
+        for g, (below, tmax) in enumerate(STEP_GROUPS):
+            group = [c for c in loads_pf[done:] if c < below]
+            if group:
+                step = "1p" if slew_ns <= FINE_SLEW_1P else tmax
+                tag = f"{name}_{'ab'[g]}" + ("_pair" if way == "pair" else "")
+                res += _run_deck(cell, corner, arc, ports, slew_ns, group, run_dir, tag, step, way)
+                done += len(group)
+        per_way.append(res)
+    return [worse(rs) for rs in zip(*per_way)]
 
 
-def _run_deck(cell, corner, arc, ports, slew_ns, loads_pf, run_dir, name, tmax):
-    deck, h = arc_deck(cell, corner, arc, ports, slew_ns, loads_pf, name, tmax)
+def _run_deck(cell, corner, arc, ports, slew_ns, loads_pf, run_dir, name, tmax, way):
+    deck, h = arc_deck(cell, corner, arc, ports, slew_ns, loads_pf, name, tmax, way)
     meas, _ = sim.run(run_dir, name, deck)
     vdd = corner.vdd
     out_rises_first = arc.sense == "positive_unate"
@@ -230,18 +298,18 @@ def _run_deck(cell, corner, arc, ports, slew_ns, loads_pf, run_dir, name, tmax):
                 tools.fail(f"{cell.name} {corner.name} arc {arc.name} slew {slew_ns} load {c}: output not settled "
                            f"({meas[f'{k}_{j}']:.4f} V at the end of a {h * 1e9:.2f} ns window)")
         e = {}
+        rising = rising_load(cell, arc, way, c)
         for k in ("1", "2"):
             supply = -vdd * meas[f"q{k}_{j}"]
             leak = -vdd * meas[f"l{k}_{j}"] * h
-            e[k] = supply - leak
-        cap_j = c * 1e-12
+            e[k] = supply - leak - rising[k] * 1e-12 * vdd * vdd
         rise_k, fall_k = ("1", "2") if out_rises_first else ("2", "1")
         r = {
             "cell_rise": meas[f"d{rise_k}_{j}"] * 1e9,
             "cell_fall": meas[f"d{fall_k}_{j}"] * 1e9,
             "rise_transition": meas[f"t{rise_k}_{j}"] * 1e9,
             "fall_transition": meas[f"t{fall_k}_{j}"] * 1e9,
-            "rise_power": (e[rise_k] - cap_j * vdd * vdd) * 1e12,
+            "rise_power": e[rise_k] * 1e12,
             "fall_power": e[fall_k] * 1e12,
             "cap_rise": abs(meas[f"qi1_{j}"]) / vdd * 1e12,
             "cap_fall": abs(meas[f"qi2_{j}"]) / vdd * 1e12,
@@ -252,7 +320,7 @@ def _run_deck(cell, corner, arc, ports, slew_ns, loads_pf, run_dir, name, tmax):
 
 # ---------------------------------------------------------------- fast benches (the default)
 #
-# One ngspice run per arc: one copy of the cell with its input source and load, and a .control block
+# One ngspice run per arc and way: one copy of the cell with its input source and load, and a .control block
 # that runs one `tran` per (slew, load) point after `alter`ing the input ramp and the load, writing
 # each waveform with `wrdata`; the figures are then measured here.  What is measured is what the
 # reference decks measure (arc_deck), over the same windows (_point_window).  How, and why (each
@@ -298,13 +366,21 @@ def _ramp_points(vdd, ramp, h):
     return [(0, 0), (T1, 0), (T1 + ramp, vdd), (t2, vdd), (t2 + ramp, 0)]
 
 
-def fast_deck(cell, corner, arc, ports, points, name, tmax=FAST_TMAX):
-    """Deck text for one arc: one copy of the cell, one `tran` per (slew_ns, load_pf) of `points`.
-    Returns (deck, windows in s)."""
+def _mate_points(vdd, ramp, h):
+    """The partner's ramps in the "pair" way: the input's, upside down (same times, same ramp)."""
+    return [(t, vdd - v) for t, v in _ramp_points(vdd, ramp, h)]
+
+
+def fast_deck(cell, corner, arc, ports, points, name, tmax=FAST_TMAX, way="held"):
+    """Deck text for one way of one arc: one copy of the cell, one `tran` per (slew_ns, load_pf) of
+    `points`.  Returns (deck, windows in s)."""
     vdd = corner.vdd
     out = arc.out.lower()
+    pair = way == "pair"
     nodes = {p: f"side_{p.lower()}" for p in arc.side}
     nodes[arc.pin] = "in"
+    if pair:
+        nodes[arc.mate] = "mate"
     for o in cell.outputs:
         nodes[o] = f"o_{o.lower()}"
     for p, d in cell.pins.items():
@@ -312,12 +388,14 @@ def fast_deck(cell, corner, arc, ports, points, name, tmax=FAST_TMAX):
             nodes[p] = "vdd"
         elif d == "ground":
             nodes[p] = "0"
-    L = [f"* {cell.name} arc {arc.pin}->{arc.out} when {arc.when() or '1'}: {len(points)} points {name}",
+    L = [f"* {cell.name} arc {arc.pin}->{arc.out} when {arc.when() or '1'} way {way}: {len(points)} points {name}",
          sim.header(corner).rstrip(), ".include cell.spice", f".options {FAST_OPTIONS}"]
     for s, v in arc.side.items():
         L.append(f"V{s} side_{s.lower()} 0 {v * vdd}")
     L.append(f"Vdd vdd 0 {vdd}")
     L.append(f"Vin in 0 {sim.pwl(_ramp_points(vdd, *_point_window(*points[0])))}")   # each tran alters it
+    if pair:
+        L.append(f"Vmate mate 0 {sim.pwl(_mate_points(vdd, *_point_window(*points[0])))}")
     L.append(f"X0 {sim.instance_nodes(cell, ports, nodes)} {cell.name}")
     for o in cell.outputs:
         L.append(f"C_{o.lower()} o_{o.lower()} 0 {LOADS[0] * 1e-12:.6g}")
@@ -331,7 +409,11 @@ def fast_deck(cell, corner, arc, ports, points, name, tmax=FAST_TMAX):
         ramp, h = _point_window(slew, c)
         hs.append(h)
         pts = " ".join(f"{t:.6g} {v:.6g}" for t, v in _ramp_points(vdd, ramp, h))
-        L += [f"alter @vin[pwl] = [ {pts} ]", f"alter c_{out} = {c * 1e-12:.6g}",
+        L += [f"alter @vin[pwl] = [ {pts} ]", f"alter c_{out} = {c * 1e-12:.6g}"]
+        if pair:
+            mpts = " ".join(f"{t:.6g} {v:.6g}" for t, v in _mate_points(vdd, ramp, h))
+            L += [f"alter @vmate[pwl] = [ {mpts} ]"]
+        L += [
               f"tran {FAST_TSTEP} {T1 + 2 * h:.6g} 0 {tmax}",
               f"wrdata {name}_{j}.txt v(in) v(o_{out}) v(kl_qdd) v(kl_qin)", "destroy all"]
     L += [".endc", ".end"]
@@ -388,12 +470,19 @@ def read_wave(path, cols):
     return {h.lower(): data[:, k] for k, h in enumerate(head)}
 
 
-def run_arc_fast(cell, corner, arc, ports, run_dir, name, points=None, tmax=FAST_TMAX):
-    """Simulate one arc at every (slew, load) of the tables (or of `points`) in one ngspice run.
-    Returns {(slew_ns, load_pf): dict in ns/pF/pJ units}, the same figures as run_arc.  tmax: the
-    largest step (a small one gives a converged check of a few points, see bench)."""
+def run_arc_fast(cell, corner, arc, ports, run_dir, name, points=None, tmax=FAST_TMAX, ways=None):
+    """Simulate one arc at every (slew, load) of the tables (or of `points`), one ngspice run per way
+    (`ways`, default: all of the arc's).  Returns {(slew_ns, load_pf): dict in ns/pF/pJ units}, the same
+    figures as run_arc, each the worse of the ways.  tmax: the largest step (a small one gives a
+    converged check of a few points, see bench)."""
     points = points or [(s, c) for s in SLEWS for c in LOADS]
-    deck, hs = fast_deck(cell, corner, arc, ports, points, name, tmax)
+    per_way = [_run_way_fast(cell, corner, arc, ports, run_dir, name + ("_pair" if way == "pair" else ""),
+                             points, tmax, way) for way in ways or arc.ways()]
+    return {pt: worse([r[pt] for r in per_way]) for pt in points}
+
+
+def _run_way_fast(cell, corner, arc, ports, run_dir, name, points, tmax, way):
+    deck, hs = fast_deck(cell, corner, arc, ports, points, name, tmax, way)
     sim.run(run_dir, name, deck)
     vdd = corner.vdd
     out = f"v(o_{arc.out.lower()})"
@@ -422,18 +511,18 @@ def run_arc_fast(cell, corner, arc, ports, run_dir, name, points=None, tmax=FAST
                 tools.fail(f"{where}: output not settled ({v_end:.4f} V at the end of a {h * 1e9:.2f} ns window)")
         qdd, qin = w["v(kl_qdd)"], w["v(kl_qin)"]
         e = {}
+        rising = rising_load(cell, arc, way, c)
         for k, (a, b) in (("1", (T1, t2)), ("2", (t2, tstop))):
             leak = charge(t, qdd, b - LEAK_SPAN, b) / LEAK_SPAN
-            e[k] = -vdd * (charge(t, qdd, a, b) - leak * h)
+            e[k] = -vdd * (charge(t, qdd, a, b) - leak * h) - rising[k] * 1e-12 * vdd * vdd
             m["qi" + k] = charge(t, qin, a, b)
-        cap_j = c * 1e-12
         rise_k, fall_k = ("1", "2") if out_rises_first else ("2", "1")
         res[(slew, c)] = {
             "cell_rise": m[f"d{rise_k}"] * 1e9,
             "cell_fall": m[f"d{fall_k}"] * 1e9,
             "rise_transition": m[f"t{rise_k}"] * 1e9,
             "fall_transition": m[f"t{fall_k}"] * 1e9,
-            "rise_power": (e[rise_k] - cap_j * vdd * vdd) * 1e12,
+            "rise_power": e[rise_k] * 1e12,
             "fall_power": e[fall_k] * 1e12,
             "cap_rise": abs(m["qi1"]) / vdd * 1e12,
             "cap_fall": abs(m["qi2"]) / vdd * 1e12,
@@ -507,7 +596,8 @@ MODES = ("fast", "fine")
 
 def characterise(cell_name, corner_name, source="pex", run_root=None, pool=None, mode="fast"):
     """All tables of one cell at one corner, as a plain dict (see liberty.py).  mode: "fast" (one run per
-    arc, run_arc_fast) or "fine" (the reference: one run per arc and slew and STEP_GROUPS group, run_arc)."""
+    arc and way, run_arc_fast) or "fine" (the reference: one run per arc, way, slew and STEP_GROUPS group,
+    run_arc); each figure the worse of the arc's ways."""
     if mode not in MODES:
         tools.fail(f"unknown characterisation mode {mode!r} (one of {', '.join(MODES)})")
     cell = spec.load_cell(cell_name)
@@ -527,13 +617,15 @@ def characterise(cell_name, corner_name, source="pex", run_root=None, pool=None,
     pool = pool or ThreadPoolExecutor(jobs())
     futs = {}
     try:
+        # one job per way of each arc (and, fine, per slew); the ways are joined below (worse)
         if mode == "fine":
-            futs = {(a.name, i): pool.submit(tools.quiet, run_arc, cell, corner, a, ports, s, LOADS, run_dir,
-                                             f"{a.name}_s{i}")
-                    for a in cell_arcs for i, s in enumerate(SLEWS)}
+            futs = {(a.name, w, i): pool.submit(tools.quiet, run_arc, cell, corner, a, ports, s, LOADS, run_dir,
+                                                f"{a.name}_s{i}", (w,))
+                    for a in cell_arcs for w in a.ways() for i, s in enumerate(SLEWS)}
         else:
-            futs = {a.name: pool.submit(tools.quiet, run_arc_fast, cell, corner, a, ports, run_dir, f"{a.name}_fast")
-                    for a in cell_arcs}
+            futs = {(a.name, w): pool.submit(tools.quiet, run_arc_fast, cell, corner, a, ports, run_dir,
+                                             f"{a.name}_fast", None, FAST_TMAX, (w,))
+                    for a in cell_arcs for w in a.ways()}
         futs["leakage"] = pool.submit(tools.quiet, leakage, cell, corner, ports, run_dir)
         table = {k: f.result() for k, f in futs.items()}
     except tools.KitError as e:
@@ -546,14 +638,15 @@ def characterise(cell_name, corner_name, source="pex", run_root=None, pool=None,
     data["arcs"] = []
     for a in cell_arcs:
         if mode == "fine":
-            grid = [table[(a.name, i)] for i in range(len(SLEWS))]
+            grid = [[worse([table[(a.name, w, i)][j] for w in a.ways()]) for j in range(len(LOADS))]
+                    for i in range(len(SLEWS))]
         else:
-            grid = [[table[a.name][(s, c)] for c in LOADS] for s in SLEWS]
+            grid = [[worse([table[(a.name, w)][(s, c)] for w in a.ways()]) for c in LOADS] for s in SLEWS]
         t = {k: [[grid[i][j][k] for j in range(len(LOADS))] for i in range(len(SLEWS))]
              for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
         cp = grid[CAP_POINT[0]][CAP_POINT[1]]
         data["arcs"].append({"pin": a.pin, "out": a.out, "sense": a.sense, "when": a.when(), "side": a.side,
-                             "tables": t, "cap_rise": cp["cap_rise"], "cap_fall": cp["cap_fall"]})
+                             "mate": a.mate, "tables": t, "cap_rise": cp["cap_rise"], "cap_fall": cp["cap_fall"]})
     data["leakage"] = table["leakage"]
     data["caps"] = {}
     for p in cell.inputs:

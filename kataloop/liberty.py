@@ -160,15 +160,18 @@ def _cell(o, c, idx1, idx2):
         w(f"      max_capacitance : {_num(LOADS[-1])};")
         arcs = [a for a in c.get("arcs", []) if a["out"] == p]
         for a in arcs:
-            side = ", ".join(f"{k}={v}" for k, v in a["side"].items()) or "none"
-            w(f"      /* arc {a['pin']} -> {p}: side inputs held at {side} */")
+            mate = a.get("mate")
+            cond = {k: v for k, v in a["side"].items() if k != mate}
+            side = ", ".join(f"{k}={v}" for k, v in cond.items()) or "none"
+            moves = (f"; {mate} held at 0 or moving against {a['pin']} (the worse of the two)" if mate else "")
+            w(f"      /* arc {a['pin']} -> {p}: side inputs held at {side}{moves} */")
             w("      timing () {")
             w(f'        related_pin : "{a["pin"]}";')
             w(f"        timing_sense : {a['sense']};")
             w("        timing_type : combinational;")
             if a["when"]:
                 w(f'        when : "{a["when"]}";')
-                w(f'        sdf_cond : "{_sdf_cond(a["side"])}";')
+                w(f'        sdf_cond : "{_sdf_cond(cond)}";')
             for k in TIME_TABLES:
                 _table(o, k, "delay_7x7", idx1, idx2, a["tables"][k])
             w("      }")
