@@ -12,7 +12,8 @@
 #                   tests/test_char_speed.py holds the committed Liberty to it (re-run after a re-layout)
 #   make char-bench CPU-s per arc and corner of both modes on kl_dxor2_1 (fine at typ only) and the whole
 #                   library's characterisation time (a benchmark, not a test)
-# liberty and char use the fast mode: one ngspice run per arc, the simulator's own step control
+# liberty and char use the fast mode: one ngspice run per arc and way (a dual-rail input: its partner held,
+# and moving against it), the simulator's own step control
 # (kataloop/char.py, "fast benches").
 # KL_JOBS (default: the cores, from the Makefile) ngspice runs at once; KL_BUILD (default build) and KL_VIEWS (default views)
 # move the build and the views that are compared against.

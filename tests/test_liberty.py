@@ -1,8 +1,9 @@
 """Liberty views: CI regenerates both corners from the extracted netlists and every figure must lie within
 1 % (or 0.5 ps for time figures) of the committed views/*.lib; a damaged copy (one delay halved) must be
 caught by the same comparison; per logic cell one arc is re-simulated at a point between table indices
-and must lie within 5 % or 2 ps (the larger) of the table's bilinear interpolation; OpenSTA reads both
-files without a warning."""
+and must lie within 5 % or 2 ps (the larger) of the table's bilinear interpolation (a dual-rail input's arc:
+the worse of its partner held and moving against it); OpenSTA reads both files without a warning; a
+dual-rail input's arc covers both ways, its when and sdf_cond true in every state of both."""
 import re
 import subprocess
 
@@ -203,3 +204,71 @@ def test_drive_n_pulls_n_times_the_1(corner):
             print(f"{corner} {fam}_{n}: pulls {r['cell_rise']:.2f} (rise) and {r['cell_fall']:.2f} (fall) times {fam}_1")
             assert drive_problems(lib, f"{fam}_1", f"{fam}_{n}", n) == []
     assert drive_problems(lib, "kl_inv_1", "kl_inv_1", 2) and drive_problems(lib, "kl_inv_1", "kl_inv_4", 2)
+
+
+DUAL = [c for c in LOGIC if spec.load_cell(c).dual_rail.get("inputs")]
+
+
+def when_holds(when, state):
+    """Is a Liberty `when` ("A&!B", "" for none) true in a state {pin: 0/1}?"""
+    return all(state[t.lstrip("!")] == (0 if t.startswith("!") else 1) for t in when.split("&") if t)
+
+
+def when_problems(cell, arc, when):
+    """The states of the arc's ways (before and after each edge) in which `when` is false."""
+    return [f"{arc.pin}->{arc.out} {way}: '{when}' is false in {st}"
+            for way in arc.ways() for st in arc.states(way) if not when_holds(when, st)]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("name", DUAL)
+def test_dual_rail_arc_conditions(name, corner, record_property):
+    """Every arc of a dual-rail input covers both ways (partner held at 0, partner moving against the pin);
+    the pair way makes the arc's output edges; its Liberty when and sdf_cond are true in every state of
+    both ways (so they leave the partner out), and its comment says so.  The condition of the single way
+    (the partner at 0 named) is false in the pair way and is caught."""
+    cell = spec.load_cell(name)
+    lib = liberty.parse(committed(corner))
+    text = committed(corner).read_text()
+    for a in char.arcs(cell):
+        assert a.mate == char.partner(cell, a.pin) and a.ways() == ("held", "pair")
+        assert char.edges(cell, a, "pair")[a.out] == char.edges(cell, a, "held")[a.out]
+        for kind in ("timing", "internal_power"):
+            t = liberty.arc_tables(lib, name, a.pin, a.out, kind=kind)
+            assert t["when"] == a.when() and a.mate not in t["when"].replace("!", "").split("&")
+            assert when_problems(cell, a, t["when"]) == []
+        sdf = " && ".join(f"{p} == 1'b{v}" for p, v in a.cond().items())
+        assert f'when : "{a.when()}";\n        sdf_cond : "{sdf}";' in text
+        assert f"{a.mate} held at 0 or moving against {a.pin} (the worse of the two)" in text
+        single = "&".join(p if v else f"!{p}" for p, v in a.side.items())     # the partner named at 0
+        probs = when_problems(cell, a, single)
+        assert probs and all(" pair: " in p for p in probs)
+    record_property("caught", f"{name} {corner} when naming the partner at 0 -> dual-rail arc condition: {probs[0]}")
+
+
+def test_single_rail_arcs_one_way():
+    """Inputs without a partner are characterised in one way, their when naming every side input."""
+    for name in [c for c in LOGIC if c not in DUAL]:
+        for a in char.arcs(spec.load_cell(name)):
+            assert a.mate is None and a.ways() == ("held",) and a.cond() == a.side
+
+
+def test_pair_way_without_the_arc_edges_stops(record_property):
+    """A dual-rail cell whose output does not make the arc's edges when the partner moves against the pin
+    (Z = A|AN: the pair move keeps Z at 1) stops with one line."""
+    import dataclasses
+    dx = spec.load_cell("kl_dxor2_1")
+    bad = dataclasses.replace(dx, function={**dx.function, "Z": "A|AN"})
+    with pytest.raises(tools.KitError) as e:
+        char.arcs(bad)
+    msg = e.value.msg
+    assert "A->Z" in msg and "AN moving against A" in msg and "\n" not in msg
+    record_property("caught", f"dual-rail pair move without the arc's edges (Z = A|AN) -> char.arcs: {msg}")
+
+
+def test_worse_of_the_ways():
+    """Each figure of a table point is the larger of the ways', figure by figure."""
+    held = {"cell_rise": 0.10, "cell_fall": 0.20, "rise_power": 0.003, "cap_rise": 0.008}
+    pair = {"cell_rise": 0.11, "cell_fall": 0.19, "rise_power": 0.004, "cap_rise": 0.007}
+    assert char.worse([held, pair]) == {"cell_rise": 0.11, "cell_fall": 0.20, "rise_power": 0.004, "cap_rise": 0.008}
+    assert char.worse([held]) == held

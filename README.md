@@ -116,6 +116,11 @@ builds the layouts and extractions it needs into `build/` and runs the tests in 
 - Tap policy: logic cells are tapless; `kl_tap` carries the ties.  The kit's LU.a/LU.b allow 20 um
   from any diffusion to its tie, so a tap every 36 um in each row (template `tap.max_spacing`)
   keeps every device within 18 um plus the tap's half-width of a tie.
+- Dual-rail arcs (`kataloop/char.py`): an input with a `dual_rail` partner is characterised twice,
+  the partner held at 0 (spacer to data) and the partner ramping the other way at the same time (data
+  to data), and each table figure and pin capacitance is the worse (larger) of the two.  Its `when` and
+  `sdf_cond` name only the side inputs that hold through both, not the partner.  The pair move's energy
+  is that of the whole move (both outputs switch), so it is an upper bound on each output's arc.
 - MOS models are simulated with `pre_layout=0`: the extracted netlists carry their own parasitic
   capacitances (see `kataloop/sim.py`).
 - KLayout 0.30.8 sometimes dies with a signal while tearing down a deep-mode DRC (seen on a routed
