@@ -2,7 +2,8 @@
 #   make library   build everything from source (the main job): layout, extraction, views
 #   make test      run every sign-off check (what .ci/run calls)
 # Stages: layout (mk/layout.mk), drc lvs pex kitxor damage (mk/checks.mk), function dc liberty verilog
-# char (mk/char.mk), lef lef-check (mk/lef.mk), block and block-kit (mk/block.mk), compare (mk/compare.mk).
+# char (mk/char.mk), lef lef-check (mk/lef.mk), block and block-kit (mk/block.mk), compare (mk/compare.mk),
+# verify (mk/verify.mk).
 SHELL      := /bin/bash
 PYTHON_EXE ?= /opt/eda/bin/python3
 VENV       := .venv
