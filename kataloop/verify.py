@@ -4,20 +4,20 @@
 
 For every cell of cells/ and each template corner, the committed views/<library>_<corner>.lib (or --lib)
 is read with liberty.parse and held against ngspice runs on the cell's Magic extraction
-(<build>/cells/<cell>/<cell>.pex.spice, `make pex`).  Nothing here is shared with the characteriser
+(<build>/cells/<cell>/<cell>.pex.spice, `make pex`).  Nothing is shared with the characteriser
 (kataloop/char.py): its own decks, its own measurements on the waveforms ngspice writes (wrdata, read with
 compare.read_wrdata), its own choice of points; kataloop.sim only supplies the corner's model header, the
 netlist preparation (pre_layout=0) and the ngspice run; the cell's inputs, function and dual-rail pairs
 come from cells/<cell>/cell.yaml (kataloop.spec).  Which side inputs an arc holds, and at which slews and
-loads, is read from the file under test (its `when` and its table indices), so the file is checked at its
-own word.
+loads, is read from the file under test (its `when` and its table indices): the file is checked at its
+own word, in its own units, thresholds and slew derate.
 
-Entries checked (each a row of the report; a cell's table is printed):
+Entries checked (each a row; a table per cell and corner is printed):
   corner            nom_voltage and nom_temperature are the corner's
   area              Liberty area = the layout's width (prBoundary of the GDS) x the row height
   function          every output's Liberty function against one DC operating point per input state
-                    (2^n states, invalid dual-rail pairs included; tie cells: their one state): the
-                    output reads 1 above 90 % of VDD, 0 below 10 %, anything between fails
+                    (2^n states, invalid dual-rail pairs included; a tie cell: its one state); the output
+                    reads 1 above 90 % of VDD, 0 below 10 %, anything between fails
   leakage_power     each `when` (one input state) against VDD x the VDD current of that state;
   cell_leakage_power  the mean over the states (the Liberty default where no `when` holds)
   arcs              a timing and an internal_power group for exactly the (input, output) pairs whose
@@ -25,42 +25,40 @@ Entries checked (each a row of the report; a cell's table is printed):
   timing_sense      the output's direction on the input's rise in the simulation, in every way the arc is
                     used: positive_unate if it rises with it, negative_unate if it falls
   cell_rise, cell_fall, rise_transition, fall_transition
-                    at the table's four index corners and its centre (index 0 and last of each axis,
-                    and the middle one): input 50 % to output 50 % (the file's thresholds), output 20-80 %
-                    (the file's slew thresholds and slew_derate), against the WORST of the ways the arc
-                    is used (see below)
+                    at the table's four index corners and its centre (index 0, the last and the middle one
+                    of each axis): input 50 % to output 50 %, output 20-80 % (the file's thresholds)
   rise_power, fall_power
-                    internal energy as the Liberty defines it and char.py's docstring states: the energy
-                    the copy's VDD source gives over the edge's window, less the static power, less
-                    C_load x VDD^2 on an output rise (the switching energy of the load, which the tool
-                    adds back as 0.5 C VDD^2 per toggle); measured here as the trapezoid of the VDD
+                    internal energy as the Liberty defines it (char.py's docstring states the same): the
+                    energy the copy's VDD source gives over the edge's window, less the static power, less
+                    C x VDD^2 for every output that rises in the window (the load's switching energy, which
+                    the tool adds back as 0.5 C VDD^2 per toggle); measured here as the trapezoid of the VDD
                     current's samples, the static power taken from the DC run (the leakage of the state
-                    before the input's 50 % crossing until it, of the state after it from then on), in
-                    the arc's `when` state (the held way)
+                    before the input's 50 % crossing until it, of the state after it from then on)
   rise_capacitance, fall_capacitance, capacitance
                     per input: the charge its source gives over the input's rise (fall) over VDD, the
-                    largest over the pin's arcs and the table points simulated (held way); capacitance
-                    against the larger of the two
-
-Ways an arc is used ("min for max").  The held way holds the side inputs at the Liberty `when`.  An input
-of a dual-rail pair (cell.yaml dual_rail) is also used with its partner rail switching the other way at
-the same time (B rising while BN falls, the mirror ramp): the pair way.  Delay and transition tables must
-lie within tolerance of the worse (larger) of the two at each point; a table as fast as the better way,
-where the ways differ by more than the tolerance, fails.  Energies and capacitances are checked in the
-held way (the `when` state): in the pair way the partner's own arc switches too, and its energy is its
-own arc's.
+                    largest over the pin's arcs, ways and simulated points; capacitance: of both edges
+Every table figure and pin capacitance is held to the WORST (largest) of the ways the arc is used, within
+the tolerance both ways ("min for max": a table as good as the better way fails wherever the ways differ
+by more than the tolerance).  The held way holds the side inputs at the Liberty `when`.  An input of a
+dual-rail pair (cell.yaml dual_rail) is also used with its partner rail switching the other way at the
+same time (B rising while BN falls, the mirror ramp): the pair way.  A partner that `when` does not name
+is held at 0 in the held way (the spacer -> data move; at 1 the pin would rise into the pair's (1,1),
+which no dual-rail code uses).  dual_rail_rows() is issue 7 item 2's one-sided form: each dual-rail arc's
+delay and transition within tolerance of the pair-switching simulation, or slower.
 
 The bench.  One ngspice run per grid point (slew, load) of a cell and corner holds a copy of the cell per
-(arc, way), each with its own VDD and input sources, so every figure is measured apart and the copies
+(arc, way), each with its own VDD and input sources, so that every figure is measured apart and the copies
 switch together (shared time steps cost little).  The arc's input is an ideal PWL ramp (0-100 % in
-slew x slew_derate / (upper - lower threshold)) rising at T1 and falling H later; the arc's output carries
-the table's load, the other outputs OTHER_LOAD.  H = WIN_BASE + the ramp + WIN_PER_PF x the load.  The
-run starts from its DC operating point.  Largest time step: 1 % of EDGE_R x load, between 2 and 10 ps
-(a 1 ps step everywhere moves no figure of kl_dxor2_1 at slow by more than 0.4 % or 0.02 fJ).  Every
-window must settle: the output within 1 % of VDD of its rail by 80 % of the window, and the supply's
-energy over the window's last tenth, beyond the static power, within 1 % of the edge's energy (or
-SETTLE_E_FLOOR); else one error line.  One DC run per cell and corner (.op, a copy per input state)
-gives the function and the leakage.
+slew x slew_derate / (upper - lower slew threshold)) rising at T1 and falling H later; the arc's output
+carries the table's load, every other output OTHER_LOAD.  The time scale of a point is R x load, R the
+weakest pull of an arc's output at VDD/2 in any state its copies visit (from the DC run): H = WIN_BASE +
+the ramp + WIN_RC x R x load; largest time step (R x load + EDGE_RAMP x ramp) / EDGE_STEPS, within 1 and
+10 ps (on kl_inv_1, kl_inv_4 and kl_dxor2_1 at slow no figure moves by more than 0.45 % or 0.02 fJ against
+0.5 and 1 ps steps everywhere).  The run starts from its DC operating point.  Every window must settle:
+the output within 1 % of VDD of its rail from 80 % of the window on, and the supply's energy over the
+window's last tenth, beyond the static power, within 1 % of the edge's energy (or SETTLE_E_FLOOR); else
+one error line.  One DC run per cell and corner (.op, a copy per input state, and one per state and output
+with that output held at VDD/2) gives the function, the leakage and the pull strengths.
 
 Tolerance (TOL): a figure passes when |Liberty - bench| <= max(rel x bench, floor):
   delay, transition   2 %  or 0.5 ps
@@ -68,26 +66,28 @@ Tolerance (TOL): a figure passes when |Liberty - bench| <= max(rel x bench, floo
   capacitance         2 %  or 0.01 fF
   leakage             1 %  or 0.01 pW
   area                0.001 um2
-  function, timing_sense, corner: equal.
-Why: on the held way (what char.py characterises) the two benches agree within 0.6 % on delay, 1 % on
-transition (the smallest slew and load, a few ps), 0.05 fJ / 1.7 % on internal energy, 0.1 % on
-capacitance, and exactly on leakage (issue 7 measured 0.6 % / 1 % / exact with another bench), so the
-tolerance is about twice the bench's own scatter.  It is tight enough to catch each error planted by
-tests/test_verify.py: a factor of 2 (any entry), a swapped edge (kl_inv_1's rise and fall differ by
-more than 10 %), a swapped sense, the other corner's figures (delays 40 % apart, leakage 10x), the slow
-corner simulated with the typical models, loads ten times smaller than the index, and the better of a
-dual-rail arc's two ways where the worse is promised (kl_dxor2_1: up to 5 % at the points simulated).
+  function, timing_sense, corner, the arcs present: equal.
+Why: against the views (char.py's fast mode) the bench agrees within 0.6 % on delay, 0.45 % on
+transition, 0.8 % or 0.02 fJ on internal energy, 0.15 % on capacitance and exactly on leakage and area,
+so each tolerance is two to three times the two benches' disagreement.  It is tight enough to catch
+each error tests/test_verify.py plants: a factor of 2 (any entry), rise and fall swapped (kl_inv_1's
+edges differ by 8 % in delay and 17 % in transition; every logic cell's swaps are caught at both
+corners), a swapped sense, the other corner's figures (delays about 1.5x, leakage 3x apart), the slow corner
+simulated with the typical models (19 % faster), loads ten times smaller than the index, and the better
+of a dual-rail arc's two ways where the worse is promised (kl_dxor2_1: up to 5 % in delay at the points
+simulated, several times in internal energy).  A single figure between the simulated points is not
+seen: five of a 7x7 table's 49 are simulated.
 
 Output: a table per cell and corner (entries, figures checked, failures, the worst figure and its
-deviation in tolerances), the failures one line each, the CPU seconds of the runs; records of the
-simulated figures in <build>/verify/<corner>/<cell>/record.json (keyed by this module, the extraction,
-the corner and the points, so a rerun with nothing changed simulates nothing).  Exit 1 on a failure.
+deviation in tolerances), each failure one line, the CPU seconds of the runs (about 150 CPU-s for the
+library at both corners, most of it kl_dxor2_1's 16 copies per point); records of the simulated figures in
+<build>/verify/<corner>/<cell>/record.json, keyed by this module, the extraction, the corner and the
+points, so a rerun with nothing changed simulates nothing.  Exit 1 on a failure.
 """
 import argparse
 import fcntl
 import hashlib
 import json
-import os
 import re
 import sys
 import time
@@ -172,9 +172,9 @@ def evaluate(expr, values):
             return 1 - atom()
         if t == "(":
             v = orx()
-            if take() != ")":
+            if peek() != ")":
                 raise ValueError("unbalanced parentheses")
-            v = v
+            take()
         elif t in ("0", "1"):
             v = int(t)
         elif t and re.fullmatch(r"[A-Za-z_]\w*", t):
@@ -318,6 +318,23 @@ def partner(cell, pin):
     return None
 
 
+def side_state(cell, pin, when, where):
+    """The side inputs of an arc from `pin` held in its held way: the one state of the other inputs in
+    which the Liberty `when` holds.  A dual-rail partner that `when` does not name (it moves in the pair
+    way) is held at 0 there: the pin's rise is then the spacer -> data move (0,0) -> (1,0); at 1 the pin
+    would rise into the pair's (1,1), which no dual-rail code uses."""
+    mate = partner(cell, pin)
+    others = [p for p in cell.inputs if p != pin]
+    named = set(re.findall(r"[A-Za-z_]\w*", when))
+    free = [p for p in others if not (p == mate and p not in named)]
+    if not when and free:
+        tools.fail(f"{cell.name}: {where} has no when, and the cell has other inputs")
+    side = when_state(cell.name, when, free, where) if free else {}
+    if mate is not None and mate not in side:
+        side[mate] = 0
+    return {p: side[p] for p in others}
+
+
 def ways(cell, pin, out, side):
     """The ways the arc pin->out is used, each {name, side (held inputs), mate (the rail switching the other
     way, or None)}: the Liberty's side state held; for a dual-rail input also its partner rail switching
@@ -427,7 +444,7 @@ def point_deck(cell, corner, conv, ports, copies, slew, load_, r_ohm, name):
         for o in cell.outputs:
             c = load_ if o == out else OTHER_LOAD
             L.append(f"C{k}_{o.lower()} o{k}_{o.lower()} 0 {c * conv['cap_unit'] * 1e-12:.6g}")
-        vecs += [f"v(in{k})", f"v(o{k}_{out.lower()})", f"i(vdd{k})", f"i(vin{k})"]
+        vecs += [f"v(in{k})", f"i(vdd{k})", f"i(vin{k})"] + [f"v(o{k}_{o.lower()})" for o in cell.outputs]
     tstop = T1 + 2 * h
     L += [f".tran 1p {tstop:.6g} 0 {tmax:.6g}", ".control", "set wr_singlescale", "set wr_vecnames",
           "option numdgt=12", "run", f"wrdata {name}.data {' '.join(vecs)}", ".endc", ".end"]
@@ -458,11 +475,13 @@ def integral(t, y, a, b):
     return float(np.sum(np.diff(tt) * (yy[1:] + yy[:-1]) / 2))
 
 
-def measure_copy(t, vin, vout, idd, iin, corner, conv, h, load_, leak_w):
-    """Figures of one copy (Liberty units): the output's direction on the input rise, delays, transitions,
-    internal energies and input charges of both edges.  leak_w: (W before the rise, W after it) -- the
-    static power of the two states from the DC run."""
+def measure_copy(t, vin, out, outs, idd, iin, corner, conv, h, leak_w):
+    """Figures of one copy (Liberty units): the arc's output's direction on the input rise, delays,
+    transitions, internal energies and input charges of both edges.  outs: {output: (waveform, load pF)},
+    `out` the arc's; leak_w: (W before the rise, W after it) -- the static power of the two states from
+    the DC run."""
     vdd = corner.vdd
+    vout = outs[out][0]
     tu = conv["time_unit"] * 1e-9
     windows = ((T1, T1 + h, True), (T1 + h, T1 + 2 * h, False))
     res = {}
@@ -492,7 +511,9 @@ def measure_copy(t, vin, vout, idd, iin, corner, conv, h, load_, leak_w):
         e_unit = conv["voltage_unit"] * conv["cap_unit"] * 1e-12
         e_supply = -vdd * integral(t, idd, a, b)
         e_static = leak_before * (tin - a) + leak_after * (b - tin)
-        e_load = load_ * conv["cap_unit"] * 1e-12 * vdd * vdd if o_rise else 0.0
+        # the switching energy of every output that rises in the window (C x VDD^2 from the supply)
+        e_load = sum(c * conv["cap_unit"] * 1e-12 * vdd * vdd for y, c in outs.values()
+                     if np.interp(a, t, y) < LOGIC_LO * vdd and np.interp(b, t, y) > LOGIC_HI * vdd)
         e_int = (e_supply - e_static - e_load) / e_unit
         # settled: the output at its rail from SETTLE_AT of the window on, the supply quiet in its last tenth
         m = (t >= a + SETTLE_AT * (b - a)) & (t <= b) & (np.abs(vout - (vdd if o_rise else 0.0)) > SETTLE_V * vdd)
@@ -541,8 +562,9 @@ def run_point(cell, corner, conv, ports, copies, slew, load_, dc, run_dir, name)
             lo[w["mate"]] = 1
         hi = {p: (1 - x if p in (arc["pin"], w["mate"]) else x) for p, x in lo.items()}
         lw = tuple(leak[state_name({p: st[p] for p in cell.inputs})] for st in (lo, hi))
-        figs, why = measure_copy(t, v[f"v(in{k})"], v[f"v(o{k}_{arc['out'].lower()})"], v[f"i(vdd{k})"],
-                                 v[f"i(vin{k})"], corner, conv, h, load_, lw)
+        outs = {o: (v[f"v(o{k}_{o.lower()})"], load_ if o == arc["out"] else OTHER_LOAD) for o in cell.outputs}
+        figs, why = measure_copy(t, v[f"v(in{k})"], arc["out"], outs, v[f"i(vdd{k})"], v[f"i(vin{k})"],
+                                 corner, conv, h, lw)
         if figs is None:
             tools.fail(f"{cell.name} {corner.name} arc {arc['pin']}->{arc['out']} {w['name']} slew {slew:g} "
                        f"load {load_:g}: {why} (see {run_dir}/{name}.sp)")
@@ -576,10 +598,7 @@ def plan(cell, view):
     for a in view["timing"]:
         if a["out"] not in cell.outputs or a["pin"] not in cell.inputs:
             continue            # reported by check()
-        others = [p for p in cell.inputs if p != a["pin"]]
-        side = when_state(cell.name, a["when"], others, f"arc {a['pin']}->{a['out']}") if a["when"] or others else {}
-        if not a["when"] and others:
-            tools.fail(f"{cell.name}: arc {a['pin']}->{a['out']} has no when, and the cell has other inputs")
+        side = side_state(cell, a["pin"], a["when"], f"arc {a['pin']}->{a['out']}")
         t = a["tables"].get("cell_rise") or next(iter(a["tables"].values()), None)
         if t is None:
             tools.fail(f"{cell.name}: arc {a['pin']}->{a['out']} has no table")
@@ -787,14 +806,7 @@ def check(lib, rec):
             if k not in a["tables"]:
                 rows.append(_row(k, arc, None, None, note="no table", ok=False))
                 continue
-            vals = a["tables"][k][2]
-            for n, f in enumerate(s["sim"]["held"]):
-                per_way = {w: figs[n][k] for w, figs in s["sim"].items()}
-                worst = max(per_way, key=per_way.get)
-                note = ", ".join(f"{w} {v:.5g}" for w, v in per_way.items()) if len(per_way) > 1 else ""
-                if len(per_way) > 1:
-                    note += f": {worst} is the worse"
-                rows.append(_row(k, f"{arc} [{f['i']}][{f['j']}]", vals[f["i"]][f["j"]], per_way[worst], note=note))
+            rows += _table_rows(k, arc, a["tables"][k][2], s["sim"])
     for a in view["power"]:
         s = sims.get((a["pin"], a["out"]))
         if s is None:
@@ -808,22 +820,41 @@ def check(lib, rec):
             if k not in a["tables"]:
                 rows.append(_row(k, arc, None, None, note="no table", ok=False))
                 continue
-            vals = a["tables"][k][2]
-            for f in s["sim"]["held"]:
-                rows.append(_row(k, f"{arc} [{f['i']}][{f['j']}]", vals[f["i"]][f["j"]], f[k]))
-    # pin capacitance: the largest input charge over the pin's arcs and points (held way)
+            rows += _table_rows(k, arc, a["tables"][k][2], s["sim"])
+    # pin capacitance: the largest input charge over the pin's arcs, ways and points
     for p in cell.inputs if cell.kind == "logic" else []:
-        figs = [f for s in rec["arcs"] if s["pin"] == p for f in s["sim"]["held"]]
+        per_way = {}
+        for s in rec["arcs"]:
+            if s["pin"] == p:
+                for w, figs in s["sim"].items():
+                    per_way.setdefault(w, []).extend(figs)
         pv = view["pins"].get(p, {})
-        if not figs:
+        if not per_way:
             continue
-        rc, fc = max(f["cap_rise"] for f in figs), max(f["cap_fall"] for f in figs)
-        pair = [f for s in rec["arcs"] if s["pin"] == p for f in s["sim"].get("pair", [])]
-        note = ""
-        if pair:       # reported, not checked: the Liberty's pin capacitance is the held way's
-            note = f"pair way {max(max(f['cap_rise'], f['cap_fall']) for f in pair):.6g}"
-        for k, ref in (("rise_capacitance", rc), ("fall_capacitance", fc), ("capacitance", max(rc, fc))):
-            rows.append(_row(k, f"pin {p}", pv.get(k), ref, note=note, ok=None if k in pv else False))
+        for k, keys in (("rise_capacitance", ("cap_rise",)), ("fall_capacitance", ("cap_fall",)),
+                        ("capacitance", ("cap_rise", "cap_fall"))):
+            by_way = {w: max(f[x] for f in figs for x in keys) for w, figs in per_way.items()}
+            worst = max(by_way, key=by_way.get)
+            note = _ways_note(by_way, worst)
+            rows.append(_row(k, f"pin {p}", pv.get(k), by_way[worst], note=note, ok=None if k in pv else False))
+    return rows
+
+
+def _ways_note(by_way, worst):
+    if len(by_way) < 2:
+        return ""
+    return ", ".join(f"{w} {v:.5g}" for w, v in by_way.items()) + f": {worst} is the worse"
+
+
+def _table_rows(k, arc, vals, sims):
+    """Rows of table k of an arc: at each simulated point, the Liberty value against the worst (largest)
+    of the ways' figures (sims: {way: [figures per point]})."""
+    rows = []
+    for n, f in enumerate(sims["held"]):
+        by_way = {w: figs[n][k] for w, figs in sims.items()}
+        worst = max(by_way, key=by_way.get)
+        rows.append(_row(k, f"{arc} [{f['i']}][{f['j']}]", vals[f["i"]][f["j"]], by_way[worst],
+                         note=_ways_note(by_way, worst)))
     return rows
 
 

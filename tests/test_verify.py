@@ -295,13 +295,14 @@ def test_swapped_edges_every_cell(run_dir, record_property):
                     at = f"{a['pin']}->{a['out']} ["
                     caught = [r for r in newly_failing(lib, planted, rec)
                               if r["entry"] in (t1, t2) and r["place"].startswith(at)]
-                    held = a["sim"]["held"]
+                    worst = [{k: max(ws[n][k] for ws in a["sim"].values()) for k in (t1, t2)}
+                             for n in range(len(a["sim"]["held"]))]
                     differ = any(abs(f[t1] - f[t2]) > verify.tolerance(t1, f[t1]) + verify.tolerance(t2, f[t2])
-                                 for f in held)
-                    if differ:
-                        assert caught, f"{name} {corner} {a['pin']}->{a['out']}: {t1}/{t2} swap not caught"
+                                 for f in worst)
+                    if caught:
                         caught_n += 1
-                    elif not caught:
+                    else:
+                        assert not differ, f"{name} {corner} {a['pin']}->{a['out']}: {t1}/{t2} swap not caught"
                         symmetric.append(f"{name} {corner} {a['pin']}->{a['out']} {t1}/{t2}")
     print(f"{caught_n} swaps caught; symmetric within tolerance at every simulated point (swap not "
           f"detectable, and harmless there): {', '.join(symmetric) or 'none'}")
@@ -311,9 +312,8 @@ def test_swapped_edges_every_cell(run_dir, record_property):
 
 
 def test_min_for_max_on_dual_rail(run_dir, record_property):
-    """kl_dxor2_1: its dual-rail arcs' delay and transition tables holding, at the simulated points, the
-    better of the two ways (partner held, partner switching the other way) fail; holding the worse they
-    pass (the control)."""
+    """kl_dxor2_1: its dual-rail arcs' tables holding, at the simulated points, the better of the two ways
+    (partner held, partner switching the other way) fail; holding the worse they pass (the control)."""
     corner, name = "typ", "kl_dxor2_1"
     rec = record(name, corner, run_dir)
     text = committed_text(corner)
@@ -324,20 +324,24 @@ def test_min_for_max_on_dual_rail(run_dir, record_property):
             if "pair" not in a["sim"]:
                 continue
             at = {(f["i"], f["j"]): n for n, f in enumerate(a["sim"]["held"])}
-            for k in verify.TIME_TABLES:
+            for k in verify.TIME_TABLES + verify.POWER_TABLES:
                 t = edit_table(t, name, a["pin"], a["out"], k, lambda i, j, v: v if (i, j) not in at else
                                pick(ws[at[(i, j)]][k] for ws in a["sim"].values()))
         texts[pick.__name__] = t
     rows = {p: verify.check(parse_text(run_dir, t, f"minmax_{p}"), rec) for p, t in texts.items()}
-    worse_bad = [r for r in verify.problems(rows["max"]) if r["entry"] in verify.TIME_TABLES]
+    tables = verify.TIME_TABLES + verify.POWER_TABLES
+    worse_bad = [r for r in verify.problems(rows["max"]) if r["entry"] in tables]
     assert worse_bad == [], [verify.row_line(r) for r in worse_bad]
-    caught = [r for r in verify.problems(rows["min"]) if r["entry"] in verify.TIME_TABLES]
+    caught = [r for r in verify.problems(rows["min"]) if r["entry"] in tables]
     for r in caught:
         print(verify.row_line(r))
     assert caught
     assert all("pair is the worse" in r["note"] or "held is the worse" in r["note"] for r in caught)
+    by = {e: len([r for r in caught if r["entry"] == e]) for e in tables}
+    first = next(r for r in caught if r["entry"] in verify.TIME_TABLES)
     record_property("caught", f"kl_dxor2_1 ({corner}) tables holding the better of the two dual-rail ways "
-                              f"-> verify {caught[0]['entry']} ({len(caught)} figures): {verify.row_line(caught[0])}")
+                              f"-> verify ({', '.join(f'{e} {n}' for e, n in by.items() if n)} figures fail): "
+                              f"{verify.row_line(first)}")
 
 
 def test_slow_file_simulated_with_typical_models(run_dir, record_property):

@@ -104,6 +104,7 @@ the NWell and pSD edges) leave room for the wiring.  The decaps take Magic's mul
 | `verilog` | `verilog.py` | Verilog models whose delays come from the typical Liberty |
 | `compare` | `compare.py` | each logic cell beside its kit reference(s) (`cell.yaml` `reference`; the kit cells cut from the kit GDS and extracted alone with Magic as ours are) on one bench, one ngspice run per cell and corner: worst tpd and 20-80 % transition, energy per event and area, ours / kit, in the committed `reports/compare.md` (bench conditions: template `compare`) |
 | `size` | `size.py` | the sizing loop: from each logic cell's `sizing.start`, widths (and finger counts, where a spec bounds them) are moved against cost = w_delay x delay + w_energy x energy + w_area x area, each term the cell over its kit reference on the `compare` bench (delay and energy: the worst ratio over typ/slow and both loads); every candidate is laid out, extracted and simulated in a folder of its own (`KL_JOBS` at once); strides of two bound steps, then single steps, all sizes together and seeded paired moves; a line per accepted step; the result goes into `cell.yaml` `sizes` and `reports/size/<cell>.md`, then `make library` |
+| `verify` | `verify.py` | an independent check of the committed Liberty files on a bench of its own (no measuring code of `char.py`): for every cell and corner, function (a DC point per input state), area against the layout, leakage per state, arcs and timing_sense, the four delay/transition and two internal-energy tables at their index corners and centre, pin capacitance; each figure against the worst of the ways an arc is used (a dual-rail input's partner held, or moving the other way at once), within 2 % / 0.5 ps (time), 3 % / 0.05 fJ (energy), 2 % (capacitance), 1 % (leakage); one ngspice run per table point holding a copy per arc and way, about 150 CPU-s for the library |
 | `kitxor`, `damage` | `kitxor.py`, `damage.py` | no cell equals a kit cell (XOR of Activ, GatPoly, Metal1); damaged copies of every cell are caught (a spacing cut below M1.b, Act.b or NW.b, a node's only contact removed, two pins swapped, an inner node cut) |
 | `block`, `block-kit` | `block.py`, `block/` | OpenROAD-flow-scripts places and routes `kl_parity4` (a dual-rail parity of four pairs, hand-mapped so that it uses every cell: buffers, inverters, ties, the EOR; row ends, taps, decaps and fills from the platform) on this library and on `sg13g2_stdcell`; the merged GDS passes `run_drc.py` and `run_lvs.py` |
 
