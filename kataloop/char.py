@@ -9,12 +9,13 @@ window of the point's STEP_GROUPS group (_window); every output must settle insi
 
 Two modes measure the same figures over the same windows:
 - "fast" (the default, `make liberty`): one ngspice run per arc and way, one `tran` per point under the
-  simulator's own truncation-error control (FAST_OPTIONS), waveforms measured here; about 10 CPU-s per
-  arc and corner on kl_dxor2_1 (`make char-bench`).  See "fast benches" below.
+  simulator's own truncation-error control (FAST_OPTIONS), waveforms measured here; about 14 CPU-s per
+  arc and corner on kl_dxor2_1, whose arcs all take both ways (7 for one way; `make char-bench`).
+  See "fast benches" below.
 - "fine" (the reference, `--fine`, `make char-fine`): one run per (arc, way, slew, STEP_GROUPS group) holding
   one copy per load, with the largest time step forced to 1 ps (loads below 5 fF, and every load at input
   slews up to FINE_SLEW_1P) or 4 ps, measured by
-  ngspice's .meas; about 90 CPU-s per arc and corner on kl_dxor2_1.
+  ngspice's .meas; about 160 CPU-s per arc and corner on kl_dxor2_1 (both ways).
 tests/test_char_speed.py holds the fast Liberty of kl_dxor2_1 to the fine tables (0.5 % or 0.3 ps).
 
 Internal energy (per edge of the output): supply energy of the copy over the window minus its static

@@ -99,7 +99,7 @@ the NWell and pSD edges) leave room for the wiring.  The decaps take Magic's mul
 | `pex` | `pex.py` | Magic extraction with coupling capacitances, the cell beside a `kl_tap` |
 | `function` | `sim.py` | ngspice on the extraction, every input state, both corners, outputs settled beyond 10 %/90 % of VDD |
 | `dc` | `dc.py` | the cells without logic, on the extraction, both corners: tie output level and resistance to its rail, decap capacitance and leakage, no current in fills, row ends and taps (limits in each `cell.yaml`) |
-| `liberty`, `char`, `char-fine`, `char-bench` | `char.py`, `liberty.py` | 7x7 NLDM delay, transition and internal power, leakage, pin capacitance, one ngspice run per arc under the simulator's step control (about 10 CPU-s per arc and corner); `char` regenerates and compares with `views/`; `char-fine` keeps the fixed-step reference of `kl_dxor2_1` that `tests/test_char_speed.py` holds the views to; `char-bench` times both modes |
+| `liberty`, `char`, `char-fine`, `char-bench` | `char.py`, `liberty.py` | 7x7 NLDM delay, transition and internal power, leakage, pin capacitance, one ngspice run per arc (and per way of a dual-rail input) under the simulator's step control (about 7 CPU-s per arc, way and corner); `char` regenerates and compares with `views/`; `char-fine` keeps the fixed-step reference of `kl_dxor2_1` that `tests/test_char_speed.py` holds the views to; `char-bench` times both modes |
 | `lef`, `lef-check` | `lef.py` | LEF with `kl_site`, pins from the labelled pin shapes, OBS for the rest |
 | `verilog` | `verilog.py` | Verilog models whose delays come from the typical Liberty |
 | `compare` | `compare.py` | each logic cell beside its kit reference(s) (`cell.yaml` `reference`; the kit cells cut from the kit GDS and extracted alone with Magic as ours are) on one bench, one ngspice run per cell and corner: worst tpd and 20-80 % transition, energy per event and area, ours / kit, in the committed `reports/compare.md` (bench conditions: template `compare`) |
