@@ -377,3 +377,9 @@ def row_sequences(lib, top):
         x = t.disp.x - (lib.width(names[inst.cell_index]) if mirrored else 0)
         rows.setdefault(r, []).append((x, names[inst.cell_index], mirrored))
     return {r: sorted(v) for r, v in rows.items()}
+
+
+def width_um(name, path=None):
+    """Width (um) of a cell's prBoundary in its GDS (default build/cells/<name>/<name>.gds), read and
+    checked as every arrangement reads it (Library)."""
+    return Library([name], gds={name: path} if path else None).width(name) / 1000

@@ -566,17 +566,9 @@ def leakage(cell, corner, ports, run_dir):
 
 def cell_width(name):
     """Cell width (um) from the GDS prBoundary, else from the committed LEF SIZE."""
-    g = paths.BUILD / "cells" / name / f"{name}.gds"
-    if g.exists():
-        import klayout.db as db
-        lay = db.Layout()
-        lay.read(str(g))
-        top = lay.cell(name)
-        pr = load().layers.prBoundary
-        li = lay.find_layer(pr[0], pr[1])
-        if top is None or li is None or top.shapes(li).is_empty():
-            tools.fail(f"{g}: no {name} cell with a prBoundary {pr[0]}/{pr[1]}")
-        return round(top.bbox_per_layer(li).width() * lay.dbu, 4)
+    if paths.gds(name).exists():
+        from . import arrays
+        return round(arrays.width_um(name), 4)
     lef = paths.VIEWS / "kataloop_sg13g2.lef"
     if lef.exists():
         import re
@@ -906,5 +898,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    tools.check_kit()               # an unknown kit stops here, before anything is written
-    raise SystemExit(main())
+    tools.entry(main)

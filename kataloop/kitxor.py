@@ -102,8 +102,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    tools.check_kit()               # an unknown kit stops here, before anything is written
-    try:
-        sys.exit(main())
-    except tools.KitError as e:
-        sys.exit(e.code)
+    tools.entry(main)

@@ -496,5 +496,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    tools.check_kit()               # an unknown kit stops here, before anything is written
-    main(sys.argv[1:])
+    tools.entry(main)

@@ -384,5 +384,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    tools.check_kit()               # an unknown kit stops here, before anything is written
-    sys.exit(main())
+    tools.entry(main)

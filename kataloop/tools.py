@@ -56,6 +56,13 @@ def check_kit():
         fail(problem)
 
 
+def entry(main):
+    """`python -m kataloop.<module>`: an unknown kit stops it before anything is read or written, then
+    main(argv) runs and its return value is the exit code (a fail() inside exits 2 with its one line)."""
+    check_kit()
+    sys.exit(main(sys.argv[1:]))
+
+
 def pdk():
     check_kit()
     return Path(os.environ["PDK_ROOT"]) / KIT

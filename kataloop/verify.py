@@ -142,77 +142,15 @@ CAP_UNITS = {"pf": 1.0, "ff": 1e-3}
 
 # ---------------------------------------------------------------- Liberty expressions
 
-def _expr_tokens(s):
-    toks = re.findall(r"[A-Za-z_]\w*|[!'&|*+^()]|[01]|\S", s)
-    return toks
-
-
 def evaluate(expr, values):
-    """Value (0/1) of a Liberty boolean expression (! ' & * space | + ^, parentheses, 0 and 1) on {pin: 0/1}."""
-    # implicit AND (space) between two operands: insert '&'
-    toks = _expr_tokens(expr)
-    out = []
-    for t in toks:
-        if out and (re.fullmatch(r"[A-Za-z_]\w*|[01]|\(", t)) and (re.fullmatch(r"[A-Za-z_]\w*|[01]|\)|'", out[-1])):
-            out.append("&")
-        out.append(t)
-    pos = 0
-
-    def peek():
-        return out[pos] if pos < len(out) else None
-
-    def take():
-        nonlocal pos
-        pos += 1
-        return out[pos - 1]
-
-    def atom():
-        t = take() if peek() is not None else None
-        if t == "!":
-            return 1 - atom()
-        if t == "(":
-            v = orx()
-            if peek() != ")":
-                raise ValueError("unbalanced parentheses")
-            take()
-        elif t in ("0", "1"):
-            v = int(t)
-        elif t and re.fullmatch(r"[A-Za-z_]\w*", t):
-            if t not in values:
-                raise ValueError(f"unknown pin '{t}'")
-            v = int(values[t])
-        else:
-            raise ValueError(f"unexpected '{t}'")
-        while peek() == "'":
-            take()
-            v = 1 - v
-        return v
-
-    def andx():
-        v = atom()
-        while peek() in ("&", "*"):
-            take()
-            v &= atom()
-        return v
-
-    def xorx():
-        v = andx()
-        while peek() == "^":
-            take()
-            v ^= andx()
-        return v
-
-    def orx():
-        v = xorx()
-        while peek() in ("|", "+"):
-            take()
-            v |= xorx()
-        return v
-
-    v = orx()
-    if pos != len(out):
-        raise ValueError(f"unexpected '{out[pos]}'")
-    return v
+    """Value (0/1) of a Liberty boolean expression on {pin: 0/1} (views.compile_expr: ! ' & * space | + ^,
+    parentheses, 0 and 1); ValueError on bad syntax or a name not in values."""
+    from .views import compile_expr
+    f, names = compile_expr(expr)
+    unknown = sorted(names - set(values))
+    if unknown:
+        raise ValueError(f"unknown pin '{unknown[0]}'")
+    return f(values)
 
 
 def states(inputs):
@@ -577,18 +515,11 @@ def run_point(cell, corner, conv, ports, copies, slew, load_, dc, run_dir, name)
 
 def layout_width(name):
     """Cell width (um): the prBoundary of its GDS (build/cells/<cell>/<cell>.gds)."""
-    import klayout.db as db
+    from . import arrays
     g = paths.gds(name)
     if not g.exists():
         tools.fail(f"no layout {g} (run `make layout` first)")
-    lay = db.Layout()
-    lay.read(str(g))
-    top = lay.cell(name)
-    pr = load().layers.prBoundary
-    li = lay.find_layer(pr[0], pr[1])
-    if top is None or li is None or top.shapes(li).is_empty():
-        tools.fail(f"{g}: no {name} cell with a prBoundary {pr[0]}/{pr[1]}")
-    return top.bbox_per_layer(li).width() * lay.dbu
+    return arrays.width_um(name)
 
 
 def plan(cell, view):
@@ -964,8 +895,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    tools.check_kit()               # an unknown kit stops here, before anything is written
-    try:
-        sys.exit(main())
-    except tools.KitError as e:
-        sys.exit(e.code)
+    tools.entry(main)

@@ -131,5 +131,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    tools.check_kit()               # an unknown kit stops here, before anything is written
-    raise SystemExit(main())
+    tools.entry(main)

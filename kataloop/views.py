@@ -50,13 +50,15 @@ EXPECT = {
 
 # ---------------------------------------------------------------- Boolean expressions
 
-_TOKEN = re.compile(r"\s*(1'b[01]|[A-Za-z_]\w*|[01]|[!~&*|+^()])")
+_TOKEN = re.compile(r"\s*(1'b[01]|[A-Za-z_]\w*|[01]|[!~&*|+^()'])")
+_OPERAND = re.compile(r"1'b[01]|[A-Za-z_]\w*|[01]")
 _NOT, _AND, _OR, _XOR = "!~", "&*", "|+", "^"
 
 
 def compile_expr(text):
-    """A function of Liberty (! & | ^, also * +), cell.yaml (! & |) or Verilog (~ & | ^, 1'b0/1'b1)
-    syntax, as (callable on {pin: 0/1} -> 0/1, set of names).  Precedence: not, and, xor, or."""
+    """A function of Liberty (! & | ^, also * +, a postfix ' for not and a space for and), cell.yaml
+    (! & |) or Verilog (~ & | ^, 1'b0/1'b1) syntax, as (callable on {pin: 0/1} -> 0/1, set of names).
+    Precedence: not, and, xor, or."""
     toks, pos = [], 0
     text = str(text)
     while pos < len(text.rstrip()):
@@ -77,6 +79,13 @@ def compile_expr(text):
         return toks[i - 1]
 
     def atom():
+        e = operand()
+        while peek() == "'":                       # Liberty's postfix not
+            take()
+            e = (lambda a: lambda v: 1 - a(v))(e)
+        return e
+
+    def operand():
         t = take() if peek() is not None else None
         if t is None:
             raise ValueError(f"'{text}' ends early")
@@ -97,17 +106,21 @@ def compile_expr(text):
             return lambda v: int(v[t])
         raise ValueError(f"unexpected '{t}' in '{text}'")
 
-    def chain(sub, ops, op):
+    def starts_operand(t):                         # Liberty's and by juxtaposition: "A B" is A&B
+        return t is not None and (t == "(" or t in _NOT or bool(_OPERAND.fullmatch(t)))
+
+    def chain(sub, ops, op, juxtaposed=False):
         def parse():
             left = sub()
-            while peek() is not None and peek() in ops:
-                take()
+            while peek() is not None and (peek() in ops or juxtaposed and starts_operand(peek())):
+                if peek() in ops:
+                    take()
                 right = sub()
                 left = (lambda a, b: lambda v: op(a(v), b(v)))(left, right)
             return left
         return parse
 
-    conj = chain(atom, _AND, lambda a, b: a & b)
+    conj = chain(atom, _AND, lambda a, b: a & b, juxtaposed=True)
     xor = chain(conj, _XOR, lambda a, b: a ^ b)
     disj = chain(xor, _OR, lambda a, b: a | b)
     if not toks:
@@ -617,5 +630,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    tools.check_kit()               # an unknown kit stops here, before anything is written
-    sys.exit(main())
+    tools.entry(main)
