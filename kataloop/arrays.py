@@ -49,16 +49,7 @@ class Library:
             self.add(name, (gds or {}).get(name) or cell_gds(name))
 
     def add(self, name, path):
-        src = db.Layout()
-        try:
-            src.read(str(path))
-        except RuntimeError as e:
-            tools.fail(f"{path}: cannot read GDS ({str(e).splitlines()[0]})")
-        top = src.cell(name)
-        if top is None:
-            tools.fail(f"{path}: no cell named {name}")
-        if abs(src.dbu - 0.001) > 1e-12:
-            tools.fail(f"{path}: database unit {src.dbu}, expected 0.001")
+        src, top = tools.read_gds(path, name, 0.001)
         c = self.layout.create_cell(name)
         c.copy_tree(top)
         c.flatten(True)

@@ -55,16 +55,7 @@ def kit_layers():
 def of_gds(path, name):
     """{layer: {polygons, area, bbox, shapes}} of cell `name` in the GDS at path, on the 1 nm grid:
     area in nm2 and bbox in nm (ints) until rendered."""
-    lay = db.Layout()
-    try:
-        lay.read(str(path))
-    except RuntimeError as e:
-        tools.fail(f"{path}: cannot read GDS ({str(e).splitlines()[0]})")
-    top = lay.cell(name)
-    if top is None:
-        tools.fail(f"{path}: no cell named {name}")
-    if abs(lay.dbu - DBU) > 1e-12:
-        tools.fail(f"{path}: database unit {lay.dbu}, expected {DBU}")
+    lay, top = tools.read_gds(path, name, DBU)
     out = {}
     for layer, (num, dt) in kit_layers().items():
         li = lay.find_layer(num, dt)

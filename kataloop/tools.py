@@ -63,6 +63,23 @@ def entry(main):
     sys.exit(main(sys.argv[1:]))
 
 
+def read_gds(path, name, dbu=0.001):
+    """(klayout.db.Layout, cell `name`) of the GDS at path; a file KLayout cannot read, one without that
+    cell or on another database unit stops with one line."""
+    import klayout.db as db
+    lay = db.Layout()
+    try:
+        lay.read(str(path))
+    except RuntimeError as e:
+        fail(f"{path}: cannot read GDS ({str(e).splitlines()[0]})")
+    top = lay.cell(name)
+    if top is None:
+        fail(f"{path}: no cell named {name}")
+    if abs(lay.dbu - dbu) > 1e-12:
+        fail(f"{path}: database unit {lay.dbu}, expected {dbu}")
+    return lay, top
+
+
 def pdk():
     check_kit()
     return Path(os.environ["PDK_ROOT"]) / KIT
