@@ -1,8 +1,8 @@
 # kataloop_sg13g2 -- every stage of the library is a target.
-#   make library   build everything from source (the main job): layout, extraction, views
+#   make library   build everything from source (the main job): layout, extraction, views, the ORFS platform
 #   make test      run every sign-off check (what .ci/run calls)
 # Stages: layout (mk/layout.mk), drc lvs pex kitxor damage (mk/checks.mk), function dc liberty verilog
-# char (mk/char.mk), lef lef-check (mk/lef.mk), block and block-kit (mk/block.mk), compare (mk/compare.mk),
+# char (mk/char.mk), lef lef-check (mk/lef.mk), platform (mk/platform.mk), block block-kit block-report (mk/block.mk), compare (mk/compare.mk),
 # views-check (mk/views.mk), fingerprint fingerprint-check (mk/fingerprint.mk), verify (mk/verify.mk).
 SHELL      := /bin/bash
 PYTHON_EXE ?= /opt/eda/bin/python3
@@ -37,6 +37,7 @@ include $(sort $(wildcard mk/*.mk))
 
 library: layout
 	$(MAKE) liberty verilog lef fingerprint
+	$(MAKE) platform
 
 test: layout
 	$(MAKE) pex

@@ -1,5 +1,8 @@
-"""The block's spec as a file (block/design/<design>.spec.yaml): the SDC and the flow's corners are
-written from it, and what a run used is read back and compared with it; and the block's timing gate.
+"""The block's spec as a file (block/<design>/<design>.spec.yaml): the SDC, the floorplan and the flow's
+corners are written from it, and what a run used is read back and compared with it; and the block's
+timing gate.
+
+    designs()                         the blocks: each folder of block/ with a <design>.spec.yaml
 
     sdc(spec)                         the SDC the flow reads (SDC_FILE)
     flow_env(spec, variant, lib_dir)  CORNERS and <CORNER>_LIB_FILES for the flow
@@ -15,6 +18,7 @@ written from it, and what a run used is read back and compared with it; and the 
 Both variants (kl: kataloop_sg13g2, kit: sg13g2_stdcell) share one spec; a corner's Liberty is named
 per variant.  A malformed spec stops with one line (tools.fail)."""
 import hashlib
+import json
 import re
 from pathlib import Path
 
@@ -23,9 +27,10 @@ import yaml
 from . import tools
 from .template import ROOT
 
-SPEC_FILE = ROOT / "block" / "design" / "kl_parity4.spec.yaml"
+BLOCK_DIR = ROOT / "block"
 VARIANTS = ("kl", "kit")
 SDC_DIGITS = 4                 # write_sdc keeps 4 decimals: the values the later stages read
+FLOORPLAN_UTIL = ("core_utilization", "aspect_ratio", "margin_um", "utilization_tol")
 SCALARS = {                    # spec key -> what it is, in the lines compare() writes
     "input_delay_ns": "input delay (ns)",
     "output_delay_ns": "output delay (ns)",
@@ -38,8 +43,17 @@ SCALARS = {                    # spec key -> what it is, in the lines compare() 
 
 
 # ------------------------------------------------------------------ the spec
-def load(path=SPEC_FILE):
-    path = Path(path)
+def designs():
+    return sorted(p.parent.name for p in BLOCK_DIR.glob("*/*.spec.yaml") if p.stem == f"{p.parent.name}.spec")
+
+
+def spec_file(design):
+    return BLOCK_DIR / design / f"{design}.spec.yaml"
+
+
+def load(design_or_path):
+    """The spec of a design (its name) or in a file (a path)."""
+    path = Path(design_or_path) if str(design_or_path).endswith(".yaml") else spec_file(design_or_path)
     try:
         s = yaml.safe_load(path.read_text())
     except (OSError, yaml.YAMLError) as e:
@@ -68,6 +82,14 @@ def load(path=SPEC_FILE):
     for c, corner in s["corners"].items():
         if set(corner.get("liberty") or {}) != set(VARIANTS) or corner.get("rc") not in s["rc_corners"]:
             tools.fail(f"{where}: corner {c} needs liberty {{kl, kit}} and an rc of {sorted(s['rc_corners'])}")
+    fp = s.get("floorplan")
+    if not isinstance(fp, dict) or not (set(fp) == set(VARIANTS) or set(fp) == set(FLOORPLAN_UTIL)):
+        tools.fail(f"{where}: floorplan is {{kl: {{rows, sites}}, kit: {{rows, sites}}}} or {{{', '.join(FLOORPLAN_UTIL)}}}")
+    for k, v in (fp.items() if set(fp) == set(FLOORPLAN_UTIL) else
+                 [(f"{var} {k}", x) for var in VARIANTS for k, x in (fp[var] or {}).items()]):
+        num(v, f"floorplan {k}")
+    if set(fp) == set(VARIANTS) and any(set(fp[v] or {}) != {"rows", "sites"} for v in VARIANTS):
+        tools.fail(f"{where}: floorplan of each variant is {{rows, sites}}")
     if "typ" not in s["corners"]:
         tools.fail(f"{where}: the corners need 'typ' (the flow's own LIB_FILES)")
     for name, rc in s["rc_corners"].items():
@@ -89,7 +111,8 @@ def sdc(spec):
     """The block's SDC, every number from the spec."""
     c = spec["clock"]
     return "\n".join([
-        f"# kl_parity4: written by kataloop.blockspec from {SPEC_FILE.relative_to(ROOT)}; edit the spec, not this file.",
+        f"# {spec['design']}: written by kataloop.blockspec from {spec_file(spec['design']).relative_to(ROOT)}; "
+        "edit the spec, not this file.",
         "# A virtual clock times the combinational paths, input to output.",
         f"current_design {spec['design']}",
         f"create_clock -name {c['name']} -period {c['period_ns']}",
@@ -115,10 +138,14 @@ def flow_env(spec, variant, lib_dir):
 
 
 # ------------------------------------------------------------------ what a run used
-def run_dirs(root, nick):
+PLATFORM_NAME = {"kl": "kataloop_sg13g2", "kit": "ihp-sg13g2"}     # each variant's PLATFORM
+
+
+def run_dirs(root, nick, variant):
     """(results, logs) of an ORFS run whose WORK_HOME is root/flow."""
     base = Path(root) / "flow"
-    return base / "results" / "ihp-sg13g2" / nick / "base", base / "logs" / "ihp-sg13g2" / nick / "base"
+    p = PLATFORM_NAME[variant]
+    return base / "results" / p / nick / "base", base / "logs" / p / nick / "base"
 
 
 def tcl_words(line):
@@ -216,9 +243,16 @@ def parse_sdc(text, ports):
 
 
 def verilog_ports(text):
+    """{inputs, outputs} of a netlist's top module, buses bit by bit (a[15] ... a[0], as write_sdc names them)."""
     ports = {"inputs": [], "outputs": []}
-    for kind, names in re.findall(r"^\s*(input|output)\s+(?:\[[^\]]*\]\s*)?([^;]+);", text, re.M):
-        ports[kind + "s"] += [n.strip() for n in names.split(",")]
+    for kind, bus, names in re.findall(r"^\s*(input|output)\s+(\[[^\]]*\])?\s*([^;]+);", text, re.M):
+        for n in (n.strip() for n in names.split(",")):
+            if bus:
+                hi, lo = (int(x) for x in bus.strip("[]").split(":"))
+                step = -1 if hi >= lo else 1
+                ports[kind + "s"] += [f"{n}[{i}]" for i in range(hi, lo + step, step)]
+            else:
+                ports[kind + "s"].append(n)
     return ports
 
 
@@ -253,15 +287,18 @@ def sha256(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
-def used(root, nick):
+def used(root, nick, variant):
     """What the run under root used, read from its results and stage logs (OpenROAD's, those that read
     an SDC).  Paths are as the logs name them."""
-    results, logs = run_dirs(root, nick)
+    results, logs = run_dirs(root, nick, variant)
     final_v = results / "6_final.v"
     if not final_v.exists():
         tools.fail(f"no routed block netlist {final_v}: run the flow first")
     ports = verilog_ports(final_v.read_text())
     u = {"ports": ports, "sdc": {}, "liberty": {}, "after_sdc": {}, "derate_scripts": [], "rc": {}, "rcx": {}}
+    # the floorplan after the tap step, as kataloop.block measured it (every instance over the core)
+    fp = Path(root) / "floorplan.json"
+    u["floorplan"] = json.loads(fp.read_text()) if fp.exists() else None
     sdcs = {results / "6_final.sdc"}
     for log in sorted(logs.glob("*.log")):
         text = log.read_text(errors="replace")
@@ -347,9 +384,30 @@ def compare_sdc(spec, name, s, ports):
     return bad
 
 
+SITE_W = 0.48                  # the site width of both variants (kl_site, CoreSite)
+
+
+def compare_floorplan(spec, fp, variant):
+    """Lines for a floorplan that is not the spec's: the utilisation after the tap step within
+    utilization_tol points of core_utilization, or the spec's rows and sites."""
+    want = spec["floorplan"]
+    if fp is None:
+        return ["floorplan: not measured (no floorplan.json)"]
+    if "core_utilization" in want:
+        if abs(fp["utilization"] - want["core_utilization"]) > want["utilization_tol"]:
+            return [f"floorplan: utilisation after the tap step {fp['utilization']:.3f} %, the spec says "
+                    f"{want['core_utilization']:g} % within {want['utilization_tol']:g} points"]
+        return []
+    rows, sites = want[variant]["rows"], want[variant]["sites"]
+    if fp["rows"] != rows or abs(fp["core_w_um"] - sites * SITE_W) > 1e-6:
+        return [f"floorplan: {fp['rows']} rows, core {fp['core_w_um']} um wide; the spec says {rows:g} rows "
+                f"of {sites:g} sites"]
+    return []
+
+
 def compare(spec, u, variant, root, lib_dir, platform_dir=None):
     """Every value the run used that is not the spec's, one line each (empty: the run is the spec)."""
-    bad = []
+    bad = compare_floorplan(spec, u.get("floorplan"), variant)
     for name, s in u["sdc"].items():
         bad += compare_sdc(spec, name, s, u["ports"])
     want_libs = {c: [str(Path(p).resolve())] for c, p in liberty(spec, variant, lib_dir).items()}

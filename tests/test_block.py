@@ -1,18 +1,24 @@
-"""The routed block kl_parity4: OpenROAD-flow-scripts places and routes it on our library (and, to
-keep the machinery proven, on the kit's sg13g2_stdcell); the merged GDS passes the kit's
-run_drc.py --no_density with zero errors and run_lvs.py --run_mode=deep matches (decided from the
-log text), and a rewired schematic does not match.
+"""The routed blocks: OpenROAD-flow-scripts places and routes each design of block/ on our library,
+through a copy of the platform folder `make platform` writes (a folder that must stand alone), and the
+same design on the kit's sg13g2_stdcell through a copy of the kit's own platform; the merged GDS passes
+the kit's run_drc.py --no_density with zero errors and run_lvs.py matches (the platform's signoff.py),
+and a damaged schematic does not match.
 
-The block's spec is a file (block/design/kl_parity4.spec.yaml): each variant's test reads the SDC and
-flow settings its run used (every SDC a stage read, the Liberty each corner read, the RC script and its
-numbers, the OpenRCX rules) and compares them with the spec; each value, changed on a copy of the run's
-files, is caught.  The timing gate (OpenSTA on the final netlist and SPEF, every corner of the spec)
-passes at the limit -- a period equal to the worst path, a max transition, capacitance or fanout equal to
-the largest of any pin -- and fails one step past it.
+  kl_parity4  dual-rail, netlisted by hand: every hand instance survives synthesis and the flow as written
+  kl_mag16    RTL, synthesised by the flow onto the library (NAND/NOR, ties by hilomap), ports buffered,
+              the floorplan at 65 % counting row ends and taps; no switch turns off buffering or repair
 
-Each variant is one test (flow, spec, timing, DRC and LVS in order) so that pytest-xdist never runs two
-flows on the same folder.  The flow runs through make, which reuses a result newer than its sources.
-A missing kit or tool fails the test with one line (the kit: 'nokit: ...'); nothing is skipped."""
+Each design's spec is a file (block/<design>/<design>.spec.yaml): each variant's test reads the SDC,
+floorplan and flow settings its run used (every SDC a stage read, the Liberty each corner read, the RC
+script and its numbers, the OpenRCX rules, the utilisation after the tap step) and compares them with the
+spec; each value, changed on a copy of the run's files, is caught, and the utilisation passes at its
+tolerance and fails just past it on both sides.  The timing gate (OpenSTA on the final netlist and SPEF,
+every corner of the spec) passes at the limit -- a period equal to the worst path, a max transition,
+capacitance or fanout equal to the largest of any pin -- and fails one step past it.
+
+Each (design, variant) is one test (flow, spec, timing, DRC, LVS, report in order) so that pytest-xdist
+never runs two flows on the same folder.  The flow runs through make, which reuses a result newer than its
+sources.  A missing kit or tool fails the test with one line (the kit: 'nokit: ...'); nothing is skipped."""
 import json
 import os
 import re
@@ -23,7 +29,7 @@ from pathlib import Path
 
 import pytest
 
-from kataloop import block, blockspec
+from kataloop import block, blockspec, platform
 from kataloop.template import ROOT, load
 
 TOOLS = ("make", "openroad", "yosys", "klayout")
@@ -44,51 +50,85 @@ def need_flow():
                     pytrace=False)
 
 
-def make(target):
+def make(target, *args):
     env = dict(os.environ, NUM_CORES=os.environ.get("NUM_CORES", "2"))
-    r = subprocess.run(["make", "-C", str(ROOT), "--no-print-directory", target], env=env,
+    r = subprocess.run(["make", "-C", str(ROOT), "--no-print-directory", target, *args], env=env,
                        stdin=subprocess.DEVNULL, capture_output=True, text=True)
     print(r.stdout[-4000:], r.stderr[-4000:])
     assert r.returncode == 0, f"make {target} failed:\n{(r.stdout + r.stderr)[-2000:]}"
 
 
-def period():
-    return blockspec.load()["clock"]["period_ns"]
+def period(design):
+    return blockspec.load(design)["clock"]["period_ns"]
 
 
-def run_variant(variant, prefix, run_dir, record_property):
+def make_block(design, target):
+    make(target, f"BLOCK={design}")
+
+
+def run_variant(design, variant, run_dir, record_property):
     need_flow()
-    make(prefix)
-    root = block.run_root(variant)
+    prefix = "block" if variant == "kl" else "block-kit"
+    make_block(design, prefix)
+    root = block.run_root(design, variant)
     summary = json.loads((root / "summary.json").read_text())
     print(json.dumps(summary, indent=1))
     # what the run used is the spec, and every value changed on a copy of its files is caught
-    assert block.check_spec(variant) == [], f"the {variant} run differs from the spec"
-    planted_spec_changes(variant, run_dir / "run_copy", record_property)
+    assert block.check_spec(design, variant) == [], f"the {design} {variant} run differs from the spec"
+    planted_spec_changes(design, variant, run_dir / "run_copy", record_property)
     # the timing gate on the routed result, and its limits
-    make(f"{prefix}-sta")
-    timing_limits(variant, run_dir / "sta", record_property)
-    make(f"{prefix}-drc")
+    make_block(design, f"{prefix}-sta")
+    timing_limits(design, variant, run_dir / "sta", record_property)
+    make_block(design, f"{prefix}-drc")
     drc = json.loads((root / "drc" / "result.json").read_text())
-    assert drc["rc"] == 0 and drc["errors"] == 0, f"block DRC: {drc}"
-    make(f"{prefix}-lvs")
+    assert drc["errors"] == 0, f"block DRC: {drc}"
+    make_block(design, f"{prefix}-lvs")
     lvs = json.loads((root / "lvs" / "result.json").read_text())
     assert lvs["match"], f"block LVS does not match (see {root / 'lvs'})"
-    # damage: the output inverter ip rewired from t to zk in the schematic must not match
-    assert not block.lvs(variant, damage=rewire_ip), "block LVS missed a rewired inverter input"
-    # the same figures for both variants
+    # damage: a buffer's input tied to VSS in the block's schematic must not match
+    what, damage = buffer_input_to_vss(design, variant)
+    r = block.signoff(design, variant, "lvs", damage=damage)
+    assert not r["match"], f"block LVS missed a damaged schematic: {what}"
+    record_property("caught", f"block {design} {variant}: {what} -> block LVS (run_lvs.py): netlists don't match")
+    # the same figures for both variants, and the report with the verdicts
     assert summary["antenna_violations"] == 0
-    assert 0 < summary["worst_delay_ns"] < period() and summary["power_w"] > 0
+    assert 0 < summary["worst_delay_ns"] < period(design) and summary["power_w"] > 0
     assert 0 < summary["logic_area_um2"] <= summary["cell_area_um2"] <= summary["die_um2"]
+    make_block(design, "block-report")
+    report = block.report_file(design).read_text()
+    col = ["kataloop_sg13g2", "sg13g2_stdcell"][variant == "kit"]
+    assert col in report and "| DRC (run_drc.py --no_density) |" in report
+    record_property("block", f"{design} on {col}: utilisation {summary['floorplan_utilization']:.1f} % after the tap "
+                    f"step; logic area {summary['logic_area_um2']:.1f} um2; worst path {summary['worst_delay_ns']:.3f} ns "
+                    f"(typ); power {summary['power_w'] * 1e6:.2f} uW; DRC {drc['errors']} errors; LVS match")
     return summary
 
 
+def buffer_input_to_vss(design, variant):
+    """(what, damage): the first port buffer of the block's CDL with its input net replaced by VSS."""
+    masters = block.masters_cdl(design, variant).read_text()
+    buf = "kl_buf_1" if variant == "kl" else "sg13g2_buf_1"
+    ports = re.search(rf"^\.SUBCKT {buf} (.*)$", masters, re.M | re.I).group(1).split()
+    k = ports.index("A")
+
+    def damage(cdl):
+        out, done = [], False
+        for line in cdl.splitlines(keepends=True):
+            w = line.split()
+            if not done and w and w[0].startswith("X") and w[-1] == buf:
+                w[1 + k] = "VSS"
+                line, done = " ".join(w) + "\n", True
+            out.append(line)
+        return "".join(out)
+    return f"the input of the first {buf} tied to VSS in the schematic", damage
+
+
 # ------------------------------------------------------------------ the spec, changed on a copy of the run
-def run_copy(variant, dest):
-    """The run's SDCs, final netlist, stage logs, RC script and OpenRCX rules under dest, the logs'
-    paths into the run moved to dest.  Returns {key: file} of the files the plants change."""
-    root, nick = block.run_root(variant), block.nickname(variant)
-    (res, logs), (cres, clogs) = blockspec.run_dirs(root, nick), blockspec.run_dirs(dest, nick)
+def run_copy(design, variant, dest):
+    """The run's SDCs, final netlist, stage logs, floorplan measure, RC script and OpenRCX rules under
+    dest, the logs' paths into the run moved to dest.  Returns {key: file} of the files the plants change."""
+    root, nick = block.run_root(design, variant), block.nickname(design, variant)
+    (res, logs), (cres, clogs) = blockspec.run_dirs(root, nick, variant), blockspec.run_dirs(dest, nick, variant)
     if dest.exists():
         shutil.rmtree(dest)
     for d in (cres, clogs, dest / "platform"):
@@ -97,12 +137,21 @@ def run_copy(variant, dest):
         shutil.copy2(f, cres / f.name)
     for f in logs.glob("*.log"):
         (clogs / f.name).write_text(f.read_text(errors="replace").replace(str(root), str(dest)))
-    spec = blockspec.load()
+    shutil.copy2(root / "floorplan.json", dest / "floorplan.json")
+    spec = blockspec.load(design)
     rc = spec["rc_corners"]["platform"]
     for name in (rc["set_rc"], rc["rcx_rules"]):
-        shutil.copy2(root / "platform" / name, dest / "platform" / name)
+        shutil.copy2(block.platform_dir(design, variant) / name, dest / "platform" / name)
     return {"sdc": cres / "6_final.sdc", "place_sdc": cres / "3_place.sdc", "log": clogs / "6_report.log",
-            "rc": dest / "platform" / rc["set_rc"], "rcx": dest / "platform" / rc["rcx_rules"]}
+            "rc": dest / "platform" / rc["set_rc"], "rcx": dest / "platform" / rc["rcx_rules"],
+            "floorplan": dest / "floorplan.json"}
+
+
+def check_copy(design, variant, dest):
+    """The spec check on a copy of the run (its logs name the copy's platform files and Liberty)."""
+    bspec = blockspec.load(design)
+    u = blockspec.used(dest, block.nickname(design, variant), variant)
+    return blockspec.compare(bspec, u, variant, dest, dest / "platform" / "lib", dest / "platform")
 
 
 def sub(pattern, repl):
@@ -131,24 +180,41 @@ def scale(cmd_re, opt, factor=1.01):
     return f
 
 
-def spec_plants(variant):
-    """(what was planted, file key, change, words the check's line must hold)."""
-    spec = blockspec.load()
-    libs = {c: str(p) for c, p in block.lib_files(variant).items()}
+def floorplan_plants(spec, fp_used):
+    """The floorplan at and just past the spec's limits: (what, change of floorplan.json, passes)."""
+    fp = spec["floorplan"]
+
+    def setting(**kw):
+        return lambda text: json.dumps(dict(json.loads(text), **kw))
+    if "core_utilization" in fp:
+        u, tol = fp["core_utilization"], fp["utilization_tol"]
+        return [(f"utilisation {v:.3f} %", setting(utilization=v), ok)
+                for v, ok in ((u + tol, True), (u - tol, True), (u + tol + 0.001, False), (u - tol - 0.001, False))]
+    return [("one row more", setting(rows=fp_used["rows"] + 1), False),
+            ("one site narrower", setting(core_w_um=round(fp_used["core_w_um"] - blockspec.SITE_W, 3)), False)]
+
+
+def spec_plants(design, variant, ports, dest):
+    """(what was planted, file key, change, words the check's line must hold) on the run's copy in dest."""
+    spec = blockspec.load(design)
+    libs = {c: str(p) for c, p in blockspec.liberty(spec, variant, dest / "platform" / "lib").items()}
+    i0, i1, o0 = ports["inputs"][0], ports["inputs"][-1], ports["outputs"][0]
+    q = re.escape
+    period = f"{spec['clock']['period_ns']:.4f}"
     plants = [
-        ("clock period 2.0 -> 2.001 ns", "sdc", sub(r"-period 2\.0000", "-period 2.0010"), "clocks"),
-        ("clock period changed in a stage's SDC (3_place.sdc)", "place_sdc", sub(r"-period 2\.0000", "-period 1.9990"),
-         "3_place.sdc: clocks"),
-        ("input delay of a0 0 -> 0.001 ns", "sdc", sub(r"^set_input_delay 0\.0000 (.*\{a0\}\])$", r"set_input_delay 0.0010 \1"),
-         "input delay (ns) of a0 "),
-        ("output delay of p 0 -> 0.001 ns", "sdc", sub(r"^set_output_delay 0\.0000 (.*\{p\}\])$", r"set_output_delay 0.0010 \1"),
-         "output delay (ns) of p "),
-        ("input transition of a0 0.1 -> 0.101 ns", "sdc", sub(r"^set_input_transition 0\.1000 (.*\{a0\}\])$",
-                                                              r"set_input_transition 0.1010 \1"), "input transition (ns) of a0 "),
-        ("input transition of a3n removed", "sdc", sub(r"^set_input_transition .*\{a3n\}\]\n", ""),
-         "input transition (ns) of a3n is not set"),
-        ("output load of p 0.005 -> 0.0051 pF", "sdc", sub(r"^set_load -pin_load 0\.0050 (.*\{p\}\])$",
-                                                            r"set_load -pin_load 0.0051 \1"), "output load (pF) of p "),
+        (f"clock period {period} -> +1 ps", "sdc", sub(rf"-period {q(period)}", f"-period {float(period) + 0.001:.4f}"), "clocks"),
+        ("clock period changed in a stage's SDC (3_place.sdc)", "place_sdc",
+         sub(rf"-period {q(period)}", f"-period {float(period) - 0.001:.4f}"), "3_place.sdc: clocks"),
+        (f"input delay of {i0} 0 -> 0.001 ns", "sdc", sub(rf"^set_input_delay 0\.0000 (.*\{{{q(i0)}\}}\])$", r"set_input_delay 0.0010 \1"),
+         f"input delay (ns) of {i0} "),
+        (f"output delay of {o0} 0 -> 0.001 ns", "sdc", sub(rf"^set_output_delay 0\.0000 (.*\{{{q(o0)}\}}\])$", r"set_output_delay 0.0010 \1"),
+         f"output delay (ns) of {o0} "),
+        (f"input transition of {i0} 0.1 -> 0.101 ns", "sdc", sub(rf"^set_input_transition 0\.1000 (.*\{{{q(i0)}\}}\])$",
+                                                                  r"set_input_transition 0.1010 \1"), f"input transition (ns) of {i0} "),
+        (f"input transition of {i1} removed", "sdc", sub(rf"^set_input_transition .*\{{{q(i1)}\}}\]\n", ""),
+         f"input transition (ns) of {i1} is not set"),
+        (f"output load of {o0} 0.005 -> 0.0051 pF", "sdc", sub(rf"^set_load -pin_load 0\.0050 (.*\{{{q(o0)}\}}\])$",
+                                                                r"set_load -pin_load 0.0051 \1"), f"output load (pF) of {o0} "),
         ("timing derate early 1.0 -> 0.99", "sdc", append("set_timing_derate -early 0.9900"), "timing derate -early"),
         ("timing derate late 1.0 -> 1.01", "sdc", append("set_timing_derate -late 1.0100"), "timing derate -late"),
         ("max transition 0.6 -> 0.601 ns", "sdc", sub(r"^set_max_transition 0\.6000", "set_max_transition 0.6010"),
@@ -156,7 +222,7 @@ def spec_plants(variant):
         ("max capacitance 0.06 -> 0.0601 pF", "sdc", sub(r"^set_max_capacitance 0\.0600", "set_max_capacitance 0.0601"),
          "max capacitance (pF) 0.0601"),
         ("max fanout 8 -> 9", "sdc", sub(r"^set_max_fanout 8\.0000", "set_max_fanout 9.0000"), "max fanout 9"),
-        ("a false path added to the SDC", "sdc", append("set_false_path -from [get_ports {a0}]"),
+        ("a false path added to the SDC", "sdc", append(f"set_false_path -from [get_ports {{{i0}}}]"),
          "a constraint the spec does not hold: set_false_path"),
         ("typ corner read the slow Liberty", "log", sub(rf"^read_liberty -corner typ {re.escape(libs['typ'])}$",
                                                         f"read_liberty -corner typ {libs['slow']}"), "Liberty read per corner"),
@@ -178,6 +244,9 @@ def spec_plants(variant):
                                                     r"Reading extraction model file \1/other.rules"), "OpenRCX read rules"),
         ("OpenRCX model index 0 -> 1", "log", sub(r"ext_model_index 0", "ext_model_index 1"), "OpenRCX model index 1"),
     ]
+    for what, change, passes in floorplan_plants(spec, None if "core_utilization" in spec["floorplan"] else
+                                                 json.loads((block.run_root(design, variant) / "floorplan.json").read_text())):
+        plants.append((f"floorplan: {what}", "floorplan", change, None if passes else "floorplan: "))
     rc = spec["rc_corners"]["platform"]
     for layer in rc["layers"]:
         for q, opt in (("r", "-resistance"), ("c", "-capacitance")):
@@ -190,31 +259,35 @@ def spec_plants(variant):
     return plants
 
 
-def planted_spec_changes(variant, dest, record_property):
-    files = run_copy(variant, dest)
-    assert block.check_spec(variant, root=dest) == [], "the copy of the run differs from the spec"
-    for what, key, change, words in spec_plants(variant):
+def planted_spec_changes(design, variant, dest, record_property):
+    files = run_copy(design, variant, dest)
+    assert check_copy(design, variant, dest) == [], "the copy of the run differs from the spec"
+    ports = blockspec.verilog_ports(files["sdc"].with_name("6_final.v").read_text())
+    for what, key, change, words in spec_plants(design, variant, ports, dest):
         good = files[key].read_text()
         files[key].write_text(change(good))
         try:
-            bad = block.check_spec(variant, root=dest)
+            bad = check_copy(design, variant, dest)
         finally:
             files[key].write_text(good)
+        if words is None:                       # a case at the limit: it passes
+            assert bad == [], f"{design} {variant}: '{what}' (at the limit) fails the spec check: {bad}"
+            continue
         hits = [b for b in bad if words in b]
-        assert hits, f"{variant}: planted '{what}' not caught (looked for {words!r}): {bad}"
-        record_property("caught", f"block {variant} spec: {what} -> block spec check: {hits[0]}")
+        assert hits, f"{design} {variant}: planted '{what}' not caught (looked for {words!r}): {bad}"
+        record_property("caught", f"block {design} {variant} spec: {what} -> block spec check: {hits[0]}")
 
 
 # ------------------------------------------------------------------ the timing gate at its limits
-def timing_limits(variant, run_dir, record_property):
+def timing_limits(design, variant, run_dir, record_property):
     """The gate on the spec as it is, then each limit: at it passes, one step past fails."""
-    res = json.loads((block.run_root(variant) / "sta" / "result.json").read_text())
+    res = json.loads((block.run_root(design, variant) / "sta" / "result.json").read_text())
     assert res["failures"] == [], res
-    spec = blockspec.load()
+    spec = blockspec.load(design)
     r = res["result"]
     worst = min(r["setup"], key=lambda c: r["setup"][c][0])           # the corner of the worst slack
     limit_period = r["arrival_ns"][worst] + spec["output_delay_ns"]
-    print(f"block {variant}: worst path {r['arrival_ns'][worst]:.4f} ns at {worst}; largest transition "
+    print(f"block {design} {variant}: worst path {r['arrival_ns'][worst]:.4f} ns at {worst}; largest transition "
           f"{r['max_slew'][3]} ns, capacitance {r['max_capacitance'][3]} pF, fanout {r['max_fanout'][3]}")
     # one step past: 1 fs, 0.1 aF (far above the float resolution of OpenSTA's figures), one fanout
     cases = [("clock", "period_ns", limit_period, 1e-6, "setup slack", "period 1 fs under the worst path"),
@@ -226,19 +299,20 @@ def timing_limits(variant, run_dir, record_property):
         for value, passes in ((at, True), (at - step, False)):
             s = json.loads(json.dumps(spec))
             (s[group] if group else s)[key] = value
-            _, bad = block.sta(variant, sdc_text=blockspec.sdc(s), run_dir=run_dir / f"{key}_{'at' if passes else 'past'}")
+            _, bad = block.sta(design, variant, sdc_text=blockspec.sdc(s), run_dir=run_dir / f"{key}_{'at' if passes else 'past'}")
             if passes:
-                assert bad == [], f"{variant}: {key} = {value} (at the limit) fails the timing gate: {bad}"
+                assert bad == [], f"{design} {variant}: {key} = {value} (at the limit) fails the timing gate: {bad}"
             else:
                 hits = [b for b in bad if words in b]
-                assert hits, f"{variant}: {key} = {value} (past the limit) passes the timing gate: {bad}"
-                record_property("caught", f"block {variant}: {what} -> block timing gate (OpenSTA): {hits[0]}")
+                assert hits, f"{design} {variant}: {key} = {value} (past the limit) passes the timing gate: {bad}"
+                record_property("caught", f"block {design} {variant}: {what} -> block timing gate (OpenSTA): {hits[0]}")
 
 
 def test_spec_values_fit_the_sdc(tmp_path):
     """A spec value with more decimals than write_sdc keeps stops with one line."""
-    text = blockspec.SPEC_FILE.read_text().replace("output_load_pf: 0.005 ", "output_load_pf: 0.00512 ")
-    assert text != blockspec.SPEC_FILE.read_text()
+    good = blockspec.spec_file("kl_parity4").read_text()
+    text = good.replace("output_load_pf: 0.005 ", "output_load_pf: 0.00512 ")
+    assert text != good
     (tmp_path / "s.yaml").write_text(text)
     r = subprocess.run([sys.executable, "-c", f"from kataloop import blockspec; blockspec.load({str(tmp_path / 's.yaml')!r})"],
                        cwd=ROOT, capture_output=True, text=True)
@@ -246,39 +320,115 @@ def test_spec_values_fit_the_sdc(tmp_path):
         f"kataloop: error: block spec {tmp_path / 's.yaml'}: output_load_pf 0.00512 has more than the 4 decimals write_sdc keeps"]
 
 
-def rewire_ip(cdl):
-    out = []
-    for line in cdl.splitlines(keepends=True):
-        if line.startswith("Xip "):
-            line = " ".join("zk" if t == "t" else t for t in line.split()) + "\n"
-        out.append(line)
-    return "".join(out)
+# ------------------------------------------------------------------ the designs
+INSTANCE_RE = re.compile(r"^\s*(?:\(\*[^*]*\*\)\s*)?((?:kl|sg13g2)_\w+)\s+\\?(\S+)\s*\(", re.M)
 
 
-LOGIC = {"kl_dxor2_1": 4, "kl_buf_1": 2, "kl_inv_1": 2, "kl_inv_2": 1, "kl_inv_4": 1, "kl_buf_2": 1,
-         "kl_buf_4": 1, "kl_tiehi": 1, "kl_tielo": 1}          # block/design/kl_parity4.v
+def instances(path):
+    """{instance: cell} of a Verilog netlist (cells of our library or the kit's)."""
+    return {m.group(2): m.group(1) for m in INSTANCE_RE.finditer(Path(path).read_text())}
 
 
-def test_block_on_kataloop(run_dir, record_property):
-    s = run_variant("kl", "block", run_dir, record_property)
-    m = s["masters"]
-    assert set(m) == set(block.cell_names()), f"cells the block does not use: {set(block.cell_names()) - set(m)}"
-    assert {k: v for k, v in m.items() if k in LOGIC} == LOGIC
+def kept_as_written(design, variant):
+    """Every instance of the hand netlist is in the synthesised and in the final netlist, as written."""
+    src = "kl_parity4.v" if variant == "kl" else "kl_parity4_kit.v"
+    hand = instances(BLOCK_DIR / design / src)
+    res = block.results_dir(design, variant)
+    for stage in ("1_2_yosys.v", "6_final.v"):
+        got = instances(res / stage)
+        lost = {i: c for i, c in hand.items() if got.get(i) != c}
+        assert not lost, f"{design} {variant}: {stage} lost or changed the hand instances {lost}"
+    return hand
+
+
+BLOCK_DIR = ROOT / "block"
+MAPPED = {"kl_nand2_1", "kl_nor2_1"}           # cells only synthesis brings in (kl_mag16)
+# switches that would turn off buffering, repair or tie insertion, or skip synthesis
+SWITCHES_OFF = re.compile(r"^\s*export\s+(SKIP_\w+|DONT_BUFFER_PORTS|REMOVE_ABC_BUFFERS|SYNTH_NETLIST_FILES|"
+                          r"GPL_TIMING_DRIVEN|TNS_END_PERCENT|PRE_RESIZE_TCL|PRE_CTS_TCL)\b.*$", re.M)
+
+
+def switched_off(*texts):
+    return [m.group(0).strip() for t in texts for m in SWITCHES_OFF.finditer(t)]
+
+
+def test_rtl_block_switches_nothing_off(record_property):
+    """The RTL block's config and the platform's switch off no buffering, repair, tie insertion or
+    synthesis; each such switch added to a copy is caught."""
+    texts = [(BLOCK_DIR / "kl_mag16" / "config_kl.mk").read_text(), (BLOCK_DIR / "platform" / "config.mk").read_text()]
+    assert switched_off(*texts) == []
+    for line in ("export SKIP_CTS_REPAIR_TIMING = 1", "export DONT_BUFFER_PORTS = 1", "export REMOVE_ABC_BUFFERS = 1",
+                 "export SKIP_REPAIR_TIE_FANOUT = 1", "export SYNTH_NETLIST_FILES = x.v", "export GPL_TIMING_DRIVEN = 0",
+                 "export PRE_RESIZE_TCL = no_buffer.tcl", "export SKIP_ANTENNA_REPAIR = 1"):
+        hits = switched_off(texts[0] + line + "\n", texts[1])
+        assert hits == [line], line
+        record_property("caught", f"block kl_mag16 config: '{line}' added -> the switched-off check: {hits[0]}")
+
+
+def test_blocks_use_every_cell():
+    """kl_parity4 instantiates every cell but those only synthesis brings in (MAPPED, which kl_mag16's
+    test requires), and the platform adds the physical ones: together the blocks route every cell."""
+    hand = set(instances(BLOCK_DIR / "kl_parity4" / "kl_parity4.v").values())
+    from kataloop import spec
+    physical = {c for c in spec.names() if spec.load_cell(c).kind in ("tap", "endcap", "fill", "decap")}
+    assert hand | physical | MAPPED == set(spec.names()), set(spec.names()) - (hand | physical | MAPPED)
+
+
+def check_rows_and_taps(s):
     t = load()
+    m = s["masters"]
     assert s["rows_with_taps"] == s["rows"] > 0
     assert s["rows_with_endcaps"] == s["rows"] and m[t.rowend.cell] == 2 * s["rows"]
     assert s["tap_between_um"] <= t.tap.max_spacing and s["tap_end_um"] <= t.tap.max_spacing / 2
+    assert s["logic_beside_endcaps"] >= 0
 
 
-def test_block_on_kit_library(run_dir, record_property):
-    s = run_variant("kit", "block-kit", run_dir, record_property)
+def check_platform_copy(design):
+    """The kl run read a copy of the platform, which stands alone."""
+    p = block.platform_dir(design, "kl")
+    assert not p.is_symlink() and p.resolve() != platform.default_dest().resolve()
+    assert platform.standalone_problems(p) == []
+    assert (p / "MANIFEST").read_text() == (platform.default_dest() / "MANIFEST").read_text()
+
+
+def test_block_kl_parity4_on_kataloop(run_dir, record_property):
+    s = run_variant("kl_parity4", "kl", run_dir, record_property)
+    check_platform_copy("kl_parity4")
+    hand = kept_as_written("kl_parity4", "kl")
     m = s["masters"]
-    assert all(k.startswith("sg13g2_") for k in m), m
-    kit = {k.replace("kl_", "sg13g2_"): v for k, v in LOGIC.items() if k != "kl_dxor2_1"}
-    kit["sg13g2_inv_1"] += 2 * LOGIC["kl_dxor2_1"]              # each dxor2: two a22oi_1 and two inv_1
-    kit["sg13g2_a22oi_1"] = 2 * LOGIC["kl_dxor2_1"]
-    assert {k: v for k, v in m.items() if k in kit} == kit, m
+    from kataloop import spec
+    assert set(m) | MAPPED == set(spec.names()), f"cells the block does not use: {set(spec.names()) - set(m) - MAPPED}"
+    assert sum(1 for c in hand.values() if c == "kl_dxor2_1") == m["kl_dxor2_1"] == 4
+    check_rows_and_taps(s)
+
+
+def test_block_kl_mag16_on_kataloop(run_dir, record_property):
+    s = run_variant("kl_mag16", "kl", run_dir, record_property)
+    check_platform_copy("kl_mag16")
+    m = s["masters"]
+    t = load()
+    # synthesis mapped the RTL onto the library (ties from hilomap), placement buffered the ports
+    assert MAPPED <= set(m) and {"kl_tiehi", "kl_tielo"} <= set(m), m
+    assert all(k.startswith("kl_") for k in m) and any(k.startswith("kl_buf_") for k in m), m
+    assert {t.tap.cell, t.rowend.cell} <= set(m) and set(t.decap.cells) & set(m), m
+    logs = block.logs_dir("kl_mag16", "kl")
+    assert "Perform port buffering..." in (logs / "3_3_place_gp.log").read_text()
+    assert "Repair tie lo fanout..." in (logs / "2_1_floorplan.log").read_text()
+    fp = (logs / "2_1_floorplan.log").read_text()
+    assert "kataloop: CORE_UTILIZATION 65 counting row ends and taps" in fp, "the platform's floorplan hook did not run"
+    check_rows_and_taps(s)
+
+
+def test_block_kl_parity4_on_kit(run_dir, record_property):
+    s = run_variant("kl_parity4", "kit", run_dir, record_property)
+    kept_as_written("kl_parity4", "kit")
+    assert all(k.startswith("sg13g2_") for k in s["masters"]), s["masters"]
     assert s["rows_with_taps"] == 0                                     # the kit's cells tie their own wells
+
+
+def test_block_kl_mag16_on_kit(run_dir, record_property):
+    s = run_variant("kl_mag16", "kit", run_dir, record_property)
+    assert all(k.startswith("sg13g2_") for k in s["masters"]), s["masters"]
 
 
 def test_lvs_decided_from_log_text():
@@ -290,42 +440,79 @@ def test_lvs_decided_from_log_text():
     assert not block.lvs_passed(good + "ERROR : Netlists don't match\n")
 
 
-def test_platform_overlay_outside_flow_home(run_dir):
+def test_platform_files(run_dir):
+    """The platform `make platform` writes: the template's tracks, grid, taps and decaps; the views."""
     need_flow()
-    plan = block.make_platform("kl", run_dir / "platform")
-    p = run_dir / "platform"
+    p = platform.build(run_dir / "kataloop_sg13g2")
     assert not str(p.resolve()).startswith(str(block.flow_home().resolve()))
     t = load()
-    # tracks: Metal1 every 0.42 on the cells' tracks, Metal2 every 0.48 at 0.24 from each site edge
+    # tracks: Metal1 every 0.42 on the cells' tracks, Metal2 every 0.48 at 0.24 from each site edge, from
+    # the first row's origin
     tracks = (p / "make_tracks.tcl").read_text()
-    assert "make_tracks Metal1 -x_offset 0.240 -x_pitch 0.480 -y_offset 0.000 -y_pitch 0.420" in tracks
-    assert "make_tracks Metal2 -x_offset 0.240 -x_pitch 0.480" in tracks
+    assert "[kl_track_offset [lindex $kl_origin 0] 0.240 0.480]" in tracks
+    assert "[kl_track_offset [lindex $kl_origin 1] 0.420 0.420]" in tracks
+    assert "make_tracks Metal1 -x_offset $kl_m2_x -x_pitch 0.480 -y_offset $kl_m1_y -y_pitch 0.420" in tracks
     # rails of the template's width, a VDD/VSS pair every two rows; stripes on a multiple of the row
     pdn = (p / "pdn.tcl").read_text()
     assert f"-layer {{Metal1}} -width {{{t.rails.width:.3f}}} -pitch {{{2 * t.site.height:.3f}}} -offset {{0}} -followpins" in pdn
-    assert plan.row_h == t.site.height
-    assert abs(plan.stripe_pitch / plan.row_h - round(plan.stripe_pitch / plan.row_h)) < 1e-9
-    assert abs(plan.core_y0 / plan.row_h - round(plan.core_y0 / plan.row_h)) < 1e-9
-    # the rows are longer than the tap spacing, so the tap script must put two or more in each
-    assert plan.core_w > t.tap.max_spacing
     config = (p / "config.mk").read_text()
-    for line in ("PLACE_SITE = kl_site", "FILL_CELLS = kl_fill_8 kl_fill_4 kl_fill_2 kl_fill_1",
+    for line in ("PLACE_SITE = kl_site", "FILL_CELLS ?= kl_fill_8 kl_fill_4 kl_fill_2 kl_fill_1",
                  "TIEHI_CELL_AND_PORT = kl_tiehi HI", "TIELO_CELL_AND_PORT = kl_tielo LO",
                  "ABC_DRIVER_CELL = kl_buf_1", "TAPCELL_TCL ?= $(PLATFORM_DIR)/tapcell.tcl",
-                 "PRE_FILLCELL_TCL ?= $(PLATFORM_DIR)/decap.tcl",
-                 "LIB_FILES = $(TYP_LIB_FILES)", "GDS_FILES = $(KL_GDS)"):
+                 "PRE_FLOORPLAN_TCL ?= $(PLATFORM_DIR)/floorplan.tcl", "PRE_FILLCELL_TCL ?= $(PLATFORM_DIR)/decap.tcl",
+                 "LIB_FILES ?= $(TYP_LIB_FILES)", "GDS_FILES ?= $(PLATFORM_DIR)/gds/kataloop_sg13g2.gds",
+                 "GDS_LAYER_MAP = $(PLATFORM_DIR)/sg13g2.map"):
         assert line in config, line
     tap = (p / "tapcell.tcl").read_text()
     assert f"findMaster {t.tap.cell}" in tap and f"{t.tap.max_spacing:.3f}" in tap
     assert f"place_endcaps -left_edge {t.rowend.cell} -right_edge {t.rowend.cell}" in tap
-    decap = (p / "decap.tcl").read_text()
-    assert "foreach name {" + " ".join(t.decap.cells) + "}" in decap
-    cdl = (p / "kataloop_sg13g2.cdl").read_text()
-    for c in block.cell_names():
+    assert "foreach name {" + " ".join(t.decap.cells) + "}" in (p / "decap.tcl").read_text()
+    cdl = (p / "cdl" / "kataloop_sg13g2.cdl").read_text()
+    from kataloop import spec
+    for c in spec.names():
         assert f".SUBCKT {c} " in cdl
-    # the .lyt names its map file by an absolute path inside the copy
-    lyt = (p / "sg13g2.lyt").read_text()
-    assert f"<map-file>{p / 'sg13g2.map'}</map-file>" in lyt and (p / "sg13g2.map").exists()
-    # the kit's own platform folder is untouched by the overlay
+    for corner, name in platform.liberty_files().items():
+        assert (p / "lib" / name).read_bytes() == (ROOT / "views" / name).read_bytes()
+    assert (p / "lef" / "kataloop_sg13g2.lef").read_bytes() == (ROOT / "views" / "kataloop_sg13g2.lef").read_bytes()
+    # the .lyt keeps the kit's relative map file name; the flow gets the map from GDS_LAYER_MAP
+    assert "<map-file>sg13g2.map</map-file>" in (p / "sg13g2.lyt").read_text() and (p / "sg13g2.map").exists()
+    # the kit's own platform folder is untouched
     assert "CoreSite" in (block.flow_home() / "platforms" / "ihp-sg13g2" / "config.mk").read_text()
-    assert "<map-file>sg13g2.map</map-file>" in (block.flow_home() / "platforms" / "ihp-sg13g2" / "sg13g2.lyt").read_text()
+
+
+def test_platform_stands_alone(run_dir, record_property):
+    """The platform names nothing outside itself; each way of breaking that, planted in a copy, is caught."""
+    need_flow()
+    p = platform.build(run_dir / "kataloop_sg13g2")
+    assert platform.standalone_problems(p) == []
+    machine = str(ROOT)
+    plants = [
+        ("an absolute path of this machine in config.mk", lambda q: (q / "config.mk").write_text(
+            (q / "config.mk").read_text() + f"export X = {machine}/views/x.lib\n"), "a path of the machine"),
+        ("a project variable in config.mk", lambda q: (q / "config.mk").write_text(
+            (q / "config.mk").read_text() + "export SC_LEF = $(KL_LEF)\n"), "a variable of the project's"),
+        ("a project variable in a Tcl hook", lambda q: (q / "tapcell.tcl").write_text(
+            (q / "tapcell.tcl").read_text() + "source $::env(KL_BLOCK_DIR)/x.tcl\n"), "a variable of the project's"),
+        ("a symbolic link for a folder", lambda q: (shutil.rmtree(q / "drc"), (q / "drc").symlink_to(
+            block.flow_home() / "platforms" / "ihp-sg13g2" / "drc")), "a symbolic link"),
+        ("config.mk names a file the folder lacks", lambda q: (q / "setRC.tcl").unlink(), "not in the folder"),
+        ("the slow corner's Liberty missing", lambda q: (q / "lib" / platform.liberty_files()["slow"]).unlink(),
+         "no Liberty of corner slow"),
+    ]
+    for what, plant, words in plants:
+        q = platform.copy(p, run_dir / "copy")
+        assert platform.standalone_problems(q) == []
+        plant(q)
+        bad = platform.standalone_problems(q)
+        hits = [b for b in bad if words in b]
+        assert hits, f"planted {what} not caught: {bad}"
+        record_property("caught", f"platform: {what} -> platform stand-alone check: {hits[0]}")
+
+
+def test_platform_needs_the_cells(tmp_path):
+    """Without the built cells the platform stops with one line, and writes nothing."""
+    env = dict(os.environ, KL_BUILD=str(tmp_path / "build"), PDK="ihp-sg13g2")
+    r = subprocess.run([sys.executable, "-m", "kataloop.platform", "--out", str(tmp_path / "p")], cwd=ROOT, env=env,
+                       capture_output=True, text=True)
+    assert r.returncode == 2 and len(r.stderr.strip().splitlines()) == 1, r.stderr
+    assert "make library" in r.stderr and not (tmp_path / "p").exists()

@@ -1,7 +1,7 @@
 # kata-loop: kataloop_sg13g2
 
 ```
-PDK=ihp-sg13g2 make library     # set up, then build the library from source: layouts, extraction, Liberty, LEF, Verilog
+PDK=ihp-sg13g2 make library     # set up, then build the library from source: layouts, extraction, Liberty, LEF, Verilog, the ORFS platform
 PDK=ihp-sg13g2 make test        # set up, then run every sign-off check (what .ci/run calls)
 ```
 
@@ -90,7 +90,9 @@ the NWell and pSD edges) leave room for the wiring.  The decaps take Magic's mul
   and by figures not met.
 - `reports/compare.md`: each logic cell beside its kit reference (`make compare`), on the cells as
   committed; `reports/size/<cell>.md`: the sizing loop's path for each logic cell (`make size`).
-- `build/` (never committed): GDS, extractions, check runs, the routed block.
+- `block/platform/`: the sources of the ORFS platform (`make platform`); `block/<design>/`: each routed
+  block's Verilog, spec and flow configs.
+- `build/` (never committed): GDS, extractions, check runs, the platform folder, the routed blocks.
 
 ## The stages (one module each, one make target each)
 
@@ -109,13 +111,28 @@ the NWell and pSD edges) leave room for the wiring.  The decaps take Magic's mul
 | `size` | `size.py` | the sizing loop: from each logic cell's `sizing.start`, widths (and finger counts, where a spec bounds them) are moved against cost = w_delay x delay + w_energy x energy + w_area x area, each term the cell over its kit reference on the `compare` bench (delay and energy: the worst ratio over typ/slow and both loads); every candidate is laid out, extracted and simulated in a folder of its own (`KL_JOBS` at once); strides of two bound steps, then single steps, all sizes together and seeded paired moves; a line per accepted step; the result goes into `cell.yaml` `sizes` and `reports/size/<cell>.md`, then `make library` |
 | `verify` | `verify.py` | an independent check of the committed Liberty files on a bench of its own (no measuring code of `char.py`): for every cell and corner, function (a DC point per input state), area against the layout, leakage per state, arcs and timing_sense, the four delay/transition and two internal-energy tables at their index corners and centre, pin capacitance; each figure against the worst of the ways an arc is used (a dual-rail input's partner held, or moving the other way at once), within 2 % / 0.5 ps (time), 3 % / 0.05 fJ (energy), 2 % (capacitance), 1 % (leakage); one ngspice run per table point holding a copy per arc and way, about 150 CPU-s for the library |
 | `kitxor`, `damage` | `kitxor.py`, `damage.py` | no cell equals a kit cell (XOR of Activ, GatPoly, Metal1); damaged copies of every cell are caught (a spacing cut below M1.b, Act.b or NW.b, a node's only contact removed, two pins swapped, an inner node cut) |
-| `block`, `block-kit` | `block.py`, `blockspec.py`, `block/` | OpenROAD-flow-scripts places and routes `kl_parity4` (a dual-rail parity of four pairs, hand-mapped so that it uses every cell: buffers, inverters, ties, the EOR; row ends, taps, decaps and fills from the platform) on this library and on `sg13g2_stdcell`; the merged GDS passes `run_drc.py` and `run_lvs.py`.  The SDC and the analysis corners (typ and slow Liberty, the platform's RC) are written from the spec `block/design/kl_parity4.spec.yaml` (`blockspec.py`); the flow stops when what its run used differs from it; `block-sta` / `block-kit-sta`: OpenSTA on the final netlist and SPEF, setup and max transition, capacitance and fanout slack >= 0 at each corner |
+| `platform` | `platform.py`, `block/platform/` | the library as an OpenROAD-flow-scripts platform folder, `build/platform/kataloop_sg13g2` (see below), written from the committed views and the built GDS; it stands alone (no link, no absolute path of the machine that wrote it, no `KL_*` variable; every file `config.mk` names is in it), checked as it is written |
+| `block`, `block-kit`, `block-report` | `block.py`, `blockspec.py`, `block/<design>/` | OpenROAD-flow-scripts on a design of `block/` (`BLOCK=kl_mag16`: a 16-bit magnitude comparator in RTL, synthesised onto the library; `BLOCK=kl_parity4`, the default: a dual-rail parity netlisted by hand so that it uses every instantiable cell) on this library through a copy of the platform, and on `sg13g2_stdcell` through a copy of the kit's platform; the flow prints its stages as they run; `block-drc` / `block-lvs` run the platform's `signoff.py` (the kit's `run_drc.py --no_density` and `run_lvs.py`); `block-report` writes `build/block/<design>/report.md`, both libraries side by side (utilisation, area by cell, worst path, power, DRC and LVS verdicts).  The SDC, the floorplan and the analysis corners (typ and slow Liberty, the platform's RC) are written from `block/<design>/<design>.spec.yaml` (`blockspec.py`); the flow stops when what its run used differs from it; `block-sta` / `block-kit-sta`: OpenSTA on the final netlist and SPEF, setup and max transition, capacitance and fanout slack >= 0 at each corner |
 | `views-check` | `views.py` | the views as data: every timing table of both corners rises with load at every slew; the slow/typical delay ratio of every arc and table point lies in the range the kit's `sg13g2_stdcell` shows between the same corners (least and largest over every point of its combinational cell_rise/cell_fall tables: 1.261 to 1.934); pin names, directions, functions and power pins agree between `cell.yaml`, both Liberty files, the LEF, the Verilog and the CDL/SPICE netlists (the netlists' functions by a switch-level evaluation of their transistors) |
 | `fingerprint`, `fingerprint-check` | `fingerprint.py` | per cell and layer (Activ, GatPoly, Cont, nSD, pSD, NWell, Metal1, Via1, Metal2; numbers from the kit's `sg13g2.lyp`) the merged layer's polygon count, area, bounding box and a digest of its shapes, in the committed `views/kataloop_sg13g2.fingerprint.yaml`; the tests compare the rebuilt GDS with it, so a layout change that keeps DRC and LVS clean is still seen and committed on purpose |
 
 `make library` runs layout, pex, liberty, verilog, lef and fingerprint and rewrites `views/`; `make test`
 builds the layouts and extractions it needs into `build/` and runs the tests in `tests/`
 (pytest-xdist, one run folder per worker).  `KL_BUILD` moves the build folder.
+
+## Using the library in OpenROAD-flow-scripts
+
+`PDK=ihp-sg13g2 make library platform` writes `build/platform/kataloop_sg13g2`, a platform folder a
+design points at (`export PLATFORM = kataloop_sg13g2`, `export PLATFORM_DIR = <the folder>`); copy it
+anywhere.  Its `README.md` lists its files.  What it gives a flow: our LEF beside the kit's tech LEF, the
+Liberty of both corners (`CORNERS = typ slow` times both), one GDS of all cells, their CDL and Verilog;
+hilomap onto `kl_tiehi` / `kl_tielo`, `kl_buf_1` as ABC's driver and the smallest buffer; a floorplan hook
+that makes `CORE_UTILIZATION` count the row ends and taps (whole rows of the fewest sites); tracks on the
+cells' own; `kl_endcap` at both row ends and `kl_tap` every 36 um at most; Metal1 rails with TopMetal1
+stripes; decaps and fillers after routing; and `signoff.py`, the kit's DRC and LVS on the routed block.
+Nothing of the flow is switched off: `block/kl_mag16/config_kl.mk` is all a design needs (RTL, name,
+platform, utilisation).  The library has no flip-flop yet, so designs are combinational; the dual-rail
+cells have two outputs, which synthesis never maps: instantiate them (`block/kl_parity4`).
 
 ## Choices stated once
 
