@@ -28,3 +28,7 @@
 - {key: fault_tg_open, built_when: {path: tests/test_planted_faults.py}}
 - {key: sequential_cells, built_when: {cell_kind: sequential}}
 - {key: adder_cells, built_when: {cell_name: "^kl_(fa|ha|add|carry)"}}
+# the roles an ORFS platform names (tie, buffer, fill, decap, tap, row end have cells above and in cells/);
+# the platform itself, and the antenna diode its repair_antennas would insert
+- {key: orfs_platform, built_when: {make_target: platform}}
+- {key: antenna_diode, built_when: {cell_name: "^kl_(antenna|diode)"}}

@@ -19,6 +19,7 @@ key), and a row whose item is built must go.
 | invalid_pair_test | gate-level test that (X,Y,S1,S1b,S2,S2b)=(0,1,0,0,0,1) makes isel give (1,0) and the parallel EOR flag it | nothing | the test on the library's Verilog models and on the extractions | 9 |
 | fault_isel_swap | planted fault: isel's select and data pins swapped, caught | nothing | the fault and the test that catches it | 9 |
 | fault_tg_open | planted fault: both devices of one transmission gate opened, caught | nothing | the fault and the test that catches it | 9 |
+| antenna_diode | an antenna diode cell, the one role of an ORFS platform (tie, buffer, fill, decap, tap, row end, diode) without a cell | the platform runs the flow's antenna check and repair; no routed block here has had an antenna violation, so none needed a diode | the cell (a diode pin on N+ Activ in the substrate) through every gate, and `DIODE_CELL` in the platform | none yet |
 | sequential_cells | sequential cells with their Liberty arcs | nothing | the cells (a later release) | none yet |
 | adder_cells | adders and carry cells | nothing | the cells (a later release) | none yet |
 
