@@ -177,6 +177,18 @@ def build(dest=None):
     tools.pdk()
     kit = kit_platform()
     views = inputs()
+    with tools.locked(lock_file(dest)):
+        _write(dest, kit, views)
+    return dest
+
+
+def lock_file(dest):
+    """The lock a writer of the platform at dest and a copier of it take (make may start two block
+    flows at once, each wanting the platform)."""
+    return Path(dest).with_name(f".{Path(dest).name}.lock")
+
+
+def _write(dest, kit, views):
     tmp = dest.with_name(f".{dest.name}.{os.getpid()}.tmp")
     if tmp.exists():
         shutil.rmtree(tmp)
@@ -208,7 +220,6 @@ def build(dest=None):
     finally:
         if tmp.exists():
             shutil.rmtree(tmp)
-    return dest
 
 
 def copy(src, dest):
@@ -216,7 +227,8 @@ def copy(src, dest):
     dest = Path(dest)
     if dest.exists():
         shutil.rmtree(dest)
-    shutil.copytree(src, dest, symlinks=True)
+    with tools.locked(lock_file(src)):
+        shutil.copytree(src, dest, symlinks=True)
     return dest
 
 

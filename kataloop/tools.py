@@ -1,4 +1,6 @@
 """Where the kit and the tools are; one clear error when something is missing."""
+import contextlib
+import fcntl
 import os
 import shutil
 import subprocess
@@ -112,6 +114,17 @@ def run(cmd, cwd=None, env=None, log=None, timeout=None):
 
 def magicrc():
     return pdk() / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+
+
+@contextlib.contextmanager
+def locked(path):
+    """Hold an exclusive lock on the file at path (made if missing) while the block runs: parallel
+    callers (pytest-xdist workers, make jobs) take turns."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w") as f:
+        fcntl.flock(f, fcntl.LOCK_EX)
+        yield
 
 
 def write_atomic(path, text):

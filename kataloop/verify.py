@@ -85,7 +85,6 @@ library at both corners, most of it kl_dxor2_1's 16 copies per point); records o
 points, so a rerun with nothing changed simulates nothing.  Exit 1 on a failure.
 """
 import argparse
-import fcntl
 import hashlib
 import json
 import re
@@ -608,8 +607,7 @@ def recorded(cell_name, corner_name, lib_file=None, root=None, jobs=1):
     d = Path(root or paths.BUILD / "verify") / corner_name / cell_name
     d.mkdir(parents=True, exist_ok=True)
     path = d / "record.json"
-    with open(d / ".lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
+    with tools.locked(d / ".lock"):
         if path.exists():
             try:
                 rec = json.loads(path.read_text())

@@ -29,7 +29,7 @@ from pathlib import Path
 
 import pytest
 
-from kataloop import block, blockspec, platform
+from kataloop import block, blockspec, paths, platform
 from kataloop.template import ROOT, load
 
 TOOLS = ("make", "openroad", "yosys", "klayout")
@@ -472,8 +472,8 @@ def test_platform_files(run_dir):
     for c in spec.names():
         assert f".SUBCKT {c} " in cdl
     for corner, name in platform.liberty_files().items():
-        assert (p / "lib" / name).read_bytes() == (ROOT / "views" / name).read_bytes()
-    assert (p / "lef" / "kataloop_sg13g2.lef").read_bytes() == (ROOT / "views" / "kataloop_sg13g2.lef").read_bytes()
+        assert (p / "lib" / name).read_bytes() == (paths.VIEWS / name).read_bytes()
+    assert (p / "lef" / "kataloop_sg13g2.lef").read_bytes() == (paths.VIEWS / "kataloop_sg13g2.lef").read_bytes()
     # the .lyt keeps the kit's relative map file name; the flow gets the map from GDS_LAYER_MAP
     assert "<map-file>sg13g2.map</map-file>" in (p / "sg13g2.lyt").read_text() and (p / "sg13g2.map").exists()
     # the kit's own platform folder is untouched
