@@ -52,18 +52,13 @@ def sign_off(stats, cells):
 def pytest_terminal_summary(terminalreporter):
     """The damages caught, one line each (tests record them; xdist carries the records over), the routed
     blocks' figures, and each cell's sign-off: the stages whose cell-parametrised tests passed for it (corners in brackets)."""
-    lines = sorted(v for rep in terminalreporter.stats.get("passed", [])
-                   for k, v in getattr(rep, "user_properties", []) if k == "caught")
-    if lines:
-        terminalreporter.section("damage caught")
-        for line in lines:
-            terminalreporter.write_line(f"caught: {line}")
-    blocks = sorted(v for rep in terminalreporter.stats.get("passed", [])
-                    for k, v in getattr(rep, "user_properties", []) if k == "block")
-    if blocks:
-        terminalreporter.section("routed blocks")
-        for line in blocks:
-            terminalreporter.write_line(f"block: {line}")
+    for key, title in (("caught", "damage caught"), ("block", "routed blocks")):
+        lines = sorted(v for rep in terminalreporter.stats.get("passed", [])
+                       for k, v in getattr(rep, "user_properties", []) if k == key)
+        if lines:
+            terminalreporter.section(title)
+            for line in lines:
+                terminalreporter.write_line(f"{key}: {line}")
     from kataloop import spec
     table = sign_off(terminalreporter.stats, spec.names())
     if any(p or f for p, f in table.values()):
