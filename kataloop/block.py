@@ -108,11 +108,6 @@ def make_target(design, variant):
     return f"make block{'' if variant == 'kl' else '-' + variant} BLOCK={design}"
 
 
-def cell_names():
-    from . import spec
-    return spec.names()
-
-
 def platform_dir(design, variant):
     return run_root(design, variant) / "platform"
 
@@ -345,6 +340,7 @@ set f [open {out}.tmp w]
 write_cdl -include_fillers -masters {{{masters}}} {cdl}
 set area 0.0
 set logic_area 0.0
+set used_area 0.0
 set ncells 0
 set area_by {{}}
 foreach inst [[ord::get_db_block] getInsts] {{
@@ -352,6 +348,7 @@ foreach inst [[ord::get_db_block] getInsts] {{
   set a [expr {{[$m getWidth] * [$m getHeight] / 1.0e6}}]
   set area [expr {{$area + $a}}]
   if {{[$m getType] ni {{{not_logic}}}}} {{ set logic_area [expr {{$logic_area + $a}}] }}
+  if {{[$m getType] ne "CORE_SPACER"}} {{ set used_area [expr {{$used_area + $a}}] }}
   incr ncells
 }}
 # rows: each row's instances left to right.  Row ends: rows whose first and last instances are
@@ -414,6 +411,8 @@ puts $f "  \\"die_um2\\": [expr {{[$die dx] * [$die dy] / 1.0e6}}],"
 puts $f "  \\"core_um2\\": [expr {{[$core dx] * [$core dy] / 1.0e6}}],"
 puts $f "  \\"cell_area_um2\\": $area,"
 puts $f "  \\"logic_area_um2\\": $logic_area,"
+# the utilisation at the end: every cell but the fills and decaps (CORE SPACER) over the core
+puts $f "  \\"utilization\\": [expr {{100.0 * $used_area / ([$core dx] * [$core dy] / 1.0e6)}}],"
 puts $f "  \\"rows\\": $nrows,"
 puts $f "  \\"rows_with_taps\\": $tap_rows,"
 puts $f "  \\"rows_with_endcaps\\": $end_rows,"
@@ -455,33 +454,8 @@ def write_cdl_and_summary(design, variant, extra=None):
         tools.fail(f"report/write_cdl failed (see {root / 'report.log'})")
     summary = json.loads((root / "summary.json").read_text())
     summary["floorplan_utilization"] = json.loads((root / "floorplan.json").read_text())["utilization"]
-    summary["utilization"] = 100.0 * (summary["cell_area_um2"] - spacer_area(summary)) / summary["core_um2"]
     summary.update(extra or {})
     tools.write_atomic(root / "summary.json", json.dumps(summary, indent=1) + "\n")
-
-
-def spacer_area(summary):
-    """The fill and decap area of a summary (its masters' widths from the LEF): not counted as used."""
-    return 0.0 if not summary else sum(
-        n * w * h for name, n in summary["masters"].items() for (w, h) in [_spacer_size(name)] if w)
-
-
-_SIZES = {}
-
-
-def _spacer_size(name):
-    """(width, height) of a fill or decap cell (ours or the kit's), else (0, 0)."""
-    if not _SIZES:
-        t = load()
-        from . import spec
-        for c in spec.names():
-            cell = spec.load_cell(c)
-            if cell.kind in ("fill", "decap"):
-                _SIZES[c] = (cell.sites * t.site.width, t.site.height)
-        for n in (1, 2, 4, 8):
-            _SIZES[f"sg13g2_fill_{n}"] = (0.48 * n, 3.78)
-            _SIZES[f"sg13g2_decap_{n}"] = (0.48 * n, 3.78)
-    return _SIZES.get(name, (0, 0))
 
 
 def signoff(design, variant, check, damage=None):
