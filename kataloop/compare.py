@@ -40,7 +40,9 @@ check of the characteriser):
           to the input pins, so a wider input costs energy); the load's charge is included.
 Settling is checked in every window: every output within SETTLE of VDD of its expected rail at 80 %
 of the window and at its end, and the supply energy of the last fifth of the window within SETTLE_E of
-the event's energy from the static power; otherwise one error line.
+the event's energy (the figure above: supply and input charge) from the static power; otherwise one error
+line.  (The supply part alone can be about zero: when a NAND2's output falls as its second input rises,
+the charge that input drives through its pMOS gate into VDD about cancels what the short circuit draws.)
 
 Time step: .tran with a largest step TMAX = 1.93 ps.  Halving it changes no figure of any cell, corner and
 load by more than 0.21 % (kl_buf_4's kit cell, trans at 10 fF; `make compare-step` prints each cell's
@@ -475,13 +477,15 @@ def figures(cell, corner, t, v, grps, states, loads, ramp, w):
                 p_static = -vdd * _integral(t, i, b - 0.1 * w, b) / (0.1 * w)
                 e_event = e_all - p_static * w
                 e_tail = -vdd * _integral(t, i, b - 0.2 * w, b) - p_static * 0.2 * w
-                if abs(e_tail) > SETTLE_E * abs(e_event):
-                    tools.fail(f"{where}: supply not settled (the last fifth of the window draws "
-                               f"{e_tail * 1e15:.4f} fJ beyond static, {abs(e_tail / e_event) * 100:.2f} % of the event)")
                 # the charge this copy's inputs take from their sources, as a driver's supply gives it
                 q_in = sum(_integral(t, np.maximum(-v[f"i(vin{j}{side[0]}_{p.lower()})"], 0.0), a, b)
                            for p in cell.inputs)
-                energy.append(e_event + vdd * q_in)
+                e_fig = e_event + vdd * q_in
+                if not abs(e_tail) <= SETTLE_E * abs(e_fig):
+                    tools.fail(f"{where}: supply not settled (the last fifth of the window draws "
+                               f"{e_tail * 1e15:.4f} fJ beyond static, {abs(e_tail / e_fig) * 100:.3f} % of the "
+                               f"event's {e_fig * 1e15:.4f} fJ)")
+                energy.append(e_fig)
             res[c][side] = {"tpd": float(max(tpd)), "trans": float(max(trans)), "energy": float(np.mean(energy))}
     return res
 

@@ -11,6 +11,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from kataloop import char, compare, liberty, paths, pex, sim, spec, tools
@@ -154,6 +155,73 @@ def test_short_window_is_caught(run_dir, monkeypatch):
     with pytest.raises(tools.KitError) as e:
         compare.measure(spec.load_cell("kl_inv_1"), extracted("kl_inv_1", run_dir), 1.0, run_dir, ["slow"])
     assert "not settled" in e.value.msg, e.value.msg
+
+
+def synthetic_bench(supply_pulses, tail, q_in=2e-15, vdd=1.2, ramp=0.1e-9, w=2e-9):
+    """Waveforms of kl_inv_1's bench (one load, A 0 -> 1 -> 0) drawn by hand, as compare.figures reads them:
+    the outputs switch 50 ps after the input; in event 0 our supply draws `supply_pulses` ((start, end, A):
+    a current of A from start to end after the window opens) and `tail` A in the window's last fifth less
+    its last tenth, and our input source gives q_in; the kit copy's supply draws 10 uA for 0.1 ns."""
+    dt = 1e-12
+    t = np.round(np.arange(0.0, compare.T0 + 2 * w + dt / 2, dt), 15)
+
+    def pwl(pts):
+        xs, ys = zip(*pts)
+        return np.interp(t, xs, ys)
+
+    a0, a1 = compare.T0, compare.T0 + w
+    vin = pwl([(0, 0), (a0, 0), (a0 + ramp, vdd), (a1, vdd), (a1 + ramp, 0), (t[-1], 0)])
+    d = 50e-12
+    vout = pwl([(0, vdd), (a0 + d, vdd), (a0 + d + ramp, 0), (a1 + d, 0), (a1 + d + ramp, vdd), (t[-1], vdd)])
+    iq = q_in / ramp
+    iin = pwl([(0, 0), (a0, 0), (a0 + dt, -iq), (a0 + ramp - dt, -iq), (a0 + ramp, 0), (t[-1], 0)])
+    ours = [(0, 0)]
+    for s0, s1, amp in supply_pulses:
+        ours += [(a0 + s0, 0), (a0 + s0 + dt, -amp), (a0 + s1 - dt, -amp), (a0 + s1, 0)]
+    ours += [(a1 - 0.2 * w, 0), (a1 - 0.2 * w + dt, -tail), (a1 - 0.1 * w - dt, -tail), (a1 - 0.1 * w, 0), (t[-1], 0)]
+    kit = pwl([(0, 0), (a0 + 0.05e-9, 0), (a0 + 0.05e-9 + dt, -1e-5), (a0 + 0.15e-9, -1e-5),
+               (a0 + 0.15e-9 + dt, 0), (t[-1], 0)])
+    v = {"v(in0o_a)": vin, "i(vin0o_a)": iin, "i(vin0r_a)": iin, "v(o0_y)": vout, "v(r0_y)": vout,
+         "i(vo0)": pwl(ours), "i(vr0)": kit}
+    return t, v, w, ramp
+
+
+def settle_figures(supply_pulses, ratio):
+    """compare.figures on synthetic_bench with the tail drawn so that the window's last fifth takes `ratio`
+    of event 0's energy figure (supply and input charge; the tail is part of the event too)."""
+    cell, corner = spec.load_cell("kl_inv_1"), sim.Corner("typ")
+    t, v, w, ramp = synthetic_bench(supply_pulses, 0.0)
+    a, b = compare.T0, compare.T0 + w
+    e_fig = corner.vdd * (compare._integral(t, np.maximum(-v["i(vin0o_a)"], 0), a, b)
+                          - compare._integral(t, v["i(vo0)"], a, b))
+    t1, v1, _, _ = synthetic_bench(supply_pulses, 1.0)
+    k = -corner.vdd * compare._integral(t1, v1["i(vo0)"] - v["i(vo0)"], a, b)   # tail energy per ampere
+    tail = ratio * e_fig / (k * (1 - ratio))
+    t, v, w, ramp = synthetic_bench(supply_pulses, tail)
+    return compare.figures(cell, corner, t, v, [["A"]], compare.walk(1), [0.01], ramp, w)
+
+
+# (what the supply of event 0 draws besides the tail, what it is)
+SETTLE_CASES = {"drawing": ([(0.05e-9, 0.15e-9, 50e-6)], "a supply drawing 6 fJ"),
+                "about_zero": ([(0.05e-9, 0.10e-9, 40e-6), (0.10e-9, 0.15e-9, -40e-6)],
+                               "a supply giving back what it draws (kl_nand2_1's B rise at A = 1)")}
+
+
+@pytest.mark.parametrize("case", sorted(SETTLE_CASES))
+def test_energy_settling_limit(case, record_property):
+    """The supply of a window's last fifth beyond static: at 0.99 of SETTLE_E of the event's energy figure
+    (supply and input charge) it passes, at 1.01 it fails, drawing or giving back; an event whose supply
+    alone nets about zero (its input charge all of its figure) is held to its figure, not to that zero."""
+    pulses, what = SETTLE_CASES[case]
+    for r in (0.99, -0.99):
+        res = settle_figures(pulses, r * compare.SETTLE_E)
+        assert res[0.01]["ours"]["energy"] > 0
+    for r in (1.01, -1.01):
+        with pytest.raises(tools.KitError) as e:
+            settle_figures(pulses, r * compare.SETTLE_E)
+        assert "supply not settled" in e.value.msg and "event 0 (0->1)" in e.value.msg, e.value.msg
+        record_property("caught", f"compare: {what}, window tail {r * compare.SETTLE_E * 100:+.3f} % of the "
+                                  f"event's energy -> energy settling: {e.value.msg.split(': ', 1)[1]}")
 
 
 # ---------------------------------------------------------------- (d) bad input
