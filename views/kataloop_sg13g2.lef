@@ -910,6 +910,145 @@ MACRO kl_inv_4
   END
 END kl_inv_4
 
+MACRO kl_nand2_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN kl_nand2_1 0 0 ;
+  SIZE 1.920 BY 3.360 ;
+  SYMMETRY X Y ;
+  SITE kl_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 0.2535 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.185 1.535 0.500 1.825 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 0.2535 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.030 1.535 1.345 1.825 ;
+    END
+  END B
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.7054 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.150 0.695 0.360 0.760 ;
+        RECT 0.150 0.760 0.845 0.920 ;
+        RECT 0.150 0.920 0.360 0.985 ;
+        RECT 0.175 0.340 0.335 0.695 ;
+        RECT 0.175 0.985 0.335 1.045 ;
+        RECT 0.685 0.920 0.845 3.020 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 3.220 1.920 3.500 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.140 1.920 0.140 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.175 2.040 0.335 3.220 ;
+      RECT 1.195 0.140 1.355 1.045 ;
+      RECT 1.195 2.040 1.355 3.220 ;
+  END
+END kl_nand2_1
+
+MACRO kl_nor2_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN kl_nor2_1 0 0 ;
+  SIZE 1.920 BY 3.360 ;
+  SYMMETRY X Y ;
+  SITE kl_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 0.2262 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.185 1.115 0.500 1.405 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 0.2262 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.775 1.390 1.035 1.550 ;
+        RECT 0.800 1.550 1.010 1.825 ;
+    END
+  END B
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.6120 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.685 0.340 0.845 0.550 ;
+        RECT 0.685 0.550 0.985 0.695 ;
+        RECT 0.685 0.695 1.010 0.710 ;
+        RECT 0.800 0.710 1.010 0.970 ;
+        RECT 0.800 0.970 1.610 0.985 ;
+        RECT 0.825 0.985 1.610 1.130 ;
+        RECT 1.195 1.955 1.610 2.180 ;
+        RECT 1.195 2.180 1.355 3.020 ;
+        RECT 1.320 1.800 1.610 1.955 ;
+        RECT 1.450 1.130 1.610 1.800 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 3.220 1.920 3.500 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.140 1.920 0.140 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.175 0.140 0.335 0.685 ;
+      RECT 0.175 1.955 0.335 3.220 ;
+      RECT 1.195 0.140 1.355 0.685 ;
+  END
+END kl_nor2_1
+
 MACRO kl_tap
   CLASS CORE WELLTAP ;
   ORIGIN 0 0 ;

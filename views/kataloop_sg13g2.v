@@ -146,6 +146,36 @@ endmodule
 `endcelldefine
 
 `celldefine
+// 2-input NAND, drive 1 (series nMOS stack, parallel pMOS)
+module kl_nand2_1 (Y, A, B);
+  output Y;
+  input A, B;
+  assign Y = ~(A&B);
+  specify
+    if (B == 1'b1) (A -=> Y) = (0.0477299, 0.050119);
+    ifnone (A -=> Y) = (0.0477299, 0.050119);
+    if (A == 1'b1) (B -=> Y) = (0.0513516, 0.0535119);
+    ifnone (B -=> Y) = (0.0513516, 0.0535119);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+// 2-input NOR, drive 1 (parallel nMOS, series pMOS stack)
+module kl_nor2_1 (Y, A, B);
+  output Y;
+  input A, B;
+  assign Y = ~(A|B);
+  specify
+    if (B == 1'b0) (A -=> Y) = (0.0654454, 0.0542794);
+    ifnone (A -=> Y) = (0.0654454, 0.0542794);
+    if (A == 1'b0) (B -=> Y) = (0.0618706, 0.0506885);
+    ifnone (B -=> Y) = (0.0618706, 0.0506885);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 // well and substrate tie (logic cells are tapless); place one at least every template tap.max_spacing
 module kl_tap ();
 endmodule

@@ -28,6 +28,7 @@ Every cell is 3.36 um high; area in um2 (the kit's cell of the same role, 3.78 u
 |---|---|---|---|---|
 | `kl_inv_1`, `kl_inv_2`, `kl_inv_4` | logic | inverters; drive N is N fingers, each sized by `make size` (nMOS / pMOS 0.71 / 1.23, 0.76 / 1.23, 0.76 / 1.23 um per finger) | 1.44, 1.92, 2.88 | 4.84, 6.45, 9.68 (5.44, 7.26, 10.89) |
 | `kl_buf_1`, `kl_buf_2`, `kl_buf_4` | logic | buffers: an input inverter (sized by `make size` within the kit cell's input widths; two fingers in `kl_buf_4`) and an output inverter of N fingers of `kl_buf_1`'s output stage (0.76 / 1.16 um) | 1.92, 2.40, 3.84 | 6.45, 8.06, 12.90 (7.26, 9.07, 14.52) |
+| `kl_nand2_1`, `kl_nor2_1` | logic | 2-input NAND (series nMOS, parallel pMOS) and NOR (parallel nMOS, series pMOS), the gates Yosys/ABC map onto; sized by `make size` (nMOS / pMOS 0.89 / 1.06 and 0.51 / 1.23 um; the NOR2's nMOS no narrower than 0.51, below which its slow/typ delay ratio leaves the kit's range) | 1.92, 1.92 | 6.45, 6.45 (7.26, 7.26) |
 | `kl_tiehi`, `kl_tielo` | tie | the output through a transistor whose gate a diode-connected device holds at the other rail | 1.44 | 4.84 (7.26) |
 | `kl_dxor2_1` | logic | dual-rail EOR of seed 001, 24 transistors: inputs A/AN, B/BN, outputs Z = A&!B \| AN&!BN, ZN = A&!BN \| AN&!B (A xor B and its complement on valid pairs); an invalid input pair always gives an invalid output pair | 11.04 | 37.09 (29.03 for sg13g2_xor2_1 + sg13g2_xnor2_1) |
 | `kl_decap_4`, `kl_decap_8` | decap | MOS capacitors between the rails (nMOS gate on VDD, pMOS gate on VSS, L = 1.0 and 1.25 um) | 1.92, 3.84 | 6.45, 12.90 (7.26, 12.70) |
