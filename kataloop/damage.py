@@ -14,7 +14,9 @@
                inverter: an asymmetric cell's pins swapped)                  -> LVS mismatch
   cut_node     an inner node (a net that is no pin) cut in two: a slice of one of its Metal1
                shapes removed where that splits the net (connectivity of Activ, GatPoly, Cont,
-               Metal1, Via1 and Metal2 recomputed to be sure)                -> LVS mismatch
+               Metal1, Via1 and Metal2 recomputed to be sure); in a cell whose inner nodes have no
+               Metal1 (the shared diffusion of a NAND2's or NOR2's series pair), a slice across the
+               middle of an uncontacted diffusion, which splits it in two    -> LVS mismatch
 
 Which damage applies to which cell is a table (APPLIES) over the cell's kind and pins.  The damaged
 copies are made from the same flat arrangements the checks use (kataloop.drc / kataloop.lvs), in the
@@ -236,7 +238,35 @@ def cut_node(src_gds, dst_gds, cell_box, step_um=0.1, width_um=0.2):
                 _write(ly, dst_gds)
                 return (f"Metal1 of an inner node cut at ({c.center().x * ly.dbu:.3f}, "
                         f"{c.center().y * ly.dbu:.3f}): {base} -> {base + 1} nets")
-    tools.fail(f"{src_gds}: no Metal1 cut splits an inner node")
+    what = _cut_shared_diffusion(ly, top, cell_box, width)
+    if what:
+        _write(ly, dst_gds)
+        return what
+    tools.fail(f"{src_gds}: no Metal1 cut splits an inner node, and no inner node is a shared diffusion")
+
+
+def _cut_shared_diffusion(ly, top, cell_box, width):
+    """An inner node with no Metal1: the diffusion two series devices share, which carries no contact
+    (a node with a contact is wired; one without joins nothing but the two channels beside it).  A
+    slice across its middle, narrower than the diffusion, splits it into the two devices' own ends.
+    Returns the text of the damage, or None if the cell has no such node."""
+    li = ly.layer(*ACTIV)
+    activ = db.Region(top.shapes(li)).merged()
+    poly = db.Region(top.begin_shapes_rec(ly.layer(*POLY))).merged()
+    cont = db.Region(top.begin_shapes_rec(ly.layer(*CONT)))
+    for sd in (activ - poly).each():
+        b = sd.bbox()
+        if not cell_box.contains(b.p1) or not cell_box.contains(b.p2) or cont.interacting(db.Region(sd)).count():
+            continue
+        w = min(width, b.width() // 2)
+        cut = db.Box(b.center().x - w // 2, b.bottom - 10, b.center().x - w // 2 + w, b.top + 10)
+        if ((db.Region(sd) - db.Region(cut)).merged()).count() != 2:
+            continue
+        top.shapes(li).clear()
+        top.shapes(li).insert(activ - db.Region(cut))
+        return (f"shared diffusion of an inner node cut at ({cut.center().x * ly.dbu:.3f}, "
+                f"{b.center().y * ly.dbu:.3f}), {w * ly.dbu:.3f} um of its {b.width() * ly.dbu:.3f}: one node -> two")
+    return None
 
 
 def _dut_box(lib, items, index):

@@ -6,7 +6,8 @@ APPLIES table):
   well_gap      a gap of 0.61 um (rule 0.62) cut into a fill's or row end's NWell -> DRC reports NW.b
   lone_contact  the only contact of a gate node removed                  -> LVS mismatch
   swap_pins     the first two signal pins' labels exchanged              -> LVS mismatch
-  cut_node      an inner node's Metal1 cut so that the net splits        -> LVS mismatch"""
+  cut_node      an inner node's Metal1 cut so that the net splits, or, where no inner node has Metal1
+                (kl_nand2_1, kl_nor2_1), its shared diffusion cut in two   -> LVS mismatch"""
 import pytest
 
 from kataloop import damage, spec
