@@ -15,7 +15,9 @@ What goes in (block/platform/README.md says it for the user):
 
 The folder stands alone: no symbolic link, no absolute path of the machine that wrote it, no
 variable of this project's (KL_*); every file config.mk names is in it (standalone_problems).  It is
-written beside its place and moved there whole, so a failed run leaves the earlier folder as it was.
+written beside its place and moved there whole, so a failed run leaves the earlier folder as it was;
+when every file is the same as the folder's (MANIFEST, sha256 of each), the folder is left as it was,
+times too, so that the blocks built on it are not run again.
 """
 import argparse
 import hashlib
@@ -128,7 +130,9 @@ def merged_gds(dest):
         _, top = tools.read_gds(paths.BUILD / "cells" / name / f"{name}.gds", name, out.dbu)
         new = out.create_cell(name)
         new.copy_tree(top)
-    out.write(str(dest))
+    opts = db.SaveLayoutOptions()
+    opts.gds2_write_timestamps = False          # the same cells give the same bytes
+    out.write(str(dest), opts)
 
 
 # ------------------------------------------------------------------ the folder
@@ -178,8 +182,8 @@ def build(dest=None):
     kit = kit_platform()
     views = inputs()
     with tools.locked(lock_file(dest)):
-        _write(dest, kit, views)
-    return dest
+        changed = _write(dest, kit, views)
+    return dest, changed
 
 
 def lock_file(dest):
@@ -210,13 +214,17 @@ def _write(dest, kit, views):
         bad = standalone_problems(tmp)
         if bad:
             tools.fail(f"the platform would not stand alone ({len(bad)}): " + "; ".join(bad[:3]))
-        (tmp / "MANIFEST").write_text("".join(
-            f"{hashlib.sha256(p.read_bytes()).hexdigest()}  {p.relative_to(tmp)}\n"
-            for p in sorted(tmp.rglob("*")) if p.is_file()))
+        manifest = "".join(f"{hashlib.sha256(p.read_bytes()).hexdigest()}  {p.relative_to(tmp)}\n"
+                           for p in sorted(tmp.rglob("*")) if p.is_file())
+        (tmp / "MANIFEST").write_text(manifest)
+        old = dest / "MANIFEST"
+        if old.exists() and old.read_text() == manifest:
+            return False                        # the same files: the folder (and its times) stays as it was
         if dest.exists():
             shutil.rmtree(dest)
         dest.parent.mkdir(parents=True, exist_ok=True)
         os.replace(tmp, dest)
+        return True
     finally:
         if tmp.exists():
             shutil.rmtree(tmp)
@@ -236,9 +244,9 @@ def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m kataloop.platform", description="write the ORFS platform folder")
     ap.add_argument("--out", default=None)
     a = ap.parse_args(argv)
-    dest = build(a.out)
+    dest, changed = build(a.out)
     n = sum(1 for p in dest.rglob("*") if p.is_file())
-    print(f"platform {NAME}: {n} files -> {dest}")
+    print(f"platform {NAME}: {n} files -> {dest}" + ("" if changed else " (unchanged: the same files as before)"))
     return 0
 
 

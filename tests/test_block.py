@@ -443,7 +443,7 @@ def test_lvs_decided_from_log_text():
 def test_platform_files(run_dir):
     """The platform `make platform` writes: the template's tracks, grid, taps and decaps; the views."""
     need_flow()
-    p = platform.build(run_dir / "kataloop_sg13g2")
+    p, _ = platform.build(run_dir / "kataloop_sg13g2")
     assert not str(p.resolve()).startswith(str(block.flow_home().resolve()))
     t = load()
     # tracks: Metal1 every 0.42 on the cells' tracks, Metal2 every 0.48 at 0.24 from each site edge, from
@@ -483,8 +483,11 @@ def test_platform_files(run_dir):
 def test_platform_stands_alone(run_dir, record_property):
     """The platform names nothing outside itself; each way of breaking that, planted in a copy, is caught."""
     need_flow()
-    p = platform.build(run_dir / "kataloop_sg13g2")
+    p, _ = platform.build(run_dir / "kataloop_sg13g2")
     assert platform.standalone_problems(p) == []
+    # written again from the same views and cells: the same bytes, and the folder is left as it was
+    mtime = (p / "MANIFEST").stat().st_mtime_ns
+    assert platform.build(p) == (p, False) and (p / "MANIFEST").stat().st_mtime_ns == mtime
     machine = str(ROOT)
     plants = [
         ("an absolute path of this machine in config.mk", lambda q: (q / "config.mk").write_text(
