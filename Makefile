@@ -41,7 +41,7 @@ library: layout
 
 test: layout
 	$(MAKE) pex
-	$(PY) -m pytest -n $(JOBS) -p no:cacheprovider --durations=12 tests
+	$(PY) -m pytest -n $(JOBS) --dist worksteal -p no:cacheprovider --durations=12 tests
 
 clean:
 	rm -rf $(KL_BUILD)

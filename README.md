@@ -119,7 +119,7 @@ the NWell and pSD edges) leave room for the wiring.  The decaps take Magic's mul
 
 `make library` runs layout, pex, liberty, verilog, lef and fingerprint and rewrites `views/`; `make test`
 builds the layouts and extractions it needs into `build/` and runs the tests in `tests/`
-(pytest-xdist, one run folder per worker).  `KL_BUILD` moves the build folder.
+(pytest-xdist, one run folder per worker; idle workers take tests from busy ones, `--dist worksteal`, so the long DRC and damage tests do not queue behind each other).  `KL_BUILD` moves the build folder.
 
 ## Using the library in OpenROAD-flow-scripts
 
