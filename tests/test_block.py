@@ -16,6 +16,11 @@ tolerance and fails just past it on both sides.  The timing gate (OpenSTA on the
 every corner of the spec) passes at the limit -- a period equal to the worst path, a max transition,
 capacitance or fanout equal to the largest of any pin -- and fails one step past it.
 
+The routed netlist is simulated (iverilog, on the library's Verilog models) against the design's function
+-- the RTL itself for kl_mag16, the parity for kl_parity4's valid inputs -- and a gate input tied to 0 in a
+copy is caught; the summary's logic area and worst path agree with a second reading (the LEF's sizes times
+the netlist's cells, the timing gate's own OpenSTA run) within 0.1 % and 1 ps, and just past either fails.
+
 Each (design, variant) is one test (flow, spec, timing, DRC, LVS, report in order) so that pytest-xdist
 never runs two flows on the same folder.  The flow runs through make, which reuses a result newer than its
 sources.  A missing kit or tool fails the test with one line (the kit: 'nokit: ...'); nothing is skipped."""
@@ -391,8 +396,132 @@ def check_platform_copy(design):
     assert (p / "MANIFEST").read_text() == (platform.default_dest() / "MANIFEST").read_text()
 
 
+# ------------------------------------------------------------------ the routed netlist simulated against its function
+TESTBENCH = """\
+`timescale 1ns/1ps
+module tb;
+  reg [{nin}:0] x;
+  wire [{nout}:0] got, want;
+  {dut} dut ({dut_ports});
+  {ref} golden ({ref_ports});
+  integer i, bad, seed;
+  reg [31:0] r;
+  initial begin
+    bad = 0; seed = 1;
+    for (i = 0; i < {n}; i = i + 1) begin
+      r = $random(seed);
+      x = {vector};
+      #20;
+      if (got !== want) begin
+        bad = bad + 1;
+        if (bad <= 3) $display("MISMATCH in=%h got=%b want=%b", x, got, want);
+      end
+    end
+    $display("VECTORS %0d MISMATCHES %0d", {n}, bad);
+    $finish;
+  end
+endmodule
+"""
+# per design: the reference (the RTL, or the function a hand netlist is for), the input vector, the ports
+SIM = {
+    "kl_mag16": {
+        "ref": lambda: (BLOCK_DIR / "kl_mag16" / "kl_mag16.v").read_text().replace("module kl_mag16 ", "module kl_mag16_ref "),
+        "nin": 31, "nout": 6, "n": 3000,
+        # random pairs, equal pairs and pairs one bit apart
+        "vector": "(i % 3 == 0) ? {r[15:0], r[15:0]} : (i % 3 == 1) ? r : {r[15:0] ^ (16'h1 << (i % 16)), r[15:0]}",
+        "ports": ".a(x[31:16]), .b(x[15:0]), .gt(%(o)s[6]), .eq(%(o)s[5]), .lt(%(o)s[4]), .id(%(o)s[3:0])",
+    },
+    "kl_parity4": {
+        "ref": lambda: ("module kl_parity4_ref (input a0, a0n, a1, a1n, a2, a2n, a3, a3n, output p, pn);\n"
+                        "  assign p = a0 ^ a1 ^ a2 ^ a3;\n  assign pn = ~p;\nendmodule\n"),
+        "nin": 3, "nout": 1, "n": 64,
+        "vector": "i[3:0]",               # every valid input (each pair a, ~a), four times
+        "ports": None,
+    },
+}
+
+
+def simulate(design, variant, run_dir, netlist_text=None):
+    """iverilog: the routed netlist (6_final.v) on the library's Verilog models against the reference,
+    every vector; returns (vectors, mismatches, the first mismatch lines)."""
+    sim = SIM[design]
+    models = (block.platform_dir(design, variant) / "verilog" / "kataloop_sg13g2.v" if variant == "kl" else
+              block.flow_home() / "platforms" / "ihp-sg13g2" / "verilog" / "sg13g2_stdcell.v")
+    run_dir.mkdir(parents=True, exist_ok=True)
+    net = run_dir / "netlist.v"
+    net.write_text(netlist_text or (block.results_dir(design, variant) / "6_final.v").read_text())
+    (run_dir / "ref.v").write_text(sim["ref"]())
+    if design == "kl_parity4":
+        pairs = ", ".join(f".a{k}(x[{k}]), .a{k}n(~x[{k}])" for k in range(4))
+        dut_ports, ref_ports = (f"{pairs}, .p({o}[1]), .pn({o}[0])" for o in ("got", "want"))
+    else:
+        dut_ports, ref_ports = (sim["ports"] % {"o": o} for o in ("got", "want"))
+    (run_dir / "tb.v").write_text(TESTBENCH.format(nin=sim["nin"], nout=sim["nout"], n=sim["n"], vector=sim["vector"],
+                                                   dut=design, ref=f"{design}_ref", dut_ports=dut_ports, ref_ports=ref_ports))
+    r = subprocess.run(["iverilog", "-g2012", "-o", str(run_dir / "sim.vvp"), str(run_dir / "tb.v"), str(net),
+                        str(run_dir / "ref.v"), str(models)], capture_output=True, text=True, cwd=run_dir)
+    assert r.returncode == 0, f"iverilog failed: {r.stderr[-1500:]}"
+    r = subprocess.run(["vvp", "-n", str(run_dir / "sim.vvp")], capture_output=True, text=True, cwd=run_dir)
+    m = re.search(r"VECTORS (\d+) MISMATCHES (\d+)", r.stdout)
+    assert m, f"the simulation gave no verdict: {r.stdout[-800:]} {r.stderr[-800:]}"
+    return int(m.group(1)), int(m.group(2)), [l for l in r.stdout.splitlines() if l.startswith("MISMATCH")]
+
+
+def check_function(design, variant, run_dir, record_property):
+    """The routed netlist does its function on every vector; a gate input tied to 0 in a copy is caught."""
+    n, bad, lines = simulate(design, variant, run_dir / "sim")
+    assert n > 0 and bad == 0, f"{design} {variant}: the routed netlist differs from its function: {lines}"
+    text = (block.results_dir(design, variant) / "6_final.v").read_text()
+    gate = next((g for g in re.finditer(r"^\s*(kl|sg13g2)_(nand2|nor2|dxor2|buf)_1\s+\S+\s*\(([^;]*)\);", text, re.M | re.S)
+                 if re.search(r"\.A\(\w+\)", g.group(3))), None)
+    assert gate, "no gate with an input A in the netlist to damage"
+    pin = re.search(r"\.A\((\w+)\)", gate.group(3))
+    at = gate.start(3) + pin.start(1)
+    damaged = text[:at] + "1'b0" + text[gate.start(3) + pin.end(1):]
+    n, bad, lines = simulate(design, variant, run_dir / "sim_damaged", damaged)
+    what = f"input A of the first {gate.group(1)}_{gate.group(2)}_1 tied to 0 in the routed netlist"
+    assert bad > 0, f"{design} {variant}: {what}: not caught by {n} vectors"
+    record_property("caught", f"block {design} {variant}: {what} -> gate-level simulation against the function: "
+                    f"{bad} of {n} vectors wrong ({lines[0]})")
+
+
+AREA_TOL = 1e-3         # relative, logic area
+DELAY_TOL = 0.001       # ns, worst path
+
+
+def figure_problems(design, variant, summary):
+    """The summary's figures against a second reading: the logic area from the LEF's sizes and the final
+    netlist's cells, the worst path from the timing gate's own OpenSTA run (typical corner)."""
+    sizes = block.cell_areas(design, variant)
+    area = sum(sizes[c] for c in instances(block.results_dir(design, variant) / "6_final.v").values())
+    sta = json.loads((block.run_root(design, variant) / "sta" / "result.json").read_text())["result"]
+    bad = []
+    if abs(area - summary["logic_area_um2"]) > AREA_TOL * area:
+        bad.append(f"logic area {summary['logic_area_um2']} um2, the netlist's cells make {area:.3f}")
+    if abs(sta["arrival_ns"]["typ"] - summary["worst_delay_ns"]) > DELAY_TOL:
+        bad.append(f"worst path {summary['worst_delay_ns']} ns, the timing gate's is {sta['arrival_ns']['typ']}")
+    return bad
+
+
+def check_figures(design, variant, summary, record_property):
+    """The figures agree; each off by just past its tolerance (either way) is caught, just within passes."""
+    assert figure_problems(design, variant, summary) == []
+    for key, tol, rel in (("logic_area_um2", AREA_TOL, True), ("worst_delay_ns", DELAY_TOL, False)):
+        for sign in (1, -1):
+            for k, passes in ((0.9, True), (1.1, False)):
+                s = dict(summary)
+                s[key] = summary[key] * (1 + sign * k * tol) if rel else summary[key] + sign * k * tol
+                bad = figure_problems(design, variant, s)
+                assert (bad == []) == passes, (key, sign, k, bad)
+                if not passes and sign == 1:
+                    record_property("caught", f"block {design} {variant}: {key} {1.1 * tol:g}{' x' if rel else ' ns'} "
+                                    f"over -> second reading of the figures: {bad[0]}")
+
+
 def test_block_kl_parity4_on_kataloop(run_dir, record_property):
     s = run_variant("kl_parity4", "kl", run_dir, record_property)
+    check_function("kl_parity4", "kl", run_dir, record_property)
+    check_figures("kl_parity4", "kl", s, record_property)
     check_platform_copy("kl_parity4")
     hand = kept_as_written("kl_parity4", "kl")
     m = s["masters"]
@@ -404,6 +533,8 @@ def test_block_kl_parity4_on_kataloop(run_dir, record_property):
 
 def test_block_kl_mag16_on_kataloop(run_dir, record_property):
     s = run_variant("kl_mag16", "kl", run_dir, record_property)
+    check_function("kl_mag16", "kl", run_dir, record_property)
+    check_figures("kl_mag16", "kl", s, record_property)
     check_platform_copy("kl_mag16")
     m = s["masters"]
     t = load()
@@ -421,6 +552,8 @@ def test_block_kl_mag16_on_kataloop(run_dir, record_property):
 
 def test_block_kl_parity4_on_kit(run_dir, record_property):
     s = run_variant("kl_parity4", "kit", run_dir, record_property)
+    check_function("kl_parity4", "kit", run_dir, record_property)
+    check_figures("kl_parity4", "kit", s, record_property)
     kept_as_written("kl_parity4", "kit")
     assert all(k.startswith("sg13g2_") for k in s["masters"]), s["masters"]
     assert s["rows_with_taps"] == 0                                     # the kit's cells tie their own wells
@@ -428,6 +561,8 @@ def test_block_kl_parity4_on_kit(run_dir, record_property):
 
 def test_block_kl_mag16_on_kit(run_dir, record_property):
     s = run_variant("kl_mag16", "kit", run_dir, record_property)
+    check_function("kl_mag16", "kit", run_dir, record_property)
+    check_figures("kl_mag16", "kit", s, record_property)
     assert all(k.startswith("sg13g2_") for k in s["masters"]), s["masters"]
 
 
