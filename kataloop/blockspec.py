@@ -3,14 +3,17 @@ corners are written from it, and what a run used is read back and compared with 
 timing gate.
 
     designs()                         the blocks: each folder of block/ with a <design>.spec.yaml
+    load(design)                      a design's spec, checked
 
     sdc(spec)                         the SDC the flow reads (SDC_FILE)
     flow_env(spec, variant, lib_dir)  CORNERS and <CORNER>_LIB_FILES for the flow
-    used(root, nick)                  what the run under root used: every SDC a stage read (and
+    used(root, nick, variant)         what the run under root used: every SDC a stage read (and
                                       6_final.sdc), the Liberty each stage read per corner, the script
                                       sourced after each SDC (the RC estimates) and its numbers, the
-                                      OpenRCX rules and model of the final extraction
-    compare(spec, used, ...)          one line per value that differs from the spec
+                                      OpenRCX rules and model of the final extraction, the utilisation
+                                      after the tap step (floorplan.json, kataloop.block measures it)
+    compare(spec, used, ...)          one line per value that differs from the spec (the floorplan: the
+                                      utilisation within utilization_tol, or the spec's rows and sites)
     timing(...)                       OpenSTA on the final netlist and SPEF at every analysis corner:
                                       setup slack and max transition / capacitance / fanout slack
     timing_failures(result)           the gate: every slack >= 0
