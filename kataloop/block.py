@@ -43,16 +43,15 @@ NOT_LOGIC = ("CORE_SPACER", "CORE_WELLTAP", "ENDCAP_PRE", "ENDCAP_POST", "ENDCAP
 
 # ------------------------------------------------------------------ floorplan of explicit rows
 class Plan:
-    """Rows and sites of a design whose spec gives them (floorplan: {variant: {rows, sites}}), and the
-    power grid's numbers on the kit's rows.  Core origin on a multiple of the Metal2 pitch in x and on
-    the row grid in y."""
+    """Die and core of a design whose spec gives its rows and sites (floorplan: {variant: {rows, sites}}).
+    Core origin on a multiple of the Metal2 pitch in x and on the row grid in y."""
 
     def __init__(self, variant, rows, sites):
         t = load()
         if variant == "kl":
-            self.site_w, self.row_h, self.rail_w = t.site.width, t.site.height, t.rails.width
+            self.site_w, self.row_h = t.site.width, t.site.height
         else:                       # the kit's CoreSite, 0.48 x 3.78
-            self.site_w, self.row_h, self.rail_w = 0.48, KIT_ROW_H, KIT_RAIL_W
+            self.site_w, self.row_h = 0.48, KIT_ROW_H
         self.rows, self.sites = int(rows), int(sites)
         self.core_x0 = 10 * 0.48
         self.core_y0 = round(2 * self.row_h, 3)
