@@ -37,7 +37,7 @@ import pytest
 from kataloop import block, blockspec, paths, platform
 from kataloop.template import ROOT, load
 
-TOOLS = ("make", "openroad", "yosys", "klayout")
+TOOLS = ("make", "openroad", "yosys", "klayout", "iverilog", "vvp")
 
 
 def need_flow():
