@@ -9,6 +9,7 @@ and fixed straps (build_decap).  The tap, fills and the row end are built from t
 """
 import sys
 from collections import defaultdict
+from pathlib import Path
 
 import klayout.db as db
 
@@ -475,13 +476,26 @@ def check_area(cl):
         raise LayoutError(f"{cl.name}: {len(small)} Metal1 island(s) below M1.d area, e.g. {small[0].bbox()}")
 
 
-def generate(name):
-    cell = spec.load_cell(name)
-    run_dir = paths.cell_dir(name) / "layout"
+def make(cell, run_dir):
+    """The layout of `cell`, a spec.Cell with the sizes to lay out (spec.load_cell(name, sizes=...)),
+    as a CellLayout; Magic's devices are made under run_dir.  Writes no GDS.  Raises LayoutError
+    (or route.Unroutable) when the cell cannot be laid out."""
+    run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     cl = BUILDERS[cell.kind](cell, run_dir)
     check_area(cl)
-    write_gds(cl, paths.gds(name), [p for p in cell.pins])
+    return cl
+
+
+def generate(cell, run_dir=None):
+    """Lay out a cell and write its GDS (paths.gds).  cell: a spec.Cell (a sizing candidate: the sizes
+    it was loaded with) or a cell name (cells/<name>, cell.yaml's sizes).  run_dir: where Magic's devices
+    are made (default build/cells/<name>/layout).  Returns the CellLayout."""
+    if isinstance(cell, str):
+        cell = spec.load_cell(cell)
+    run_dir = Path(run_dir) if run_dir else paths.cell_dir(cell.name) / "layout"
+    cl = make(cell, run_dir)
+    write_gds(cl, paths.gds(cell.name), list(cell.pins))
     return cl
 
 
