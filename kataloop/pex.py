@@ -38,16 +38,22 @@ quit -noprompt
 """
 
 
-def frame(name):
+def _cell(name, cell):
+    """The spec.Cell the layout was made from: `cell` where the caller has it (a sizing candidate, a cell
+    of another folder), else cells/<name> with cell.yaml's sizes."""
+    return cell if cell is not None else spec.load_cell(name)
+
+
+def frame(name, cell=None):
     """The arrangement extracted for `name`: [(cell, mirror)]."""
-    if spec.load_cell(name).kind == "tap":
+    if _cell(name, cell).kind == "tap":
         return [(name, False)]
     return [(arrays.tap_name(), False), (name, False)]
 
 
-def prepare(name, run_dir, lib=None):
+def prepare(name, run_dir, lib=None, cell=None):
     run_dir = Path(run_dir)
-    items = frame(name)
+    items = frame(name, cell)
     lib = lib or arrays.Library(sorted({n for n, _ in items}))
     gds = arrays.flat_row(lib, name, items, run_dir / f"{name}.frame.gds", keep_text_of=len(items) - 1)
     return name, gds, run_dir
@@ -75,9 +81,10 @@ def parse(text):
     return ports, devices, caps
 
 
-def check(name, text):
-    """Problems (list of strings) with an extracted netlist of cell `name`."""
-    cell = spec.load_cell(name)
+def check(name, text, cell=None):
+    """Problems (list of strings) with an extracted netlist of cell `name` (cell: its spec.Cell, with
+    the sizes it was laid out with; default cells/<name>)."""
+    cell = _cell(name, cell)
     ports, devices, caps = parse(text)
     problems = []
     if ports is None:
@@ -111,8 +118,9 @@ def tidy(text):
     return "\n".join(out) + "\n"
 
 
-def run(name, gds, run_dir, dest=None):
-    """Extract the prepared frame; write dest (default build/cells/<name>/<name>.pex.spice).
+def run(name, gds, run_dir, dest=None, cell=None):
+    """Extract the prepared frame; write dest (default build/cells/<name>/<name>.pex.spice).  cell: the
+    spec.Cell the layout was made from (default cells/<name>), which the netlist is checked against.
     Returns (path, seconds)."""
     tools.need("magic")
     run_dir = Path(run_dir)
@@ -129,7 +137,7 @@ def run(name, gds, run_dir, dest=None):
         dest.unlink(missing_ok=True)          # no stale netlist for the stages after this one
         tools.fail(f"Magic wrote no netlist for {name} (exit {rc}); see {run_dir}/magic_pex.out")
     text = tidy(out.read_text())
-    problems = check(name, text)
+    problems = check(name, text, cell)
     if problems:
         dest.unlink(missing_ok=True)
         tools.fail(f"extraction of {name}: " + "; ".join(problems) + f" (see {out})")
@@ -137,8 +145,10 @@ def run(name, gds, run_dir, dest=None):
     return dest, time.monotonic() - t0
 
 
-def extract(name, run_dir, lib=None, dest=None):
-    return run(*prepare(name, run_dir, lib), dest=dest)
+def extract(name, run_dir, lib=None, dest=None, cell=None):
+    """Extract cell `name` from its GDS (paths.gds).  cell: the spec.Cell its layout was made from, sizes
+    included (kataloop.size's candidates); default cells/<name> with cell.yaml's sizes."""
+    return run(*prepare(name, run_dir, lib, cell), dest=dest, cell=cell)
 
 
 def main(argv=None):
