@@ -62,18 +62,19 @@ def _snap(name, v):
 
 def evaluate_here(name, sizes, run_dir):
     """In this process (KL_BUILD is the candidate's folder): lay out, extract and bench the cell with
-    these sizes.  Returns the compare result plus the area, or {"error": why}."""
+    these sizes.  The candidate is one spec.Cell, loaded with its sizes and handed to each stage (layout,
+    the extraction's check, the bench); nothing else in the process sees them.  Returns the compare
+    result plus the area, or {"error": why}."""
     from . import compare, layout, pex
     from .layout import LayoutError
-    spec.try_sizes(name, sizes)
-    cell = spec.load_cell(name)
+    cell = spec.load_cell(name, sizes=sizes)
     try:
         layout.generate(load().tap.cell)
-        cl = layout.generate(name)
+        cl = layout.generate(cell)
     except LayoutError as e:
         return {"error": f"layout: {e}"}
     area = round(cl.width / 1000 * load().site.height, 6)
-    netlist, _ = pex.extract(name, Path(run_dir) / "pex")
+    netlist, _ = pex.extract(name, Path(run_dir) / "pex", cell=cell)
     res = compare.measure(cell, netlist, area, Path(run_dir) / "bench")
     return {"result": res, "width": cl.width / 1000}
 

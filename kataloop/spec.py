@@ -77,16 +77,9 @@ def _err(path, msg):
     tools.fail(f"{path}: {msg}")
 
 
-_TRIAL = {}       # cell -> sizes that stand in for cell.yaml's in this process (kataloop.size's candidates)
-
-
-def try_sizes(name, sizes):
-    """From now on in this process, load_cell(name) gives the cell with these sizes (the sizing loop's
-    candidate: its layout, extraction check and bench all read the cell through load_cell)."""
-    _TRIAL[name] = dict(sizes)
-
-
 def load_cell(name, cells_dir=CELLS_DIR, sizes=None):
+    """The cell cells_dir/<name>; sizes: values that replace some of cell.yaml's (a sizing candidate,
+    kataloop.size), in the returned Cell only."""
     d = Path(cells_dir) / name
     ypath = d / "cell.yaml"
     if not ypath.exists():
@@ -113,7 +106,6 @@ def load_cell(name, cells_dir=CELLS_DIR, sizes=None):
                 dc=dict(y.get("dc") or {}), reference=list(y.get("reference") or []),
                 sizing=dict(y.get("sizing") or {}), targets=dict(y.get("targets") or {}),
                 pin_escape=y.get("pin_escape", False) is True, path=d)
-    sizes = sizes or (_TRIAL.get(name) if Path(cells_dir) == CELLS_DIR else None)
     if sizes:
         unknown = set(sizes) - set(cell.sizes)
         if unknown:
