@@ -7,6 +7,7 @@ straps, gate lines and the gate-contact options from here, wires from kataloop.r
 congestion); then rails, NWell/pSD bands, pins and labels.  A decap: Magic's multi-finger devices
 and fixed straps (build_decap).  The tap, fills and the row end are built from the template alone.
 """
+import os
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -487,15 +488,40 @@ def make(cell, run_dir):
     return cl
 
 
+def _no_timestamps(data):
+    """GDS bytes with the dates of BGNLIB and BGNSTR zeroed (what KLayout writes with
+    gds2_write_timestamps off), so that the same cell gives the same file."""
+    data = bytearray(data)
+    i = 0
+    while i + 4 <= len(data):
+        n, kind = int.from_bytes(data[i:i + 2], "big"), data[i + 2]
+        if n < 4:
+            break
+        if kind in (0x01, 0x05):            # BGNLIB, BGNSTR: 12 dates of 2 bytes
+            data[i + 4:i + n] = bytes(n - 4)
+        elif kind == 0x04:                  # ENDLIB
+            break
+        i += n
+    return bytes(data)
+
+
 def generate(cell, run_dir=None):
     """Lay out a cell and write its GDS (paths.gds).  cell: a spec.Cell (a sizing candidate: the sizes
     it was loaded with) or a cell name (cells/<name>, cell.yaml's sizes).  run_dir: where Magic's devices
-    are made (default build/cells/<name>/layout).  Returns the CellLayout."""
+    are made (default build/cells/<name>/layout).  Returns the CellLayout.  The same cell gives the same
+    bytes (fixed seeds, loops limited by count, no time stamps)."""
     if isinstance(cell, str):
         cell = spec.load_cell(cell)
     run_dir = Path(run_dir) if run_dir else paths.cell_dir(cell.name) / "layout"
-    cl = make(cell, run_dir)
-    write_gds(cl, paths.gds(cell.name), list(cell.pins))
+    out = paths.gds(cell.name)
+    tmp = out.with_name(f".{out.name}.{os.getpid()}.tmp.gds")
+    try:
+        cl = make(cell, run_dir)
+        write_gds(cl, tmp, list(cell.pins))
+        tmp.write_bytes(_no_timestamps(tmp.read_bytes()))
+        os.replace(tmp, out)
+    finally:
+        tmp.unlink(missing_ok=True)
     return cl
 
 
