@@ -484,8 +484,18 @@ def make(cell, run_dir):
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     cl = BUILDERS[cell.kind](cell, run_dir)
-    check_area(cl)
+    try:
+        check_area(cl)
+    except LayoutError as e:
+        e.width = cl.width
+        raise
     return cl
+
+
+def stale(name):
+    """The files a later stage would read as this cell's layout: its GDS and its extraction (the CDL and
+    SPICE netlists come from the schematic and stay)."""
+    return [paths.gds(name), paths.pex(name)]
 
 
 def _no_timestamps(data):
@@ -505,11 +515,44 @@ def _no_timestamps(data):
     return bytes(data)
 
 
+def _widths_tried(cell):
+    """(narrowest, widest) width in nm of the placements build_logic tries for a logic or tie cell (the
+    annealer's placements, each widened by the template's router.widen), for the line of a cell that
+    does not route when its LayoutError carries no width."""
+    placements = place.anneal(cell.devices, seed=T.router.seed, moves=T.router.anneal_moves,
+                              keep=T.router.placements)
+    widths = [-(-(slot_x(pl.widened(extra).n_slots) + X0) // SITE) * SITE
+              for extra in T.router.widen for pl in placements]
+    return (min(widths), max(widths)) if widths else None
+
+
+def _failure(cell, e):
+    """One line: the cell, its width (or the widths tried) and what conflicted (the error's text)."""
+    why = str(e)
+    if why.startswith(f"{cell.name}: "):
+        why = why[len(cell.name) + 2:]
+    width = getattr(e, "width", None)
+    if width is None and cell.kind in ("logic", "tie"):
+        width = _widths_tried(cell)
+    elif width is None and cell.sites:
+        width = cell.sites * SITE
+    if isinstance(width, tuple):
+        at = f"widths {width[0] / 1000:.2f} to {width[1] / 1000:.2f} um tried"
+    else:
+        at = f"width {width / 1000:.2f} um" if width else "width unknown"
+    return f"{cell.name}: no layout ({at}): {why}; no GDS or extraction of it is left"
+
+
 def generate(cell, run_dir=None):
     """Lay out a cell and write its GDS (paths.gds).  cell: a spec.Cell (a sizing candidate: the sizes
     it was loaded with) or a cell name (cells/<name>, cell.yaml's sizes).  run_dir: where Magic's devices
-    are made (default build/cells/<name>/layout).  Returns the CellLayout.  The same cell gives the same
-    bytes (fixed seeds, loops limited by count, no time stamps)."""
+    are made (default build/cells/<name>/layout).  Returns the CellLayout.
+
+    The same cell gives the same bytes (fixed seeds, loops limited by count, no time stamps).  When the
+    cell cannot be laid out, or anything else stops it, the cell's previous GDS and extraction are
+    removed (stale()), so that no later stage reads a layout of other sizes or code; a LayoutError or
+    route.Unroutable comes out as a LayoutError whose text is one line: the cell, its width (or the
+    widths tried) and the conflicts."""
     if isinstance(cell, str):
         cell = spec.load_cell(cell)
     run_dir = Path(run_dir) if run_dir else paths.cell_dir(cell.name) / "layout"
@@ -517,9 +560,19 @@ def generate(cell, run_dir=None):
     tmp = out.with_name(f".{out.name}.{os.getpid()}.tmp.gds")
     try:
         cl = make(cell, run_dir)
-        write_gds(cl, tmp, list(cell.pins))
+        try:
+            write_gds(cl, tmp, list(cell.pins))
+        except LayoutError as e:
+            e.width = cl.width
+            raise
         tmp.write_bytes(_no_timestamps(tmp.read_bytes()))
         os.replace(tmp, out)
+    except BaseException as e:
+        for p in stale(cell.name):
+            p.unlink(missing_ok=True)
+        if isinstance(e, (LayoutError, route.Unroutable)):
+            raise LayoutError(_failure(cell, e)) from e
+        raise
     finally:
         tmp.unlink(missing_ok=True)
     return cl
