@@ -1,12 +1,13 @@
 """Layout generator: Magic's transistors placed and wired on the row template with klayout.db.
 
-    python -m kataloop.layout [cells...]      ->  build/cells/<cell>/<cell>.gds
+    python -m kataloop.layout [--cells-dir DIR] [cells...]   ->  build/cells/<cell>/<cell>.gds
 
 A logic or tie cell: fingers from kataloop.place, devices from kataloop.devices (Magic), diffusion
 straps, gate lines and the gate-contact options from here, wires from kataloop.route (negotiated
 congestion); then rails, NWell/pSD bands, pins and labels.  A decap: Magic's multi-finger devices
 and fixed straps (build_decap).  The tap, fills and the row end are built from the template alone.
 """
+import argparse
 import os
 import sys
 from collections import defaultdict
@@ -55,6 +56,8 @@ def slot_x(i):
 
 class CellLayout:
     """Everything drawn for one cell, by layer: {layer_name: [(Box, net)]}."""
+
+    tries = None                        # placements tried before one routed (set by a builder that counts them)
 
     def __init__(self, name, width):
         self.name = name
@@ -578,14 +581,30 @@ def generate(cell, run_dir=None):
     return cl
 
 
+def progress(cl):
+    """The line of a cell laid out: its size, the placement's tries where the builder counts them, the GDS."""
+    tries = f", placement found after {cl.tries} tries" if cl.tries is not None else ""
+    return f"layout {cl.name}: {cl.width / 1000:.2f} x {H / 1000:.2f} um{tries} -> {paths.gds(cl.name)}"
+
+
 def main(argv):
-    names = argv or spec.names()
+    """python -m kataloop.layout [--cells-dir DIR] [CELL ...]: a line per cell as it is laid out; a cell
+    that cannot be laid out stops the run with one line (generate)."""
+    ap = argparse.ArgumentParser(prog="python -m kataloop.layout", description="lay out cells (make layout)")
+    ap.add_argument("cells", nargs="*", help="cells (default: every cell of the folder)")
+    ap.add_argument("--cells-dir", default=str(spec.CELLS_DIR), help="the folder of the cell specs (default cells/)")
+    a = ap.parse_args(argv)
+    cells_dir = Path(a.cells_dir)
+    if not cells_dir.is_dir():
+        tools.fail(f"no folder of cell specs {cells_dir}")
+    names = a.cells or sorted(p.name for p in cells_dir.iterdir() if (p / "cell.yaml").exists())
     for n in names:
         try:
-            cl = generate(n)
+            cl = generate(spec.load_cell(n, cells_dir=cells_dir))
         except LayoutError as e:
             tools.fail(str(e))
-        print(f"{n}: {cl.width / 1000:.2f} x {H / 1000:.2f} um -> {paths.gds(n)}")
+        print(progress(cl), flush=True)
+    return 0
 
 
 if __name__ == "__main__":
