@@ -85,7 +85,7 @@ the NWell and pSD edges) leave room for the wiring.  The decaps take Magic's mul
 - `views/`: the committed LEF, Liberty (typical `mos_tt` 1.20 V 25 C and slow `mos_ss` 1.08 V
   125 C) and Verilog, all written by the project's own runs.
 - `tests/`: one file per stage; `tests/cases/` holds the inputs the project writes for them
-  (malformed cell specs, the brief's items for the UNMET.md test); `tests/fixtures/` is for files
+  (malformed cell specs, `kl_badwide` whose fingers leave no room for a layout, the brief's items for the UNMET.md test); `tests/fixtures/` is for files
   taken from elsewhere (none yet).
 - `UNMET.md`: what is not done, by the brief's items (each keyed in `tests/cases/brief_items.yaml`)
   and by figures not met.
@@ -99,7 +99,7 @@ the NWell and pSD edges) leave room for the wiring.  The decaps take Magic's mul
 
 | target | module | what |
 |---|---|---|
-| `layout` | `devices.py`, `place.py`, `route.py`, `layout.py` | Magic's device generators (`sg13g2::sg13_lv_nmos/pmos`, driven from Python) make the transistors; an annealer places them in columns; a negotiated-congestion router wires Metal1/Metal2 on a grid whose every element carries its real rectangles, so the kit's rules hold by construction; klayout.db writes the GDS |
+| `layout` | `devices.py`, `place.py`, `route.py`, `layout.py` | Magic's device generators (`sg13g2::sg13_lv_nmos/pmos`, driven from Python) make the transistors; an annealer places them in columns; a negotiated-congestion router wires Metal1/Metal2 on a grid whose every element carries its real rectangles, so the kit's rules hold by construction; klayout.db writes the GDS (without time stamps: the same cell gives the same bytes).  A line per cell as it runs; a cell that cannot be laid out stops the run with one line (the cell, its width or the widths tried, the conflicts) and leaves no GDS or extraction of it, so DRC, LVS and extraction refuse it rather than read a stale layout.  `layout.make(cell, run_dir)` lays out a `spec.Cell` loaded with any sizes (the sizing loop's candidates) |
 | `drc` | `drc.py`, `arrays.py` | the kit's `run_drc.py --no_density` on each cell between two `kl_tap`, and on an abutment array (flipped rows, mirrored cells, every cell beside every other, taps at the stated spacing, every row between row ends, and row-end rows with every cell at both ends in both mirrorings and both row orientations) |
 | `lvs` | `lvs.py` | the kit's `run_lvs.py --run_mode=deep`; the verdict is read from the log (the script exits 0 on a mismatch) |
 | `pex` | `pex.py` | Magic extraction with coupling capacitances, the cell beside a `kl_tap` |
