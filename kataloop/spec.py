@@ -54,6 +54,7 @@ class Cell:
     reference: list = field(default_factory=list)   # [{cell: kit cell, pins: {kit pin: our pin}}] (compare, size)
     sizing: dict = field(default_factory=dict)  # {weights: {delay, energy, area}, bounds: {size: [lo, hi, step]}}
     targets: dict = field(default_factory=dict)  # {area|tpd|trans|energy: most ours / reference} (UNMET.md)
+    max_sites: int = 0               # the most sites its layout may take (kataloop.bound; 0: no such limit)
     pin_escape: bool = False         # its pin sites keep a straight Metal2 escape free (template router.pin_escape)
     ports: list = field(default_factory=list)   # .subckt port order
     devices: list = field(default_factory=list)
@@ -121,6 +122,11 @@ def load_cell(name, cells_dir=CELLS_DIR, sizes=None):
         cell.sizes.update(sizes)
     _check_reference(cell, ypath)
     _check_sizing(cell, ypath)
+    if "max_sites" in y:
+        m = y["max_sites"]
+        if cell.kind not in ("logic", "tie") or not isinstance(m, int) or isinstance(m, bool) or m < 1:
+            _err(ypath, "max_sites (a logic or tie cell's most sites, kataloop.bound) must be a whole number >= 1")
+        cell.max_sites = m
     signal = cell.inputs + cell.outputs
     if cell.kind in ("logic", "tie"):
         if set(cell.function) != set(cell.outputs) or not cell.outputs:
