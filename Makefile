@@ -3,7 +3,8 @@
 #   make test      run every sign-off check (what .ci/run calls)
 # Stages: layout (mk/layout.mk), drc lvs pex kitxor damage (mk/checks.mk), function dc liberty verilog
 # char (mk/char.mk), lef lef-check (mk/lef.mk), platform (mk/platform.mk), block block-kit block-report (mk/block.mk), compare (mk/compare.mk),
-# views-check (mk/views.mk), fingerprint fingerprint-check (mk/fingerprint.mk), verify (mk/verify.mk).
+# views-check (mk/views.mk), fingerprint fingerprint-check (mk/fingerprint.mk), verify (mk/verify.mk),
+# bound (mk/bound.mk).
 SHELL      := /bin/bash
 PYTHON_EXE ?= /opt/eda/bin/python3
 VENV       := .venv

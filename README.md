@@ -116,6 +116,7 @@ the NWell and pSD edges) leave room for the wiring.  The decaps take Magic's mul
 | `block`, `block-kit`, `block-report` | `block.py`, `blockspec.py`, `block/<design>/` | OpenROAD-flow-scripts on a design of `block/` (`BLOCK=kl_mag16`: a 16-bit magnitude comparator in RTL, synthesised onto the library; `BLOCK=kl_parity4`, the default: a dual-rail parity netlisted by hand so that it uses every instantiable cell) on this library through a copy of the platform, and on `sg13g2_stdcell` through a copy of the kit's platform; the flow prints its stages as they run; `block-drc` / `block-lvs` run the platform's `signoff.py` (the kit's `run_drc.py --no_density` and `run_lvs.py`); `block-report` writes `build/block/<design>/report.md`, both libraries side by side (utilisation, area by cell, worst path, power, DRC and LVS verdicts).  The SDC, the floorplan and the analysis corners (typ and slow Liberty, the platform's RC) are written from `block/<design>/<design>.spec.yaml` (`blockspec.py`); the flow stops when what its run used differs from it; `block-sta` / `block-kit-sta`: OpenSTA on the final netlist and SPEF, setup and max transition, capacitance and fanout slack >= 0 at each corner |
 | `views-check` | `views.py` | the views as data: every timing table of both corners rises with load at every slew; the slow/typical delay ratio of every arc and table point lies in the range the kit's `sg13g2_stdcell` shows between the same corners (least and largest over every point of its combinational cell_rise/cell_fall tables: 1.261 to 1.934); pin names, directions, functions and power pins agree between `cell.yaml`, both Liberty files, the LEF, the Verilog and the CDL/SPICE netlists (the netlists' functions by a switch-level evaluation of their transistors) |
 | `fingerprint`, `fingerprint-check` | `fingerprint.py` | per cell and layer (Activ, GatPoly, Cont, nSD, pSD, NWell, Metal1, Via1, Metal2; numbers from the kit's `sg13g2.lyp`) the merged layer's polygon count, area, bounding box and a digest of its shapes, in the committed `views/kataloop_sg13g2.fingerprint.yaml`; the tests compare the rebuilt GDS with it, so a layout change that keeps DRC and LVS clean is still seen and committed on purpose |
+| `bound` | `bound.py` | each logic and tie cell's diffusion-sharing bound under the slot model (per row, fingers plus the fewest trails covering its diffusion multigraph, less one, columns; the larger row sets the cell, rounded up to whole sites) beside the width its GDS reaches and its Via1 and Metal2 polygons, in the committed `reports/bound.md`; limits as data: template `bound.max_sites_over` and a `cell.yaml` `max_sites`, each cell marked met / not met |
 
 `make library` runs layout, pex, liberty, verilog, lef and fingerprint and rewrites `views/`; `make test`
 builds the layouts and extractions it needs into `build/` and runs the tests in `tests/`
