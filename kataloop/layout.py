@@ -15,7 +15,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import devices, paths, place, route, spec, tools
+from . import devices, paths, place, route, satroute, spec, tools
 from .route import Box, Option, Problem, Shapes, Terminal, centred
 from .template import dbu, load
 
@@ -33,6 +33,7 @@ WELL = dbu(T.wells.nwell_bottom)
 PSD = dbu(T.wells.psd_bottom)
 ROWS2 = [dbu(y) for y in T.router.metal2_rows]
 PIN_ROWS = [dbu(y) for y in T.router.pin_rows]
+M2_X0, M2_PITCH = dbu(T.tracks.metal2_x_offset), dbu(T.tracks.metal2_x_pitch)
 OFFSETS = [dbu(o) for o in T.router.pad_offsets]
 LAYERS = {k: tuple(v) for k, v in T.layers.items()}
 ENDCAP = 180          # Gat.c
@@ -98,6 +99,17 @@ def frame(cl, psd_band=True, nwell=True):
 
 # ---------------------------------------------------------------- logic cells
 
+def rail_contacts(boxes, row, w):
+    """The contacts a rail diffusion keeps: those in the outer half of its narrowest finger (the half
+    next to its rail), at least the outermost one.  The strap that joins them to the rail then leaves
+    the inner half of the band free for the wiring of the cell."""
+    if row == "n":
+        keep = [b for b in boxes if (b.y1 + b.y2) // 2 <= N_BOT + w // 2]
+        return keep or boxes[:1]
+    keep = [b for b in boxes if (b.y1 + b.y2) // 2 >= P_TOP - w // 2]
+    return keep or boxes[-1:]
+
+
 def gate_rows(n_top, p_bot):
     """The routing rows a gate contact may sit on in a cell whose widest fingers end at n_top /
     p_bot: contact_clearance clear of both bands."""
@@ -111,8 +123,9 @@ class Builder:
     """One placement of a logic cell: its fixed shapes (rails, straps, gate lines, diffusion
     contacts), its routing problem, and after routing the whole cell."""
 
-    def __init__(self, cell, placement, devs):
+    def __init__(self, cell, placement, devs, tracks=False):
         self.cell = cell
+        self.tracks = tracks            # pin sites on the block's Metal2 tracks (the exact router)
         self.pl = placement
         self.devs = devs
         width = slot_x(placement.n_slots) + X0
@@ -181,6 +194,8 @@ class Builder:
             if net in RAILS and (net == "VSS") != (row == "n"):
                 raise LayoutError(f"{net} on a {row}MOS diffusion is not supported")
             boxes = sorted(set(by_w[min(by_w)]), key=lambda b: b.y1)
+            if net in RAILS:
+                boxes = rail_contacts(boxes, row, min(by_w))
             for b in boxes:
                 cl.add("Cont", b, net)
             x = slot_x(s)
@@ -233,6 +248,10 @@ class Builder:
         cols = {slot_x(i) for i in range(self.pl.n_slots + 1)}
         cols |= {slot_x(g) + o for g, _, _ in self.pl.slots for o in OFFSETS}
         w = cl.width
+        # pin sites on the block's Metal2 tracks, each keeping its straight Metal2 access to the top or
+        # the bottom edge free of the cell's own Metal2
+        tracks = [x for x in range(M2_X0, w, M2_PITCH) if 110 <= x <= w - 110]
+        cols |= set(tracks)
         self.problem = Problem(
             cols=sorted(cols), rows1=rows1, rows2=ROWS2, pin_rows=self.pin_rows(), fixed=cl.shapes,
             terminals={net: ts for net, ts in self.terminals.items() if net not in RAILS},
@@ -241,7 +260,8 @@ class Builder:
                     "PO": (90, w - 90), "CO": (90, w - 90)},
             rails=(RAIL_HALF, H - RAIL_HALF), window=2 * SLOT,
             metal2_vertical=bool(T.router.metal2_vertical), height=H,
-            escape=bool(T.router.get("pin_escape", False) or self.cell.pin_escape))
+            escape=self.tracks or bool(T.router.get("pin_escape", False) or self.cell.pin_escape),
+            pin_cols=tracks if self.tracks else None)
         return self
 
     def pin_rows(self):
@@ -273,7 +293,21 @@ class Builder:
         return out
 
     def route(self, negotiation):
-        shapes = route.route(self.problem, T.router.rounds, negotiation)
+        return self._finish(route.route(self.problem, T.router.rounds, negotiation))
+
+    def route_exact(self):
+        """The exact router (kataloop.satroute): Metal1 alone first; Metal2 only where Metal1 is proven
+        unable to close the nets."""
+        ex = T.router.exact
+        try:
+            shapes = satroute.solve(self.problem, budget=ex.budget, seed=ex.seed, metal2=False)
+        except route.Unroutable as e:
+            if "proven" not in str(e):
+                raise
+            shapes = satroute.solve(self.problem, budget=ex.budget, seed=ex.seed, metal2=True)
+        return self._finish(shapes)
+
+    def _finish(self, shapes):
         for layer, items in shapes.items.items():
             for box, net in items:
                 self.cl.shapes.add(layer, box, net)
@@ -292,20 +326,29 @@ def _rects(poly):
 
 def build_logic(cell, run_dir):
     """The first placement that routes, narrowest first: each width step of router.widen (empty
-    columns added), each of the annealer's best placements, each router.negotiation setting.
-    Every loop is counted; nothing is timed."""
+    columns added), each of the annealer's best placements.  A cell of at most router.exact.max_fingers
+    fingers goes to the exact router (Metal1 first, pins on the block's Metal2 tracks); a larger one to
+    the negotiated router, each of its router.negotiation settings in turn.  Every loop is counted;
+    nothing is timed."""
     devs = devices.make({devices.key(d) for d in cell.devices}, run_dir / "devices")
     placements = place.anneal(cell.devices, seed=T.router.seed, moves=T.router.anneal_moves,
                               keep=T.router.placements)
+    exact = len(place.expand(cell.devices)) <= T.router.exact.max_fingers
     why = []
+    tries = 0
     for extra in T.router.widen:
         for i, pl in enumerate(placements):
-            for k, neg in enumerate(T.router.negotiation):
+            for k, neg in enumerate([None] if exact else T.router.negotiation):
+                tries += 1
                 try:
-                    return Builder(cell, pl.widened(extra), devs).build().route(neg)
+                    b = Builder(cell, pl.widened(extra), devs, tracks=exact).build()
+                    cl = b.route_exact() if exact else b.route(neg)
+                    cl.tries = tries
+                    return cl
                 except (route.Unroutable, LayoutError) as e:
-                    why.append(f"placement {i} + {extra} columns, negotiation {k}: {e}")
-    raise LayoutError(f"{cell.name}: no placement could be routed ({'; '.join(why[-3:])})")
+                    how = "exact" if exact else f"negotiation {k}"
+                    why.append(f"placement {i} + {extra} columns, {how}: {e}")
+    raise LayoutError(f"{cell.name}: no placement could be routed in {tries} tries ({'; '.join(why[-3:])})")
 
 
 # ---------------------------------------------------------------- tap and fill

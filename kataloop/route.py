@@ -133,6 +133,7 @@ class Problem:
     metal2_vertical: bool = False   # may Metal2 run up and down between its rows too?
     height: int = 0             # the cell's height: a pin's Metal2 escape runs to y = 0 or y = height
     escape: bool = False        # does a pin site keep a straight Metal2 escape free (else its pad only)?
+    pin_cols: list = None       # x where a pin site may sit (None: every column)
 
 
 class Unroutable(Exception):
@@ -179,7 +180,7 @@ class Router:
                 self._add(("M2", x, y), {"M2": [centred(x, y, W2, W2)]})
                 self._add(("via", x, y), {"V1": [centred(x, y, VIA, VIA)], "M1": [centred(x, y, *via_m1(pb, y))],
                                           "M2": [centred(x, y, *VIA_M2)]})
-            for y in pb.pin_rows:
+            for y in (pb.pin_rows if pb.pin_cols is None or x in pb.pin_cols else ()):
                 pad = centred(x, y, *PIN_M2)
                 m2 = {"pad": pad, "up": Box(pad.x1, pad.y1, pad.x2, pb.height), "down": Box(pad.x1, 0, pad.x2, pad.y2)}
                 for way in self.pin_ways:
@@ -282,7 +283,7 @@ class Router:
         if t == "pin":
             lo, hi = self.window(net)
             for x in self.cols:
-                if lo <= x <= hi:
+                if lo <= x <= hi and (self.pb.pin_cols is None or x in self.pb.pin_cols):
                     for y in self.pb.pin_rows:
                         for way in self.pin_ways:
                             i = self.elem[("pin", x, y, way)]
