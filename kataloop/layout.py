@@ -251,7 +251,8 @@ class Builder:
         # pin sites on the block's Metal2 tracks, each keeping its straight Metal2 access to the top or
         # the bottom edge free of the cell's own Metal2
         tracks = [x for x in range(M2_X0, w, M2_PITCH) if 110 <= x <= w - 110]
-        cols |= set(tracks)
+        if self.tracks:
+            cols |= set(tracks)
         self.problem = Problem(
             cols=sorted(cols), rows1=rows1, rows2=ROWS2, pin_rows=self.pin_rows(), fixed=cl.shapes,
             terminals={net: ts for net, ts in self.terminals.items() if net not in RAILS},

@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 import yaml
 
-from kataloop import compare, spec
+from kataloop import bound, compare, spec
 from kataloop.template import ROOT
 
 ITEMS = yaml.safe_load((Path(__file__).parent / "cases" / "brief_items.yaml").read_text())
@@ -111,7 +111,19 @@ def unmet_figures(report, cells=None):
     return out
 
 
-def figure_problems(unmet_text, report):
+def unmet_sites(bound_rows):
+    """{'<cell> sites': (reached sites, limit sites)} for every cell of reports/bound.md (make bound) whose
+    width is past its limit (its diffusion-sharing bound plus the template's margin, at most its
+    cell.yaml max_sites)."""
+    return {f"{c} sites": (int(r["reached sites"]), int(r["limit sites"]))
+            for c, r in bound_rows.items() if int(r["reached sites"]) > int(r["limit sites"])}
+
+
+def committed_bound():
+    return bound.read_report(bound.REPORT.read_text())
+
+
+def figure_problems(unmet_text, report, bound_rows=None):
     rows_ = {}
     part = unmet_text.split("## Figures not met", 1)[1].split("\n## ", 1)[0]
     for line in part.splitlines():
@@ -119,7 +131,13 @@ def figure_problems(unmet_text, report):
         if line.startswith("|") and cells[0] != "what" and not set(cells[0]) <= set("-"):
             rows_[cells[0]] = cells
     want = unmet_figures(report)
-    out = [f"'{k}' is met or not a target, but has a row" for k in rows_ if k not in want]
+    sites = unmet_sites(committed_bound() if bound_rows is None else bound_rows)
+    out = [f"'{k}' is met or not a target, but has a row" for k in rows_ if k not in want and k not in sites]
+    for k, (m, t) in sites.items():
+        if k not in rows_:
+            out.append(f"{k}: {m} sites against at most {t} is not met and has no row")
+        elif f"{m} sites" not in rows_[k][1] or f"<= {t} sites" not in rows_[k][2]:
+            out.append(f"{k}: the row does not say {m} sites measured, <= {t} sites target")
     for k, (m, t) in want.items():
         if k not in rows_:
             out.append(f"{k}: {m:.3f}x against {t:g}x is not met and has no row")
@@ -145,3 +163,20 @@ def test_figure_at_its_target_passes_and_just_past_fails():
     for ratio, unmet in ((target, False), (target * 1.001, True), (target * 0.999, False)):
         rep[name][key] = (ratio,) + rep[name][key][1:]
         assert (f"{name} area" in unmet_figures(rep, [name])) == unmet, ratio
+
+
+def test_sites_at_the_limit_pass_and_just_past_fail():
+    """A cell one site past its limit needs its row; at its limit it must have none; both orders of
+    two cells (one past, one at) are told apart."""
+    rows_ = committed_bound()
+    a, b = sorted(rows_)[:2]
+    text = (ROOT / "UNMET.md").read_text()
+    for ra, rb in ((1, 0), (0, 1)):
+        fake = {c: dict(r) for c, r in rows_.items()}
+        for c, past in ((a, ra), (b, rb)):
+            fake[c]["reached sites"] = str(int(fake[c]["limit sites"]) + past)
+        got = unmet_sites(fake)
+        assert (f"{a} sites" in got, f"{b} sites" in got) == (bool(ra), bool(rb))
+        past = a if ra else b
+        p = figure_problems(text, committed_report(), fake)
+        assert any(f"{past} sites:" in x and "has no row" in x for x in p), p
