@@ -9,8 +9,10 @@ and fixed straps (build_decap).  The tap, fills and the row end are built from t
 """
 import argparse
 import os
+import resource
 import sys
 from collections import defaultdict
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import klayout.db as db
@@ -59,6 +61,7 @@ class CellLayout:
     """Everything drawn for one cell, by layer: {layer_name: [(Box, net)]}."""
 
     tries = None                        # placements tried before one routed (set by a builder that counts them)
+    cpu = None                          # CPU-s its layout took (set by layout.main)
 
     def __init__(self, name, width):
         self.name = name
@@ -628,7 +631,8 @@ def generate(cell, run_dir=None):
 def progress(cl):
     """The line of a cell laid out: its size, the placement's tries where the builder counts them, the GDS."""
     tries = f", placement found after {cl.tries} tries" if cl.tries is not None else ""
-    return f"layout {cl.name}: {cl.width / 1000:.2f} x {H / 1000:.2f} um{tries} -> {paths.gds(cl.name)}"
+    cpu = f", {cl.cpu:.1f} CPU-s" if cl.cpu is not None else ""
+    return f"layout {cl.name}: {cl.width / 1000:.2f} x {H / 1000:.2f} um{tries}{cpu} -> {paths.gds(cl.name)}"
 
 
 def main(argv):
@@ -642,13 +646,41 @@ def main(argv):
     if not cells_dir.is_dir():
         tools.fail(f"no folder of cell specs {cells_dir}")
     names = a.cells or sorted(p.name for p in cells_dir.iterdir() if (p / "cell.yaml").exists())
+    cells = [spec.load_cell(n, cells_dir=cells_dir) for n in names]
+    # the cells at once, KL_JOBS processes (each cell's layout is its own: its folder, its GDS); a line
+    # per cell in the cells' order as each is there; the first failure in that order stops the run with
+    # its one line (the other cells are laid out all the same)
+    jobs = max(1, min(len(cells), int(os.environ.get("KL_JOBS") or os.cpu_count() or 1)))
+    failed = {}
+    with ProcessPoolExecutor(jobs) as pool:
+        futs = [(c.name, pool.submit(_generate_line, c)) for c in cells]
+        for name, f in futs:                   # in the cells' order, each as soon as it is there
+            line, err = f.result()
+            if err:
+                failed[name] = err
+            else:
+                print(line, flush=True)
     for n in names:
-        try:
-            cl = generate(spec.load_cell(n, cells_dir=cells_dir))
-        except LayoutError as e:
-            tools.fail(str(e))
-        print(progress(cl), flush=True)
+        if n in failed:
+            tools.fail(failed[n])
     return 0
+
+
+def _cpu():
+    """CPU-s of this process and the tool runs it waited for (Magic) so far."""
+    me, kids = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return me.ru_utime + me.ru_stime + kids.ru_utime + kids.ru_stime
+
+
+def _generate_line(cell):
+    """One cell in a worker process: (its progress line, None) or (None, its failure line)."""
+    t0 = _cpu()
+    try:
+        cl = generate(cell)
+    except LayoutError as e:
+        return None, str(e)
+    cl.cpu = _cpu() - t0
+    return progress(cl), None
 
 
 if __name__ == "__main__":

@@ -225,12 +225,14 @@ def solve(pb, budget=60.0, seed=1, pins=True, optimise=True, metal2=True):
             solver, st = first, cp_model.FEASIBLE
             optimise = False
     out = route.Shapes()
+    out.pins = {}                            # net -> (x, y, way) of its pin site
     for (i, n), v in u.items():
         if not solver.Value(v):
             continue
         k = keys[i]
         sh = r.shapes[i]
         if k[0] == "pin":
+            out.pins[n] = k[1:]
             sh = {"M1": sh["M1"]}
         for l, bs in sh.items():
             for b in bs:

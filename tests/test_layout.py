@@ -47,7 +47,7 @@ def test_two_runs_give_the_same_gds(run_dir):
         lines = p.stdout.splitlines()
         assert len(lines) == len(SAME), lines
         for name, line in zip(SAME, lines):
-            assert re.fullmatch(rf"layout {name}: \d+\.\d\d x 3\.36 um(, placement found after \d+ tries)? -> \S+",
+            assert re.fullmatch(rf"layout {name}: \d+\.\d\d x 3\.36 um(, placement found after \d+ tries)?, \d+\.\d CPU-s -> \S+",
                                 line), line
         outs.append({n: (run_dir / f"build{k}" / "cells" / n / f"{n}.gds").read_bytes() for n in SAME})
     for n in SAME:

@@ -99,7 +99,7 @@ the NWell and pSD edges) leave room for the wiring.  The decaps take Magic's mul
 
 | target | module | what |
 |---|---|---|
-| `layout` | `devices.py`, `place.py`, `route.py`, `layout.py` | Magic's device generators (`sg13g2::sg13_lv_nmos/pmos`, driven from Python) make the transistors; an annealer places them in columns; a negotiated-congestion router wires Metal1/Metal2 on a grid whose every element carries its real rectangles, so the kit's rules hold by construction; klayout.db writes the GDS (without time stamps: the same cell gives the same bytes).  A line per cell as it runs; a cell that cannot be laid out stops the run with one line (the cell, its width or the widths tried, the conflicts) and leaves no GDS or extraction of it, so DRC, LVS and extraction refuse it rather than read a stale layout.  `layout.make(cell, run_dir)` lays out a `spec.Cell` loaded with any sizes (the sizing loop's candidates) |
+| `layout` | `devices.py`, `place.py`, `route.py`, `layout.py` | Magic's device generators (`sg13g2::sg13_lv_nmos/pmos`, driven from Python) make the transistors; an annealer places them in columns; a router wires them on a grid whose every element carries its real rectangles, so the kit's rules hold by construction: the exact router (`satroute.py`, CP-SAT) for cells of up to 16 fingers, Metal1 alone first and Metal2 only where CP-SAT proves Metal1 cannot close the nets, pins on the block's Metal2 tracks; the negotiated-congestion router (`route.py`) for larger cells; klayout.db writes the GDS (without time stamps: the same cell gives the same bytes).  A line per cell as it runs; a cell that cannot be laid out stops the run with one line (the cell, its width or the widths tried, the conflicts) and leaves no GDS or extraction of it, so DRC, LVS and extraction refuse it rather than read a stale layout.  `layout.make(cell, run_dir)` lays out a `spec.Cell` loaded with any sizes (the sizing loop's candidates) |
 | `drc` | `drc.py`, `arrays.py` | the kit's `run_drc.py --no_density` on each cell between two `kl_tap`, and on an abutment array (flipped rows, mirrored cells, every cell beside every other, taps at the stated spacing, every row between row ends, and row-end rows with every cell at both ends in both mirrorings and both row orientations) |
 | `lvs` | `lvs.py` | the kit's `run_lvs.py --run_mode=deep`; the verdict is read from the log (the script exits 0 on a mismatch) |
 | `pex` | `pex.py` | Magic extraction with coupling capacitances, the cell beside a `kl_tap` |
@@ -151,11 +151,36 @@ cells have two outputs, which synthesis never maps: instantiate them (`block/kl_
 - KLayout 0.30.8 sometimes dies with a signal while tearing down a deep-mode DRC (seen on a routed
   block with 4 threads); `run_drc.py` then stops between decks, so such a run is run again, twice at
   most in all (`kataloop/drc.py`).  A run that ends is never retried.
-- Metal2 is used inside `kl_dxor2_1` (the n-to-p crossings of a transmission-gate cell do not fit
-  in Metal1 at 3.36 um); every signal pin keeps a free site for the block router's Via1.  The router
-  places the pins last, into wiring already free of conflicts (`kataloop/route.py`); with template
-  `router.pin_escape: true` (off) a pin site also keeps a straight Metal2 escape to the top or bottom
-  edge free, off the block's track grid.
+- In-cell routing, two methods, chosen by the count of fingers (template `router.exact.max_fingers`, 16):
+  - The exact router (`kataloop/satroute.py`) takes the negotiated router's grid of elements, each
+    with its real rectangles and its conflicts, and solves it whole with CP-SAT (OR-Tools, from PyPI):
+    each element used by at most one net, no two elements in conflict used by two nets, each net one
+    tree (a flow from its first terminal to each other one), one contact option per gate, one pin
+    site per pin.  Metal1 alone is tried first; only when CP-SAT proves that no Metal1 routing exists
+    is Metal2 allowed.  Pin sites sit on the block's Metal2 tracks (template `tracks.metal2_x_*`) and
+    keep the block's Via1, its Metal2 pad and a straight Metal2 access up or down to the cell edge free
+    of the cell's own Metal2.  CP-SAT runs with one worker, a fixed seed and a deterministic-time
+    budget (its own count of work, `router.exact.budget`), once for any routing and once more for the
+    shortest from it, so a cell always routes the same way; an undecided run is a failure, never a
+    pass.  Why an exact method: the eight simple cells and both ties are small enough (2 to 12
+    fingers) for CP-SAT to decide in seconds, and on them it finds Metal1-only routings that the
+    negotiated router missed (it had put Metal2 into `kl_buf_1` and `kl_buf_2`, the obstruction the block
+    router stumbled on).  Each takes 1 to 30 CPU-s.
+  - Rail diffusions keep only the contacts in the outer half of their narrowest finger (at least the
+    outermost one), so their straps leave the inner half of the band to the wiring: with all of them,
+    `kl_buf_2` had no Metal1 route.
+  - `kl_dxor2_1` (24 fingers) stays on the negotiated router (`kataloop/route.py`, PathFinder), which
+    places its pins last, into wiring already free of conflicts, each keeping a straight Metal2 escape
+    to the top or bottom edge (its `pin_escape`), off the block's track grid; it uses Metal2 (the
+    n-to-p crossings of a transmission-gate cell do not fit in Metal1 at 3.36 um).  On this cell the
+    exact router did not help: on one placement at the diffusion-sharing bound (14 columns, and with 2, 4
+    and 8 empty columns added; the gates of one net share their poly wherever the circuit lets a column's two
+    fingers share a gate), CP-SAT proved that Metal1 alone cannot route it at 14 and 16 columns, proved
+    it unroutable at 18 columns with Metal2 along its rows and the pins on the tracks, and left it
+    undecided at 16, 18 and 22 columns with vertical Metal2 as well, within 30 to 100 units of its work
+    budget (three to seven minutes each; one-off runs outside the make targets, not in CI).  Its
+    width stays where the negotiated router puts
+    it (`reports/bound.md`; a row in `UNMET.md`).
 - Every gate is tested at its limit: a case at the limit passes and one just past it, each way,
   fails (a "caught" line each): the Liberty regeneration (a figure 0.5 % off passes, 1.5 % fails; a
   delay under 50 ps 0.4 ps off passes, 0.6 ps fails), the re-simulation tolerance (5 % / 2 ps), the
