@@ -340,19 +340,24 @@ def build_logic(cell, run_dir):
     exact = len(place.expand(cell.devices)) <= T.router.exact.max_fingers
     why = []
     tries = 0
+    widths = []
     for extra in T.router.widen:
         for i, pl in enumerate(placements):
             for k, neg in enumerate([None] if exact else T.router.negotiation):
                 tries += 1
                 try:
-                    b = Builder(cell, pl.widened(extra), devs, tracks=exact).build()
+                    b = Builder(cell, pl.widened(extra), devs, tracks=exact)
+                    widths.append(b.cl.width)
+                    b.build()
                     cl = b.route_exact() if exact else b.route(neg)
                     cl.tries = tries
                     return cl
                 except (route.Unroutable, LayoutError) as e:
                     how = "exact" if exact else f"negotiation {k}"
                     why.append(f"placement {i} + {extra} columns, {how}: {e}")
-    raise LayoutError(f"{cell.name}: no placement could be routed in {tries} tries ({'; '.join(why[-3:])})")
+    err = LayoutError(f"{cell.name}: no placement could be routed in {tries} tries ({'; '.join(why[-3:])})")
+    err.width = (min(widths), max(widths)) if widths else None
+    raise err
 
 
 # ---------------------------------------------------------------- tap and fill
@@ -565,26 +570,13 @@ def _no_timestamps(data):
     return bytes(data)
 
 
-def _widths_tried(cell):
-    """(narrowest, widest) width in nm of the placements build_logic tries for a logic or tie cell (the
-    annealer's placements, each widened by the template's router.widen), for the line of a cell that
-    does not route when its LayoutError carries no width."""
-    placements = place.anneal(cell.devices, seed=T.router.seed, moves=T.router.anneal_moves,
-                              keep=T.router.placements)
-    widths = [-(-(slot_x(pl.widened(extra).n_slots) + X0) // SITE) * SITE
-              for extra in T.router.widen for pl in placements]
-    return (min(widths), max(widths)) if widths else None
-
-
 def _failure(cell, e):
     """One line: the cell, its width (or the widths tried) and what conflicted (the error's text)."""
     why = str(e)
     if why.startswith(f"{cell.name}: "):
         why = why[len(cell.name) + 2:]
     width = getattr(e, "width", None)
-    if width is None and cell.kind in ("logic", "tie"):
-        width = _widths_tried(cell)
-    elif width is None and cell.sites:
+    if width is None and cell.sites:
         width = cell.sites * SITE
     if isinstance(width, tuple):
         at = f"widths {width[0] / 1000:.2f} to {width[1] / 1000:.2f} um tried"

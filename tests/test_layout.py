@@ -81,7 +81,7 @@ def test_failed_layout_one_line_and_no_stale_layout(failed):
     assert p.returncode == 2, (p.returncode, err)
     assert len(err) == 1, err
     assert re.match(rf"kataloop: error: {BAD}: no layout \(widths \d+\.\d\d to \d+\.\d\d um tried\): "
-                    r"no placement could be routed \(.*fingers too wide: no gate-contact row between the bands",
+                    r"no placement could be routed in \d+ tries \(.*fingers too wide: no gate-contact row between the bands",
                     err[0]), err[0]
     assert p.stdout == ""
     assert not (build / "cells" / BAD / f"{BAD}.gds").exists()
