@@ -3,6 +3,7 @@ OpenROAD-flow-scripts, then signed off with the kit's own run_drc.py and run_lvs
 
   kl_parity4  a dual-rail parity netlisted by hand so that it uses every cell of the library
   kl_mag16    a 16-bit magnitude comparator in RTL, synthesised by the flow
+  kl_mul8     an 8 x 8 unsigned multiplier in RTL, synthesised by the flow with every cell allowed
 
 Each design runs in two variants:
   kl   -- on our library, through a copy of the platform folder `make platform` writes (the copy
