@@ -7,6 +7,8 @@ and a damaged schematic does not match.
   kl_parity4  dual-rail, netlisted by hand: every hand instance survives synthesis and the flow as written
   kl_mag16    RTL, synthesised by the flow onto the library (NAND/NOR, ties by hilomap), ports buffered,
               the floorplan at 65 % counting row ends and taps; no switch turns off buffering or repair
+  kl_mul8     RTL as kl_mag16: an 8 x 8 unsigned multiplier, some 750 cells, every cell of the library
+              allowed (no DONT_USE_CELLS)
 
 Each design's spec is a file (block/<design>/<design>.spec.yaml): each variant's test reads the SDC,
 floorplan and flow settings its run used (every SDC a stage read, the Liberty each corner read, the RC
@@ -17,7 +19,7 @@ every corner of the spec) passes at the limit -- a period equal to the worst pat
 capacitance or fanout equal to the largest of any pin -- and fails one step past it.
 
 The routed netlist is simulated (iverilog, on the library's Verilog models) against the design's function
--- the RTL itself for kl_mag16, the parity for kl_parity4's valid inputs -- and a gate input tied to 0 in a
+-- the RTL itself for kl_mag16 and kl_mul8, the parity for kl_parity4's valid inputs -- and a gate input tied to 0 in a
 copy is caught; the summary's logic area and worst path agree with a second reading (the LEF's sizes times
 the netlist's cells, the timing gate's own OpenSTA run) within 0.1 % and 1 ps, and just past either fails.
 
@@ -347,7 +349,8 @@ def kept_as_written(design, variant):
 
 
 BLOCK_DIR = ROOT / "block"
-MAPPED = {"kl_nand2_1", "kl_nor2_1"}           # cells only synthesis brings in (kl_mag16)
+MAPPED = {"kl_nand2_1", "kl_nor2_1"}           # cells only synthesis brings in (kl_mag16, kl_mul8)
+RTL_BLOCKS = ("kl_mag16", "kl_mul8")           # synthesised by the flow, nothing of it switched off
 # switches that would turn off buffering, repair or tie insertion, or skip synthesis
 SWITCHES_OFF = re.compile(r"^\s*export\s+(SKIP_\w+|DONT_BUFFER_PORTS|REMOVE_ABC_BUFFERS|SYNTH_NETLIST_FILES|"
                           r"GPL_TIMING_DRIVEN|TNS_END_PERCENT|PRE_RESIZE_TCL|PRE_CTS_TCL)\b.*$", re.M)
@@ -357,17 +360,34 @@ def switched_off(*texts):
     return [m.group(0).strip() for t in texts for m in SWITCHES_OFF.finditer(t)]
 
 
-def test_rtl_block_switches_nothing_off(record_property):
-    """The RTL block's config and the platform's switch off no buffering, repair, tie insertion or
-    synthesis; each such switch added to a copy is caught."""
-    texts = [(BLOCK_DIR / "kl_mag16" / "config_kl.mk").read_text(), (BLOCK_DIR / "platform" / "config.mk").read_text()]
+# a cell kept out of synthesis or repair: the RTL blocks allow every cell of the library
+DONT_USE = re.compile(r"^\s*export\s+DONT_USE_CELLS\b.*$", re.M)
+
+
+def kept_out(*texts):
+    return [m.group(0).strip() for t in texts for m in DONT_USE.finditer(t)]
+
+
+@pytest.mark.parametrize("design", RTL_BLOCKS)
+def test_rtl_block_switches_nothing_off(design, record_property):
+    """The RTL block's configs and the platform's switch off no buffering, repair, tie insertion or
+    synthesis, and the block's configs keep no cell out (DONT_USE_CELLS); each such switch added to a
+    copy is caught."""
+    texts = [(BLOCK_DIR / design / "config_kl.mk").read_text(), (BLOCK_DIR / "platform" / "config.mk").read_text()]
     assert switched_off(*texts) == []
+    assert "export DONT_USE_CELLS ?=\n" in texts[1]                   # the platform's list is empty
+    configs = [(BLOCK_DIR / design / f"config_{v}.mk").read_text() for v in block.VARIANTS]
+    assert kept_out(*configs) == []
     for line in ("export SKIP_CTS_REPAIR_TIMING = 1", "export DONT_BUFFER_PORTS = 1", "export REMOVE_ABC_BUFFERS = 1",
                  "export SKIP_REPAIR_TIE_FANOUT = 1", "export SYNTH_NETLIST_FILES = x.v", "export GPL_TIMING_DRIVEN = 0",
                  "export PRE_RESIZE_TCL = no_buffer.tcl", "export SKIP_ANTENNA_REPAIR = 1"):
         hits = switched_off(texts[0] + line + "\n", texts[1])
         assert hits == [line], line
-        record_property("caught", f"block kl_mag16 config: '{line}' added -> the switched-off check: {hits[0]}")
+        record_property("caught", f"block {design} config: '{line}' added -> the switched-off check: {hits[0]}")
+    line = "export DONT_USE_CELLS = kl_buf_2"
+    hits = kept_out(configs[0] + line + "\n")
+    assert hits == [line]
+    record_property("caught", f"block {design} config: '{line}' added -> the every-cell-allowed check: {hits[0]}")
 
 
 def test_blocks_use_every_cell():
@@ -430,6 +450,13 @@ SIM = {
         # random pairs, equal pairs and pairs one bit apart
         "vector": "(i % 3 == 0) ? {r[15:0], r[15:0]} : (i % 3 == 1) ? r : {r[15:0] ^ (16'h1 << (i % 16)), r[15:0]}",
         "ports": ".a(x[31:16]), .b(x[15:0]), .gt(%(o)s[6]), .eq(%(o)s[5]), .lt(%(o)s[4]), .id(%(o)s[3:0])",
+    },
+    "kl_mul8": {
+        "ref": lambda: (BLOCK_DIR / "kl_mul8" / "kl_mul8.v").read_text().replace("module kl_mul8 ", "module kl_mul8_ref "),
+        "nin": 15, "nout": 19, "n": 4000,
+        # random pairs, pairs with one operand all ones (the longest carries) and pairs with both top bits set
+        "vector": "(i % 4 == 0) ? {r[7:0], 8'hff} : (i % 4 == 1) ? {8'hff, r[7:0]} : (i % 4 == 2) ? (r[15:0] | 16'h8080) : r[15:0]",
+        "ports": ".a(x[15:8]), .b(x[7:0]), .p(%(o)s[19:4]), .id(%(o)s[3:0])",
     },
     "kl_parity4": {
         "ref": lambda: ("module kl_parity4_ref (input a0, a0n, a1, a1n, a2, a2n, a3, a3n, output p, pn);\n"
@@ -531,23 +558,35 @@ def test_block_kl_parity4_on_kataloop(run_dir, record_property):
     check_rows_and_taps(s)
 
 
-def test_block_kl_mag16_on_kataloop(run_dir, record_property):
-    s = run_variant("kl_mag16", "kl", run_dir, record_property)
-    check_function("kl_mag16", "kl", run_dir, record_property)
-    check_figures("kl_mag16", "kl", s, record_property)
-    check_platform_copy("kl_mag16")
+def check_rtl_block_on_kataloop(design, run_dir, record_property):
+    """An RTL block on our library: the flow, spec, timing gate, DRC, LVS, function and figures, then what
+    synthesis and the flow made of it."""
+    s = run_variant(design, "kl", run_dir, record_property)
+    check_function(design, "kl", run_dir, record_property)
+    check_figures(design, "kl", s, record_property)
+    check_platform_copy(design)
     m = s["masters"]
     t = load()
     # synthesis mapped the RTL onto the library (ties from hilomap), placement buffered the ports
     assert MAPPED <= set(m) and {"kl_tiehi", "kl_tielo"} <= set(m), m
     assert all(k.startswith("kl_") for k in m) and any(k.startswith("kl_buf_") for k in m), m
     assert {t.tap.cell, t.rowend.cell} <= set(m) and set(t.decap.cells) & set(m), m
-    logs = block.logs_dir("kl_mag16", "kl")
+    logs = block.logs_dir(design, "kl")
     assert "Perform port buffering..." in (logs / "3_3_place_gp.log").read_text()
     assert "Repair tie lo fanout..." in (logs / "2_1_floorplan.log").read_text()
     fp = (logs / "2_1_floorplan.log").read_text()
     assert "kataloop: CORE_UTILIZATION 65 counting row ends and taps" in fp, "the platform's floorplan hook did not run"
     check_rows_and_taps(s)
+    return s
+
+
+def test_block_kl_mag16_on_kataloop(run_dir, record_property):
+    check_rtl_block_on_kataloop("kl_mag16", run_dir, record_property)
+
+
+def test_block_kl_mul8_on_kataloop(run_dir, record_property):
+    """The arithmetic block: some 750 cells at 65 %, every cell of the library allowed."""
+    check_rtl_block_on_kataloop("kl_mul8", run_dir, record_property)
 
 
 def test_block_kl_parity4_on_kit(run_dir, record_property):
@@ -563,6 +602,13 @@ def test_block_kl_mag16_on_kit(run_dir, record_property):
     s = run_variant("kl_mag16", "kit", run_dir, record_property)
     check_function("kl_mag16", "kit", run_dir, record_property)
     check_figures("kl_mag16", "kit", s, record_property)
+    assert all(k.startswith("sg13g2_") for k in s["masters"]), s["masters"]
+
+
+def test_block_kl_mul8_on_kit(run_dir, record_property):
+    s = run_variant("kl_mul8", "kit", run_dir, record_property)
+    check_function("kl_mul8", "kit", run_dir, record_property)
+    check_figures("kl_mul8", "kit", s, record_property)
     assert all(k.startswith("sg13g2_") for k in s["masters"]), s["masters"]
 
 
