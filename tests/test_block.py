@@ -7,7 +7,7 @@ and a damaged schematic does not match.
   kl_parity4  dual-rail, netlisted by hand: every hand instance survives synthesis and the flow as written
   kl_mag16    RTL, synthesised by the flow onto the library (NAND/NOR, ties by hilomap), ports buffered,
               the floorplan at 65 % counting row ends and taps; no switch turns off buffering or repair
-  kl_mul8     RTL as kl_mag16: an 8 x 8 unsigned multiplier, some 750 cells, every cell of the library
+  kl_mul8     RTL as kl_mag16: an 8 x 8 unsigned multiplier, some 1200 cells after synthesis, every cell of the library
               allowed (no DONT_USE_CELLS)
 
 Each design's spec is a file (block/<design>/<design>.spec.yaml): each variant's test reads the SDC,
@@ -585,7 +585,7 @@ def test_block_kl_mag16_on_kataloop(run_dir, record_property):
 
 
 def test_block_kl_mul8_on_kataloop(run_dir, record_property):
-    """The arithmetic block: some 750 cells at 65 %, every cell of the library allowed."""
+    """The arithmetic block: some 1200 cells after synthesis at 65 %, every cell of the library allowed."""
     check_rtl_block_on_kataloop("kl_mul8", run_dir, record_property)
 
 
