@@ -81,3 +81,13 @@ def test_bad_cell_one_line(cell, words, run_dir):
                        capture_output=True, text=True)
     err = p.stderr.strip().splitlines()
     assert p.returncode == 2 and len(err) == 1 and words in err[0], (p.returncode, err)
+
+
+@pytest.mark.parametrize("name", ["kl_buf_2", "kl_buf_4"])
+def test_buffer_output_stage_is_the_drive_1s(name):
+    """A buffer of drive N has N fingers of kl_buf_1's output stage (its spec does not size it): after
+    make size moves kl_buf_1's output stage, the others follow it, in sizes and in start."""
+    one, cell = spec.load_cell("kl_buf_1"), spec.load_cell(name)
+    for k in ("wn_out", "wp_out"):
+        assert cell.sizes[k] == one.sizes[k] == cell.sizing["start"][k], (name, k)
+        assert k not in cell.sizing["bounds"]
