@@ -22,25 +22,20 @@ MACRO kl_buf_1
     ANTENNAGATEAREA 0.1846 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.245 1.390 0.640 1.550 ;
-        RECT 0.405 1.325 0.615 1.390 ;
-        RECT 0.405 1.550 0.615 1.615 ;
+        RECT 0.135 1.325 0.345 1.340 ;
+        RECT 0.135 1.340 0.475 1.600 ;
+        RECT 0.135 1.600 0.345 1.615 ;
     END
   END A
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.6528 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.6936 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.170 0.695 1.380 0.760 ;
-        RECT 1.170 0.760 1.610 0.985 ;
+        RECT 1.095 0.695 1.355 0.985 ;
         RECT 1.195 0.340 1.355 0.695 ;
-        RECT 1.195 1.990 1.610 2.180 ;
-        RECT 1.195 2.180 1.355 3.020 ;
-        RECT 1.320 1.835 1.610 1.990 ;
-        RECT 1.335 0.985 1.610 1.155 ;
-        RECT 1.450 1.155 1.610 1.835 ;
+        RECT 1.195 0.985 1.355 3.020 ;
     END
   END X
   PIN VDD
@@ -65,17 +60,17 @@ MACRO kl_buf_1
     LAYER Metal1 ;
       RECT 0.175 0.340 0.335 0.550 ;
       RECT 0.175 0.550 0.475 0.710 ;
-      RECT 0.175 1.810 0.985 1.970 ;
-      RECT 0.175 1.970 0.335 3.020 ;
+      RECT 0.175 2.020 0.590 2.180 ;
+      RECT 0.175 2.180 0.335 3.020 ;
       RECT 0.315 0.710 0.475 0.970 ;
-      RECT 0.315 0.970 0.985 1.130 ;
+      RECT 0.315 0.970 0.845 1.130 ;
+      RECT 0.430 1.810 0.845 1.970 ;
+      RECT 0.430 1.970 0.590 2.020 ;
       RECT 0.685 0.140 0.845 0.710 ;
-      RECT 0.685 2.310 0.845 3.220 ;
-      RECT 0.825 1.130 0.985 1.180 ;
-      RECT 0.825 1.180 1.100 1.340 ;
-      RECT 0.825 1.600 1.100 1.760 ;
-      RECT 0.825 1.760 0.985 1.810 ;
-      RECT 0.940 1.340 1.100 1.600 ;
+      RECT 0.685 1.130 0.845 1.340 ;
+      RECT 0.685 1.340 0.985 1.600 ;
+      RECT 0.685 1.600 0.845 1.810 ;
+      RECT 0.685 2.650 0.845 3.220 ;
   END
 END kl_buf_1
 
@@ -90,23 +85,23 @@ MACRO kl_buf_2
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-    ANTENNAGATEAREA 0.2171 LAYER Metal1 ;
+    ANTENNAGATEAREA 0.2106 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.495 1.390 1.010 1.550 ;
-        RECT 0.800 1.325 1.010 1.390 ;
-        RECT 0.800 1.550 1.010 1.615 ;
+        RECT 0.135 1.325 0.345 1.340 ;
+        RECT 0.135 1.340 0.475 1.600 ;
+        RECT 0.135 1.600 0.345 1.615 ;
     END
   END A
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.7296 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.7752 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.170 0.695 1.380 0.985 ;
-        RECT 1.195 0.340 1.355 0.695 ;
-        RECT 1.195 0.985 1.355 3.020 ;
+        RECT 1.095 1.955 1.355 2.245 ;
+        RECT 1.195 0.340 1.355 1.955 ;
+        RECT 1.195 2.245 1.355 3.020 ;
     END
   END X
   PIN VDD
@@ -129,29 +124,21 @@ MACRO kl_buf_2
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.175 0.330 0.335 0.905 ;
-      RECT 0.175 0.905 0.500 1.130 ;
-      RECT 0.175 1.810 0.500 2.455 ;
-      RECT 0.175 2.455 0.335 3.020 ;
-      RECT 0.290 1.130 0.500 1.195 ;
-      RECT 0.290 1.745 0.500 1.810 ;
-      RECT 0.685 0.140 0.845 0.930 ;
-      RECT 0.685 2.065 0.845 3.220 ;
-      RECT 1.540 1.325 1.855 1.615 ;
-      RECT 1.705 0.140 1.865 0.980 ;
-      RECT 1.705 1.990 1.865 3.220 ;
-    LAYER Via1 ;
-      RECT 0.300 0.955 0.490 1.145 ;
-      RECT 0.300 1.795 0.490 1.985 ;
-      RECT 0.300 2.215 0.490 2.405 ;
-      RECT 1.550 1.375 1.740 1.565 ;
-    LAYER Metal2 ;
-      RECT 0.250 0.950 0.540 1.150 ;
-      RECT 0.250 1.790 0.540 1.990 ;
-      RECT 0.250 2.210 1.745 2.410 ;
-      RECT 0.295 1.150 0.495 1.790 ;
-      RECT 1.500 1.370 1.790 1.570 ;
-      RECT 1.545 1.570 1.745 2.210 ;
+      RECT 0.175 0.340 0.335 0.550 ;
+      RECT 0.175 0.550 0.475 0.735 ;
+      RECT 0.175 2.020 0.590 2.180 ;
+      RECT 0.175 2.180 0.335 3.020 ;
+      RECT 0.315 0.735 0.475 0.970 ;
+      RECT 0.315 0.970 0.845 1.130 ;
+      RECT 0.430 1.810 0.845 1.970 ;
+      RECT 0.430 1.970 0.590 2.020 ;
+      RECT 0.685 0.140 0.845 0.735 ;
+      RECT 0.685 1.130 0.845 1.340 ;
+      RECT 0.685 1.340 0.985 1.600 ;
+      RECT 0.685 1.600 0.845 1.810 ;
+      RECT 0.685 2.405 0.845 3.220 ;
+      RECT 1.705 0.140 1.865 0.665 ;
+      RECT 1.705 2.295 1.865 3.220 ;
   END
 END kl_buf_2
 
@@ -169,22 +156,32 @@ MACRO kl_buf_4
     ANTENNAGATEAREA 0.2678 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.185 1.325 0.500 1.615 ;
+        RECT 0.135 1.325 0.345 1.340 ;
+        RECT 0.135 1.340 0.475 1.600 ;
+        RECT 0.135 1.600 0.345 1.615 ;
     END
   END A
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 1.4592 LAYER Metal1 ;
+    ANTENNADIFFAREA 1.5504 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.680 0.695 1.890 0.760 ;
-        RECT 1.680 0.760 2.005 0.985 ;
-        RECT 1.705 0.340 1.865 0.695 ;
-        RECT 1.705 1.180 2.885 1.340 ;
-        RECT 1.705 1.340 1.865 3.020 ;
-        RECT 1.845 0.985 2.005 1.180 ;
-        RECT 2.725 0.340 2.885 1.180 ;
+        RECT 1.575 0.695 1.865 0.970 ;
+        RECT 1.575 0.970 2.885 0.985 ;
+        RECT 1.600 0.550 1.865 0.695 ;
+        RECT 1.705 0.340 1.865 0.550 ;
+        RECT 1.705 0.985 2.885 1.340 ;
+        RECT 1.705 1.340 2.295 1.445 ;
+        RECT 1.705 1.445 2.250 1.495 ;
+        RECT 1.705 1.495 2.120 1.550 ;
+        RECT 1.705 1.955 2.120 1.970 ;
+        RECT 1.705 1.970 2.005 2.390 ;
+        RECT 1.705 2.390 1.865 3.020 ;
+        RECT 1.845 1.810 2.120 1.955 ;
+        RECT 1.960 1.550 2.120 1.810 ;
+        RECT 2.560 0.760 2.885 0.970 ;
+        RECT 2.725 0.340 2.885 0.760 ;
         RECT 2.725 1.340 2.885 3.020 ;
     END
   END X
@@ -209,18 +206,26 @@ MACRO kl_buf_4
   OBS
     LAYER Metal1 ;
       RECT 0.175 0.140 0.335 0.615 ;
-      RECT 0.175 2.410 0.335 3.220 ;
-      RECT 0.685 0.340 0.985 0.615 ;
-      RECT 0.685 0.970 1.495 1.130 ;
-      RECT 0.685 1.130 0.845 3.020 ;
-      RECT 0.825 0.615 0.985 0.970 ;
+      RECT 0.175 2.750 0.335 3.220 ;
+      RECT 0.640 2.020 1.215 2.180 ;
+      RECT 0.640 2.180 1.020 2.285 ;
+      RECT 0.640 2.285 0.845 2.390 ;
+      RECT 0.685 0.340 0.845 0.970 ;
+      RECT 0.685 0.970 1.100 1.130 ;
+      RECT 0.685 2.390 0.845 3.020 ;
+      RECT 0.765 1.915 1.215 2.020 ;
+      RECT 0.940 1.130 1.100 1.390 ;
+      RECT 0.940 1.390 1.495 1.550 ;
+      RECT 0.940 1.550 1.100 1.810 ;
+      RECT 0.940 1.810 1.215 1.915 ;
       RECT 1.195 0.140 1.355 0.615 ;
-      RECT 1.195 2.410 1.355 3.220 ;
-      RECT 1.335 1.130 1.495 1.600 ;
-      RECT 2.215 0.140 2.375 0.980 ;
-      RECT 2.215 1.990 2.375 3.220 ;
-      RECT 3.235 0.140 3.395 0.980 ;
-      RECT 3.235 1.990 3.395 3.220 ;
+      RECT 1.195 2.750 1.355 3.220 ;
+      RECT 1.335 1.340 1.495 1.390 ;
+      RECT 1.335 1.550 1.495 1.600 ;
+      RECT 2.215 0.140 2.375 0.665 ;
+      RECT 2.215 2.295 2.375 3.220 ;
+      RECT 3.235 0.140 3.395 0.665 ;
+      RECT 3.235 2.295 3.395 3.220 ;
   END
 END kl_buf_4
 
@@ -309,7 +314,7 @@ MACRO kl_dxor2_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-    ANTENNAGATEAREA 0.3276 LAYER Metal1 ;
+    ANTENNAGATEAREA 0.3211 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 6.105 1.390 7.220 1.550 ;
@@ -330,7 +335,7 @@ MACRO kl_dxor2_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-    ANTENNAGATEAREA 0.3276 LAYER Metal1 ;
+    ANTENNAGATEAREA 0.3211 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.520 1.535 0.730 1.825 ;
@@ -402,7 +407,7 @@ MACRO kl_dxor2_1
   PIN Z
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.3364 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.3534 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 4.740 2.375 4.950 2.665 ;
@@ -410,12 +415,13 @@ MACRO kl_dxor2_1
         RECT 4.765 0.710 4.925 2.375 ;
         RECT 4.765 2.665 4.925 3.020 ;
         RECT 5.275 0.340 5.435 0.550 ;
+        RECT 5.275 0.710 5.435 0.715 ;
     END
   END Z
   PIN ZN
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.3364 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.3534 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 9.865 2.650 10.190 2.665 ;
@@ -451,7 +457,7 @@ MACRO kl_dxor2_1
       RECT 0.175 0.140 0.335 0.640 ;
       RECT 0.175 1.180 1.355 1.340 ;
       RECT 0.175 1.340 0.335 2.165 ;
-      RECT 0.175 2.700 0.335 3.220 ;
+      RECT 0.175 2.725 0.335 3.220 ;
       RECT 0.520 2.585 0.730 2.650 ;
       RECT 0.520 2.650 0.845 2.875 ;
       RECT 0.685 0.340 0.845 1.180 ;
@@ -477,7 +483,7 @@ MACRO kl_dxor2_1
       RECT 3.375 2.230 4.555 2.390 ;
       RECT 3.375 2.390 3.535 2.650 ;
       RECT 3.745 2.700 3.905 3.220 ;
-      RECT 4.255 0.140 4.415 0.690 ;
+      RECT 4.255 0.140 4.415 0.715 ;
       RECT 4.255 1.550 4.415 1.600 ;
       RECT 4.255 1.600 4.555 1.760 ;
       RECT 4.255 2.700 4.415 3.220 ;
@@ -502,7 +508,7 @@ MACRO kl_dxor2_1
       RECT 7.455 2.455 7.615 2.650 ;
       RECT 7.800 0.485 8.035 0.775 ;
       RECT 7.825 0.340 7.985 0.485 ;
-      RECT 7.825 2.700 7.985 3.220 ;
+      RECT 7.825 2.725 7.985 3.220 ;
       RECT 8.310 0.905 8.520 1.195 ;
       RECT 8.335 0.340 9.005 0.500 ;
       RECT 8.335 0.500 8.495 0.905 ;
@@ -754,7 +760,9 @@ MACRO kl_inv_1
     ANTENNAGATEAREA 0.2522 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.520 1.325 0.835 1.615 ;
+        RECT 0.545 1.340 0.865 1.600 ;
+        RECT 0.615 1.325 0.865 1.340 ;
+        RECT 0.615 1.600 0.865 1.615 ;
     END
   END A
   PIN Y
@@ -763,7 +771,7 @@ MACRO kl_inv_1
     ANTENNADIFFAREA 0.6596 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.150 0.695 0.360 0.985 ;
+        RECT 0.135 0.695 0.345 0.985 ;
         RECT 0.175 0.340 0.335 0.695 ;
         RECT 0.175 0.985 0.335 3.020 ;
     END
@@ -788,8 +796,8 @@ MACRO kl_inv_1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.685 0.140 0.845 0.955 ;
-      RECT 0.685 1.955 0.845 3.220 ;
+      RECT 0.685 0.140 0.845 0.615 ;
+      RECT 0.685 2.295 0.845 3.220 ;
   END
 END kl_inv_1
 
@@ -807,7 +815,9 @@ MACRO kl_inv_2
     ANTENNAGATEAREA 0.5174 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.185 1.325 0.500 1.615 ;
+        RECT 1.055 1.340 1.370 1.600 ;
+        RECT 1.095 1.325 1.370 1.340 ;
+        RECT 1.095 1.600 1.370 1.615 ;
     END
   END A
   PIN Y
@@ -816,9 +826,9 @@ MACRO kl_inv_2
     ANTENNADIFFAREA 0.7562 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.660 0.695 0.870 0.985 ;
-        RECT 0.685 0.340 0.845 0.695 ;
-        RECT 0.685 0.985 0.845 3.020 ;
+        RECT 0.615 1.535 0.845 1.825 ;
+        RECT 0.685 0.340 0.845 1.535 ;
+        RECT 0.685 1.825 0.845 3.020 ;
     END
   END Y
   PIN VDD
@@ -841,10 +851,10 @@ MACRO kl_inv_2
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.175 0.140 0.335 0.980 ;
-      RECT 0.175 1.955 0.335 3.220 ;
-      RECT 1.195 0.140 1.355 0.980 ;
-      RECT 1.195 1.955 1.355 3.220 ;
+      RECT 0.175 0.140 0.335 0.640 ;
+      RECT 0.175 2.295 0.335 3.220 ;
+      RECT 1.195 0.140 1.355 0.640 ;
+      RECT 1.195 2.295 1.355 3.220 ;
   END
 END kl_inv_2
 
@@ -862,7 +872,9 @@ MACRO kl_inv_4
     ANTENNAGATEAREA 1.0348 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.185 1.325 0.500 1.615 ;
+        RECT 0.135 1.535 0.475 1.760 ;
+        RECT 0.135 1.760 0.345 1.825 ;
+        RECT 0.315 1.340 0.475 1.535 ;
     END
   END A
   PIN Y
@@ -871,14 +883,25 @@ MACRO kl_inv_4
     ANTENNADIFFAREA 1.5124 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.660 0.695 0.870 0.760 ;
-        RECT 0.660 0.760 0.985 0.985 ;
+        RECT 0.615 0.695 0.845 0.970 ;
+        RECT 0.615 0.970 0.985 0.985 ;
         RECT 0.685 0.340 0.845 0.695 ;
-        RECT 0.685 1.180 1.865 1.340 ;
-        RECT 0.685 1.340 0.845 3.020 ;
-        RECT 0.825 0.985 0.985 1.180 ;
-        RECT 1.705 0.340 1.865 1.180 ;
-        RECT 1.705 1.340 1.865 3.020 ;
+        RECT 0.685 0.985 0.985 1.130 ;
+        RECT 0.685 1.955 1.280 1.970 ;
+        RECT 0.685 1.970 0.985 2.180 ;
+        RECT 0.685 2.180 0.845 3.020 ;
+        RECT 0.825 1.130 0.985 1.180 ;
+        RECT 0.825 1.180 1.865 1.340 ;
+        RECT 0.825 1.810 1.280 1.955 ;
+        RECT 1.120 1.340 1.865 1.550 ;
+        RECT 1.120 1.550 1.280 1.810 ;
+        RECT 1.275 1.075 1.865 1.180 ;
+        RECT 1.450 0.970 1.865 1.075 ;
+        RECT 1.600 0.760 1.865 0.970 ;
+        RECT 1.600 1.810 1.865 2.180 ;
+        RECT 1.705 0.340 1.865 0.760 ;
+        RECT 1.705 1.550 1.865 1.810 ;
+        RECT 1.705 2.180 1.865 3.020 ;
     END
   END Y
   PIN VDD
@@ -901,12 +924,12 @@ MACRO kl_inv_4
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.175 0.140 0.335 0.980 ;
-      RECT 0.175 1.955 0.335 3.220 ;
-      RECT 1.195 0.140 1.355 0.980 ;
-      RECT 1.195 1.955 1.355 3.220 ;
-      RECT 2.215 0.140 2.375 0.980 ;
-      RECT 2.215 1.955 2.375 3.220 ;
+      RECT 0.175 0.140 0.335 0.640 ;
+      RECT 0.175 2.295 0.335 3.220 ;
+      RECT 1.195 0.140 1.355 0.640 ;
+      RECT 1.195 2.295 1.355 3.220 ;
+      RECT 2.215 0.140 2.375 0.640 ;
+      RECT 2.215 2.295 2.375 3.220 ;
   END
 END kl_inv_4
 
@@ -924,7 +947,9 @@ MACRO kl_nand2_1
     ANTENNAGATEAREA 0.2535 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.185 1.535 0.500 1.825 ;
+        RECT 0.545 1.550 0.865 1.810 ;
+        RECT 0.615 1.535 0.865 1.550 ;
+        RECT 0.615 1.810 0.865 1.825 ;
     END
   END A
   PIN B
@@ -934,7 +959,9 @@ MACRO kl_nand2_1
     ANTENNAGATEAREA 0.2535 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.030 1.535 1.345 1.825 ;
+        RECT 1.055 1.550 1.370 1.810 ;
+        RECT 1.095 1.535 1.370 1.550 ;
+        RECT 1.095 1.810 1.370 1.825 ;
     END
   END B
   PIN Y
@@ -943,12 +970,11 @@ MACRO kl_nand2_1
     ANTENNADIFFAREA 0.7054 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.150 0.695 0.360 0.760 ;
-        RECT 0.150 0.760 0.845 0.920 ;
-        RECT 0.150 0.920 0.360 0.985 ;
-        RECT 0.175 0.340 0.335 0.695 ;
-        RECT 0.175 0.985 0.335 1.045 ;
-        RECT 0.685 0.920 0.845 3.020 ;
+        RECT 0.135 1.115 0.345 1.405 ;
+        RECT 0.175 0.340 0.335 1.115 ;
+        RECT 0.175 1.405 0.335 2.020 ;
+        RECT 0.175 2.020 0.845 2.180 ;
+        RECT 0.685 2.180 0.845 3.020 ;
     END
   END Y
   PIN VDD
@@ -971,9 +997,9 @@ MACRO kl_nand2_1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.175 2.040 0.335 3.220 ;
-      RECT 1.195 0.140 1.355 1.045 ;
-      RECT 1.195 2.040 1.355 3.220 ;
+      RECT 0.175 2.380 0.335 3.220 ;
+      RECT 1.195 0.140 1.355 0.705 ;
+      RECT 1.195 2.380 1.355 3.220 ;
   END
 END kl_nand2_1
 
@@ -991,7 +1017,9 @@ MACRO kl_nor2_1
     ANTENNAGATEAREA 0.2262 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.185 1.115 0.500 1.405 ;
+        RECT 0.135 1.115 0.345 1.130 ;
+        RECT 0.135 1.130 0.475 1.390 ;
+        RECT 0.135 1.390 0.345 1.405 ;
     END
   END A
   PIN B
@@ -1001,8 +1029,9 @@ MACRO kl_nor2_1
     ANTENNAGATEAREA 0.2262 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.775 1.390 1.035 1.550 ;
-        RECT 0.800 1.550 1.010 1.825 ;
+        RECT 1.055 1.130 1.370 1.390 ;
+        RECT 1.095 1.115 1.370 1.130 ;
+        RECT 1.095 1.390 1.370 1.405 ;
     END
   END B
   PIN Y
@@ -1011,16 +1040,14 @@ MACRO kl_nor2_1
     ANTENNADIFFAREA 0.6120 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.685 0.340 0.845 0.550 ;
-        RECT 0.685 0.550 0.985 0.695 ;
-        RECT 0.685 0.695 1.010 0.710 ;
-        RECT 0.800 0.710 1.010 0.970 ;
-        RECT 0.800 0.970 1.610 0.985 ;
-        RECT 0.825 0.985 1.610 1.130 ;
-        RECT 1.195 1.955 1.610 2.180 ;
-        RECT 1.195 2.180 1.355 3.020 ;
-        RECT 1.320 1.800 1.610 1.955 ;
-        RECT 1.450 1.130 1.610 1.800 ;
+        RECT 0.685 0.340 0.845 1.600 ;
+        RECT 0.685 1.600 0.985 1.760 ;
+        RECT 0.825 1.760 0.985 1.810 ;
+        RECT 0.825 1.810 1.100 1.955 ;
+        RECT 0.825 1.955 1.355 1.970 ;
+        RECT 0.940 1.970 1.355 2.180 ;
+        RECT 1.095 2.180 1.355 2.245 ;
+        RECT 1.195 2.245 1.355 3.020 ;
     END
   END Y
   PIN VDD
@@ -1044,7 +1071,7 @@ MACRO kl_nor2_1
   OBS
     LAYER Metal1 ;
       RECT 0.175 0.140 0.335 0.685 ;
-      RECT 0.175 1.955 0.335 3.220 ;
+      RECT 0.175 2.295 0.335 3.220 ;
       RECT 1.195 0.140 1.355 0.685 ;
   END
 END kl_nor2_1
@@ -1094,7 +1121,7 @@ MACRO kl_tiehi
     ANTENNADIFFAREA 0.2924 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.150 2.375 0.360 2.665 ;
+        RECT 0.135 2.375 0.345 2.665 ;
         RECT 0.175 2.310 0.335 2.375 ;
         RECT 0.175 2.665 0.335 3.020 ;
     END
@@ -1119,11 +1146,11 @@ MACRO kl_tiehi
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.175 0.320 0.335 0.340 ;
-      RECT 0.175 0.340 0.475 0.580 ;
-      RECT 0.315 0.580 0.475 1.180 ;
+      RECT 0.175 0.320 0.335 0.920 ;
+      RECT 0.175 0.920 0.475 1.130 ;
+      RECT 0.315 1.130 0.475 1.180 ;
       RECT 0.685 0.140 0.845 0.580 ;
-      RECT 0.685 2.310 0.845 3.220 ;
+      RECT 0.685 2.650 0.845 3.220 ;
   END
 END kl_tiehi
 
@@ -1140,8 +1167,9 @@ MACRO kl_tielo
     ANTENNADIFFAREA 0.1904 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.150 0.695 0.360 0.985 ;
-        RECT 0.175 0.340 0.335 0.695 ;
+        RECT 0.135 0.695 0.345 0.985 ;
+        RECT 0.160 0.550 0.335 0.695 ;
+        RECT 0.175 0.340 0.335 0.550 ;
     END
   END LO
   PIN VDD
@@ -1164,8 +1192,9 @@ MACRO kl_tielo
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.175 2.760 0.475 3.020 ;
-      RECT 0.315 2.180 0.475 2.760 ;
+      RECT 0.175 2.650 0.475 2.810 ;
+      RECT 0.175 2.810 0.335 3.020 ;
+      RECT 0.315 2.180 0.475 2.650 ;
       RECT 0.685 0.140 0.845 0.710 ;
       RECT 0.685 2.760 0.845 3.220 ;
   END

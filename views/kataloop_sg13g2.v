@@ -10,7 +10,7 @@ module kl_buf_1 (X, A);
   input A;
   assign X = A;
   specify
-    (A +=> X) = (0.0706722, 0.0728511);
+    (A +=> X) = (0.0701719, 0.0723446);
   endspecify
 endmodule
 `endcelldefine
@@ -22,7 +22,7 @@ module kl_buf_2 (X, A);
   input A;
   assign X = A;
   specify
-    (A +=> X) = (0.0687496, 0.0738678);
+    (A +=> X) = (0.0712934, 0.0737482);
   endspecify
 endmodule
 `endcelldefine
@@ -34,7 +34,7 @@ module kl_buf_4 (X, A);
   input A;
   assign X = A;
   specify
-    (A +=> X) = (0.078026, 0.0780288);
+    (A +=> X) = (0.0784834, 0.0784261);
   endspecify
 endmodule
 `endcelldefine
@@ -59,22 +59,22 @@ module kl_dxor2_1 (Z, ZN, A, AN, B, BN);
   assign Z = (A&~B)|(AN&~BN);
   assign ZN = (A&~BN)|(AN&~B);
   specify
-    if (B == 1'b0 && BN == 1'b1) (A +=> Z) = (0.104676, 0.112611);
-    ifnone (A +=> Z) = (0.104676, 0.112611);
-    if (B == 1'b1 && BN == 1'b0) (AN +=> Z) = (0.114043, 0.125011);
-    ifnone (AN +=> Z) = (0.114043, 0.125011);
-    if (A == 1'b1 && AN == 1'b0) (B -=> Z) = (0.0962118, 0.0945396);
-    ifnone (B -=> Z) = (0.0962118, 0.0945396);
-    if (A == 1'b0 && AN == 1'b1) (BN -=> Z) = (0.105376, 0.106879);
-    ifnone (BN -=> Z) = (0.105376, 0.106879);
-    if (B == 1'b1 && BN == 1'b0) (A +=> ZN) = (0.103733, 0.111731);
-    ifnone (A +=> ZN) = (0.103733, 0.111731);
-    if (B == 1'b0 && BN == 1'b1) (AN +=> ZN) = (0.120162, 0.138897);
-    ifnone (AN +=> ZN) = (0.120162, 0.138897);
-    if (A == 1'b0 && AN == 1'b1) (B -=> ZN) = (0.10762, 0.110544);
-    ifnone (B -=> ZN) = (0.10762, 0.110544);
-    if (A == 1'b1 && AN == 1'b0) (BN -=> ZN) = (0.0962658, 0.0970505);
-    ifnone (BN -=> ZN) = (0.0962658, 0.0970505);
+    if (B == 1'b0 && BN == 1'b1) (A +=> Z) = (0.105733, 0.109462);
+    ifnone (A +=> Z) = (0.105733, 0.109462);
+    if (B == 1'b1 && BN == 1'b0) (AN +=> Z) = (0.115607, 0.121889);
+    ifnone (AN +=> Z) = (0.115607, 0.121889);
+    if (A == 1'b1 && AN == 1'b0) (B -=> Z) = (0.0970832, 0.0910157);
+    ifnone (B -=> Z) = (0.0970832, 0.0910157);
+    if (A == 1'b0 && AN == 1'b1) (BN -=> Z) = (0.106846, 0.103567);
+    ifnone (BN -=> Z) = (0.106846, 0.103567);
+    if (B == 1'b1 && BN == 1'b0) (A +=> ZN) = (0.104753, 0.108946);
+    ifnone (A +=> ZN) = (0.104753, 0.108946);
+    if (B == 1'b0 && BN == 1'b1) (AN +=> ZN) = (0.121579, 0.135895);
+    ifnone (AN +=> ZN) = (0.121579, 0.135895);
+    if (A == 1'b0 && AN == 1'b1) (B -=> ZN) = (0.109077, 0.107305);
+    ifnone (B -=> ZN) = (0.109077, 0.107305);
+    if (A == 1'b1 && AN == 1'b0) (BN -=> ZN) = (0.0971275, 0.0937128);
+    ifnone (BN -=> ZN) = (0.0971275, 0.0937128);
   endspecify
 endmodule
 `endcelldefine
@@ -116,7 +116,7 @@ module kl_inv_1 (Y, A);
   input A;
   assign Y = ~A;
   specify
-    (A -=> Y) = (0.042367, 0.0420731);
+    (A -=> Y) = (0.0421907, 0.0419103);
   endspecify
 endmodule
 `endcelldefine
@@ -128,7 +128,7 @@ module kl_inv_2 (Y, A);
   input A;
   assign Y = ~A;
   specify
-    (A -=> Y) = (0.0332081, 0.0324341);
+    (A -=> Y) = (0.0330106, 0.0322588);
   endspecify
 endmodule
 `endcelldefine
@@ -140,7 +140,7 @@ module kl_inv_4 (Y, A);
   input A;
   assign Y = ~A;
   specify
-    (A -=> Y) = (0.0280461, 0.0278039);
+    (A -=> Y) = (0.0277116, 0.0275038);
   endspecify
 endmodule
 `endcelldefine
@@ -152,10 +152,10 @@ module kl_nand2_1 (Y, A, B);
   input A, B;
   assign Y = ~(A&B);
   specify
-    if (B == 1'b1) (A -=> Y) = (0.0477299, 0.050119);
-    ifnone (A -=> Y) = (0.0477299, 0.050119);
-    if (A == 1'b1) (B -=> Y) = (0.0513516, 0.0535119);
-    ifnone (B -=> Y) = (0.0513516, 0.0535119);
+    if (B == 1'b1) (A -=> Y) = (0.0476054, 0.0499981);
+    ifnone (A -=> Y) = (0.0476054, 0.0499981);
+    if (A == 1'b1) (B -=> Y) = (0.050887, 0.0529789);
+    ifnone (B -=> Y) = (0.050887, 0.0529789);
   endspecify
 endmodule
 `endcelldefine
@@ -167,10 +167,10 @@ module kl_nor2_1 (Y, A, B);
   input A, B;
   assign Y = ~(A|B);
   specify
-    if (B == 1'b0) (A -=> Y) = (0.0654454, 0.0542794);
-    ifnone (A -=> Y) = (0.0654454, 0.0542794);
-    if (A == 1'b0) (B -=> Y) = (0.0618706, 0.0506885);
-    ifnone (B -=> Y) = (0.0618706, 0.0506885);
+    if (B == 1'b0) (A -=> Y) = (0.0656323, 0.0544074);
+    ifnone (A -=> Y) = (0.0656323, 0.0544074);
+    if (A == 1'b0) (B -=> Y) = (0.0618171, 0.0506625);
+    ifnone (B -=> Y) = (0.0618171, 0.0506625);
   endspecify
 endmodule
 `endcelldefine

@@ -27,7 +27,7 @@ Every cell is 3.36 um high; area in um2 (the kit's cell of the same role, 3.78 u
 | cell | kind | what | width (um) | area |
 |---|---|---|---|---|
 | `kl_inv_1`, `kl_inv_2`, `kl_inv_4` | logic | inverters; drive N is N fingers, each sized by `make size` (nMOS / pMOS 0.71 / 1.23, 0.76 / 1.23, 0.76 / 1.23 um per finger) | 1.44, 1.92, 2.88 | 4.84, 6.45, 9.68 (5.44, 7.26, 10.89) |
-| `kl_buf_1`, `kl_buf_2`, `kl_buf_4` | logic | buffers: an input inverter (sized by `make size` within the kit cell's input widths; two fingers in `kl_buf_4`) and an output inverter of N fingers of `kl_buf_1`'s output stage (0.76 / 1.16 um) | 1.92, 2.40, 3.84 | 6.45, 8.06, 12.90 (7.26, 9.07, 14.52) |
+| `kl_buf_1`, `kl_buf_2`, `kl_buf_4` | logic | buffers: an input inverter (sized by `make size` within the kit cell's input widths; two fingers in `kl_buf_4`) and an output inverter of N fingers of `kl_buf_1`'s output stage (0.81 / 1.23 um) | 1.92, 2.40, 3.84 | 6.45, 8.06, 12.90 (7.26, 9.07, 14.52) |
 | `kl_nand2_1`, `kl_nor2_1` | logic | 2-input NAND (series nMOS, parallel pMOS) and NOR (parallel nMOS, series pMOS), the gates Yosys/ABC map onto; sized by `make size` (nMOS / pMOS 0.89 / 1.06 and 0.51 / 1.23 um; the NOR2's nMOS no narrower than 0.51, below which its slow/typ delay ratio leaves the kit's range) | 1.92, 1.92 | 6.45, 6.45 (7.26, 7.26) |
 | `kl_tiehi`, `kl_tielo` | tie | the output through a transistor whose gate a diode-connected device holds at the other rail | 1.44 | 4.84 (7.26) |
 | `kl_dxor2_1` | logic | dual-rail EOR of seed 001, 24 transistors: inputs A/AN, B/BN, outputs Z = A&!B \| AN&!BN, ZN = A&!BN \| AN&!B (A xor B and its complement on valid pairs); an invalid input pair always gives an invalid output pair | 11.04 | 37.09 (29.03 for sg13g2_xor2_1 + sg13g2_xnor2_1) |
@@ -99,7 +99,7 @@ the NWell and pSD edges) leave room for the wiring.  The decaps take Magic's mul
 
 | target | module | what |
 |---|---|---|
-| `layout` | `devices.py`, `place.py`, `route.py`, `layout.py` | Magic's device generators (`sg13g2::sg13_lv_nmos/pmos`, driven from Python) make the transistors; an annealer places them in columns; a router wires them on a grid whose every element carries its real rectangles, so the kit's rules hold by construction: the exact router (`satroute.py`, CP-SAT) for cells of up to 16 fingers, Metal1 alone first and Metal2 only where CP-SAT proves Metal1 cannot close the nets, pins on the block's Metal2 tracks; the negotiated-congestion router (`route.py`) for larger cells; klayout.db writes the GDS (without time stamps: the same cell gives the same bytes).  A line per cell as it runs; a cell that cannot be laid out stops the run with one line (the cell, its width or the widths tried, the conflicts) and leaves no GDS or extraction of it, so DRC, LVS and extraction refuse it rather than read a stale layout.  `layout.make(cell, run_dir)` lays out a `spec.Cell` loaded with any sizes (the sizing loop's candidates) |
+| `layout` | `devices.py`, `place.py`, `route.py`, `satroute.py`, `layout.py` | Magic's device generators (`sg13g2::sg13_lv_nmos/pmos`, driven from Python) make the transistors; an annealer places them in columns; a router wires them on a grid whose every element carries its real rectangles, so the kit's rules hold by construction: the exact router (`satroute.py`, CP-SAT) for cells of up to 16 fingers, Metal1 alone first and Metal2 only where CP-SAT proves Metal1 cannot close the nets, pins on the block's Metal2 tracks; the negotiated-congestion router (`route.py`) for larger cells; klayout.db writes the GDS (without time stamps: the same cell gives the same bytes).  Cells are laid out at once (`KL_JOBS` processes), a line per cell in order (width, the tries its placement took, its layout CPU-s); a cell that cannot be laid out stops the run with one line (the cell, its width or the widths tried, the conflicts) and leaves no GDS or extraction of it, so DRC, LVS and extraction refuse it rather than read a stale layout.  `layout.make(cell, run_dir)` lays out a `spec.Cell` loaded with any sizes (the sizing loop's candidates) |
 | `drc` | `drc.py`, `arrays.py` | the kit's `run_drc.py --no_density` on each cell between two `kl_tap`, and on an abutment array (flipped rows, mirrored cells, every cell beside every other, taps at the stated spacing, every row between row ends, and row-end rows with every cell at both ends in both mirrorings and both row orientations) |
 | `lvs` | `lvs.py` | the kit's `run_lvs.py --run_mode=deep`; the verdict is read from the log (the script exits 0 on a mismatch) |
 | `pex` | `pex.py` | Magic extraction with coupling capacitances, the cell beside a `kl_tap` |

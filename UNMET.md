@@ -27,11 +27,24 @@ key), and a row whose item is built must go.
 
 The first column names a cell and a target of its cell.yaml (`targets`: ours / kit reference at most, at
 every corner and load of the `make compare` bench); `tests/test_unmet.py` holds these rows to the worst
-ratio in the committed `reports/compare.md`.
+ratio in the committed `reports/compare.md`.  A `sites` row: the cell's width in sites past its limit
+(its diffusion-sharing bound plus template `bound.max_sites_over`, at most cell.yaml `max_sites`),
+held to the committed `reports/bound.md`.
 
 | what | measured | target | since |
 |---|---|---|---|
-| kl_buf_4 tpd | 1.007x sg13g2_buf_4 (slow, 10 fF: 144.9 against 143.9 ps; its input stage is at the kit cell's input widths, the bound the spec sets) | <= 1x | issue 6 |
-| kl_dxor2_1 tpd | 1.285x sg13g2_xor2_1 / sg13g2_xnor2_1 (slow, 10 fF: 290.7 against 226.2 ps; 2.105x before this issue) | <= 1x | issue 6 |
-| kl_dxor2_1 area | 1.278x sg13g2_xor2_1 + sg13g2_xnor2_1 (37.09 against 29.03 um2: 24 transistors in 23 sites; nearly every size change widens it by two or four sites) | <= 0.8x | issue 6 |
-| kl_dxor2_1 energy | 1.035x sg13g2_xor2_1 + sg13g2_xnor2_1 (slow, 10 fF: 28.2 against 27.3 fJ per event, input charge included) | <= 1x | issue 6 |
+| kl_buf_4 tpd | 1.011x sg13g2_buf_4 (slow, 10 fF: 145.5 against 143.9 ps; its input stage is at the kit cell's input widths, the bound the spec sets; its output stage kl_buf_1's, 0.81 / 1.23 um since issue 16) | <= 1x | issue 6 |
+| kl_dxor2_1 tpd | 1.241x sg13g2_xor2_1 / sg13g2_xnor2_1 (slow, 10 fF: 280.8 against 226.2 ps; 1.285x before issue 16's sizing run, 2.105x before issue 6) | <= 1x | issue 6 |
+| kl_dxor2_1 area | 1.278x sg13g2_xor2_1 + sg13g2_xnor2_1 (37.09 against 29.03 um2: 24 transistors in 23 sites; see the sites row) | <= 0.8x | issue 6 |
+| kl_dxor2_1 energy | 1.040x sg13g2_xor2_1 + sg13g2_xnor2_1 (slow, 10 fF: 28.4 against 27.3 fJ per event, input charge included) | <= 1x | issue 6 |
+| kl_dxor2_1 sites | 23 sites, 11.04 um (its diffusion-sharing bound is 17 sites, 7.905 um; `make bound`, `reports/bound.md`): the negotiated router routed none of its narrower placements; the exact router proved no Metal1-only routing at 14 and 16 columns and left wider ones with Metal2 undecided (README, in-cell routing) | <= 18 sites | issue 16 |
+
+## Layout items not met
+
+Items of the cell specification that the layout does not yet meet, beside the figures above (issue 16).
+`tests/test_unmet.py` holds the `sites` row of the table above to `reports/bound.md`; these rows are
+read, not tested.
+
+| what | measured | target | since |
+|---|---|---|---|
+| kl_dxor2_1 Metal2 and pin access | 8 Metal2 and 22 Via1 polygons inside the cell (`reports/bound.md`); its pins keep a straight Metal2 escape, but off the block's Metal2 tracks (negotiated router, cell.yaml `pin_escape`) | Metal2 only where Metal1 cannot close a net, never across a pin's straight vertical access on the block's Metal2 tracks; pins on the tracks | issue 16 |
