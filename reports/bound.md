@@ -1,6 +1,6 @@
 # Diffusion-sharing bound
 
-Written by `make bound` (`kataloop/bound.py`) at commit eee7b64 (with uncommitted changes), from the cells' GDS as built (`make layout`).
+Written by `make bound` (`kataloop/bound.py`) at commit 9d60311, from the cells' GDS as built (`make layout`).
 
 Per row (nMOS, pMOS) the fingers are the edges of a multigraph on the diffusion nets; the fewest trails
 covering it are, summed over its connected components, max(1, odd-degree nets / 2), and the row needs
