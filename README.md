@@ -163,9 +163,9 @@ cells have two outputs, which synthesis never maps: instantiate them (`block/kl_
     budget (its own count of work, `router.exact.budget`), once for any routing and once more for the
     shortest from it, so a cell always routes the same way; an undecided run is a failure, never a
     pass.  Why an exact method: the eight simple cells and both ties are small enough (2 to 12
-    fingers) for CP-SAT to decide in seconds, and on them it finds Metal1-only routings that the
-    negotiated router missed (it had put Metal2 into `kl_buf_1` and `kl_buf_2`, the obstruction the block
-    router stumbled on).  Each takes 1 to 30 CPU-s.
+    fingers) for CP-SAT to decide within its budget, and on them it finds Metal1-only routings that the
+    negotiated router missed (it had put Metal2 into `kl_buf_2`, the obstruction the block router
+    stumbled on, and, with the rail contacts below, into `kl_buf_1` as well).  Each took 1.9 (`kl_tielo`) to 66.7 (`kl_buf_4`) CPU-s in `make library` at eee7b64.
   - Rail diffusions keep only the contacts in the outer half of their narrowest finger (at least the
     outermost one), so their straps leave the inner half of the band to the wiring: with all of them,
     `kl_buf_2` had no Metal1 route.
