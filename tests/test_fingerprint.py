@@ -2,8 +2,8 @@
 polygon count, area, bounding box and shape digest committed in views/kataloop_sg13g2.fingerprint.yaml
 (make fingerprint writes it; make library too).  A difference names the cell, layer and field.  Planted on
 copies of kl_inv_1's GDS, each a change that keeps the kit's DRC and LVS clean (shown on the copy that
-holds all three): a Metal1 shape added (polygons, area, shapes), a contact moved one grid step inside the
-cell (shapes only) and the lowest contact moved one grid step down (bbox, shapes)."""
+holds all three): a Metal1 shape added (polygons, area, shapes), a contact moved one grid step along its
+strap (shapes only) and the lowest contact moved one grid step down (bbox, shapes)."""
 import klayout.db as db
 import pytest
 
@@ -17,9 +17,9 @@ GRID = int(round(load().grid * 1000))      # nm
 PLANTS = {
     "metal1_added": ("a 0.275 x 0.5 um Metal1 shape added beside the A pin (0.19 um away)",
                      {"polygons", "area", "shapes"}, "Metal1"),
-    "cont_moved": ("the gate contact moved one grid step left, inside the contact box",
+    "cont_moved": ("an output contact moved one grid step up its strap, inside the contact box",
                    {"shapes"}, "Cont"),
-    "cont_edge": ("the lowest source contact moved one grid step down",
+    "cont_edge": ("the lowest output contact moved one grid step down",
                   {"bbox", "shapes"}, "Cont"),
 }
 
@@ -47,9 +47,9 @@ def plant(kinds, out):
         assert len(hits) == 1, f"{PLANT_CELL} has no contact at {box} (the layout changed: pick another)"
         return hits[0]
     if "metal1_added" in kinds:
-        top.shapes(lay.layer(*load().layers.Metal1)).insert(db.Box(1025, 1200, 1300, 1700))
+        top.shapes(lay.layer(*load().layers.Metal1)).insert(db.Box(1055, 1200, 1330, 1700))
     if "cont_moved" in kinds:
-        find(db.Box(545, 1390, 705, 1550)).transform(db.Trans(-GRID, 0))
+        find(db.Box(175, 745, 335, 905)).transform(db.Trans(0, GRID))
     if "cont_edge" in kinds:
         find(db.Box(175, 405, 335, 565)).transform(db.Trans(0, -GRID))
     lay.write(str(out))
