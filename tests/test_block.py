@@ -587,6 +587,13 @@ def test_block_kl_mag16_on_kataloop(run_dir, record_property):
 def test_block_kl_mul8_on_kataloop(run_dir, record_property):
     """The arithmetic block: some 1200 cells after synthesis at 65 %, every cell of the library allowed."""
     check_rtl_block_on_kataloop("kl_mul8", run_dir, record_property)
+    # kl_buf_2 in the routed block: its in-cell Metal2 once made detailed routing stall at its instances, and
+    # the spec's period is tight enough that the flow's timing repair puts it in; without one, this test
+    # would no longer show that kl_buf_2 routes in a block (then tighten the period in kl_mul8.spec.yaml)
+    cells = instances(block.results_dir("kl_mul8", "kl") / "6_final.v").values()
+    n = sum(1 for c in cells if c == "kl_buf_2")
+    assert n >= 1, "no kl_buf_2 in kl_mul8's final netlist: the block no longer routes kl_buf_2"
+    record_property("block", f"kl_mul8 on kataloop_sg13g2: {n} kl_buf_2 in the final netlist, routed, DRC 0, LVS match")
 
 
 def test_block_kl_parity4_on_kit(run_dir, record_property):
