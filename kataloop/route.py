@@ -195,6 +195,9 @@ class Router:
                     self._add(("opt", net, ti, oi), dict(sh), o.ignore, (net, ti))
         self._conflicts()
         self._legal = {}
+        self.ci = {x: i for i, x in enumerate(self.cols)}
+        self.ri = {l: {y: j for j, y in enumerate(r)} for l, r in self.rows.items()}
+        self.via_rows = set(pb.rows2)
 
     def _add(self, key, shapes, ignore=(), group=None):
         self.elem[key] = len(self.shapes)
@@ -435,9 +438,6 @@ class Router:
     def run(self, rounds, pres0=100.0, grow=1.3, pres_max=5000.0, hist_step=200.0, pins=True, warm=False):
         """Negotiate for at most `rounds` rounds; True when no conflict is left.  pins: route the pin
         sites too; warm: go on from the routes, occupancy and history of the last run."""
-        self.ci = {x: i for i, x in enumerate(self.cols)}
-        self.ri = {l: {y: j for j, y in enumerate(r)} for l, r in self.rows.items()}
-        self.via_rows = set(self.pb.rows2)
         self.with_pins = pins
         n = len(self.shapes)
         if not warm:

@@ -40,9 +40,6 @@ def solve(pb, budget=60.0, seed=1, pins=True, optimise=True, metal2=True):
     budget: CP-SAT's max_deterministic_time (its own count of work)."""
     cp_model = _cp()
     r = route.Router(pb)
-    r.ci = {x: i for i, x in enumerate(r.cols)}
-    r.ri = {l: {y: j for j, y in enumerate(rows)} for l, rows in r.rows.items()}
-    r.via_rows = set(pb.rows2)
     m = cp_model.CpModel()
     nets = r.nets
     keys = [None] * len(r.shapes)
