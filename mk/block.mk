@@ -7,7 +7,7 @@
 #   make block-kit / block-kit-drc / block-kit-lvs / block-kit-sta the same design on the kit's
 #                                                                  sg13g2_stdcell ($(KL_BUILD)/block/$(BLOCK)/kit)
 #   make block-report                                              the short report, both variants side by side
-# BLOCK: kl_mag16 or kl_mul8 (RTL, synthesised by the flow) or kl_parity4 (dual-rail, netlisted by hand; the default).
+# BLOCK: kl_mag16 or kl_mul8 (RTL, synthesised by the flow) or kl_parity4 (dual-rail, written as cell instances; the default).
 # The SDC, the floorplan and the analysis corners come from block/$(BLOCK)/$(BLOCK).spec.yaml
 # (kataloop/blockspec.py); the flow target stops when what the run used differs from it.  block-sta is
 # the timing gate: OpenSTA on the final netlist and SPEF at every corner of the spec, setup slack and max

@@ -1,6 +1,6 @@
 """Diffusion-sharing bound (kataloop/bound.py, make bound, reports/bound.md).
 
-The bound of the simple cells and of kl_dxor2_1 against numbers worked out by hand from their schematics;
+The bound of the simple cells and of kl_dxor2_1 against numbers written into this test from their schematics;
 the trail count against a brute force over finger orders and flips written here (every row of up to 6
 fingers: the cells' own and seeded random ones), and kl_dxor2_1's rows against an exact search over
 orders written here too; the larger row, not the smaller, sets the cell (rows of unequal columns, both
@@ -34,7 +34,7 @@ def need_gds(cells):
     assert not missing, f"cells' GDS missing (make layout): {missing}"
 
 
-# ---------------------------------------------------------------- hand-derived bounds
+# ---------------------------------------------------------------- bounds written into the test
 # width = first_slot_x + slot * (2C + 1) + first_slot_x = 0.255 * (2C + 3) um, in 0.48 um sites (up).
 #   inverters _N: N fingers per row, drain OUT source rail: one trail each row, C = N
 #   buffers: input inverter (1 finger; 2 in kl_buf_4) and output inverter (1, 2, 4 fingers) meet on the
@@ -44,7 +44,7 @@ def need_gds(cells):
 #   kl_dxor2_1: nMOS 10 fingers, components {Ab, ANb, VSS, xz, Z, xzn, ZN} (odd: Ab ANb Z ZN, 2 trails),
 #     {t1, B, t4} and {t2, BN, t3} (1 each): 4 trails, 13 columns; pMOS 14 fingers, one component whose
 #     odd nodes are Ab and ANb: 1 trail, 14 columns; C = 14, 7.905 um, 17 sites
-HAND = {  # cell: (transistors, fingers n, p, trails n, p, C, bound um, sites)
+EXPECTED = {  # cell: (transistors, fingers n, p, trails n, p, C, bound um, sites)
     "kl_inv_1": (2, 1, 1, 1, 1, 1, 1.275, 3),
     "kl_inv_2": (2, 2, 2, 1, 1, 2, 1.785, 4),
     "kl_inv_4": (2, 4, 4, 1, 1, 4, 2.805, 6),
@@ -59,16 +59,16 @@ HAND = {  # cell: (transistors, fingers n, p, trails n, p, C, bound um, sites)
 }
 
 
-def test_hand_table_covers_every_logic_and_tie_cell():
-    assert sorted(HAND) == bound.cells_of()
+def test_written_table_covers_every_logic_and_tie_cell():
+    assert sorted(EXPECTED) == bound.cells_of()
 
 
-@pytest.mark.parametrize("cell", sorted(HAND))
-def test_bound_by_hand(cell):
+@pytest.mark.parametrize("cell", sorted(EXPECTED))
+def test_bound_as_written(cell):
     b = bound.bound_of(spec.load_cell(cell).devices)
     got = (b.transistors, b.fingers["n"], b.fingers["p"], b.trails["n"], b.trails["p"], b.columns,
            round(b.width_um, 3), b.sites)
-    assert got == HAND[cell], f"{cell}: {got}, by hand {HAND[cell]}"
+    assert got == EXPECTED[cell], f"{cell}: {got}, written here {EXPECTED[cell]}"
 
 
 # ---------------------------------------------------------------- the trail count against a brute force
@@ -120,7 +120,7 @@ def random_rows(count=60, seed=1):
         yield [(rnd.choice(nets), rnd.choice(nets)) for _ in range(rnd.randint(1, 6))]
 
 
-HANDMADE = [
+WRITTEN = [
     [("a", "a")],                                      # a loop: one trail
     [("a", "b"), ("c", "d")],                          # two components: two trails
     [("a", "b"), ("b", "c"), ("c", "a")],              # a cycle: one trail
@@ -141,7 +141,7 @@ def cell_rows(most):
 
 
 def test_trails_agree_with_brute_force():
-    cases = list(cell_rows(6)) + [(f"hand{i}", e) for i, e in enumerate(HANDMADE)] \
+    cases = list(cell_rows(6)) + [(f"written{i}", e) for i, e in enumerate(WRITTEN)] \
         + [(f"random{i}", e) for i, e in enumerate(random_rows())]
     assert len([c for c in cases if c[0].startswith("kl_")]) >= 20
     wrong = []
@@ -154,7 +154,7 @@ def test_trails_agree_with_brute_force():
 
 def test_exact_search_agrees_with_brute_force():
     """The longer search is held to the brute force where both run."""
-    for edges in list(random_rows(30, seed=2)) + HANDMADE:
+    for edges in list(random_rows(30, seed=2)) + WRITTEN:
         assert exact_trails(edges) == brute_trails(edges), edges
 
 

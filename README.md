@@ -113,7 +113,7 @@ the NWell and pSD edges) leave room for the wiring.  The decaps take Magic's mul
 | `verify` | `verify.py` | an independent check of the committed Liberty files on a bench of its own (no measuring code of `char.py`): for every cell and corner, function (a DC point per input state), area against the layout, leakage per state, arcs and timing_sense, the four delay/transition and two internal-energy tables at their index corners and centre, pin capacitance; each figure against the worst of the ways an arc is used (a dual-rail input's partner held, or moving the other way at once), within 2 % / 0.5 ps (time), 3 % / 0.05 fJ (energy), 2 % (capacitance), 1 % (leakage); one ngspice run per table point holding a copy per arc and way, about 150 CPU-s for the library |
 | `kitxor`, `damage` | `kitxor.py`, `damage.py` | no cell equals a kit cell (XOR of Activ, GatPoly, Metal1); damaged copies of every cell are caught (a spacing cut below M1.b, Act.b or NW.b, a node's only contact removed, two pins swapped, an inner node cut) |
 | `platform` | `platform.py`, `block/platform/` | the library as an OpenROAD-flow-scripts platform folder, `build/platform/kataloop_sg13g2` (see below), written from the committed views and the built GDS; it stands alone (no link, no absolute path of the machine that wrote it, no `KL_*` variable; every file `config.mk` names is in it), checked as it is written |
-| `block`, `block-kit`, `block-report` | `block.py`, `blockspec.py`, `block/<design>/` | OpenROAD-flow-scripts on a design of `block/` (`BLOCK=kl_mag16`: a 16-bit magnitude comparator in RTL, synthesised onto the library; `BLOCK=kl_mul8`: an 8 x 8 unsigned multiplier in RTL, some 1200 cells after synthesis, every cell of the library allowed, at a 4.0 ns period at which the flow's timing repair brings in `kl_buf_2` (its test requires one at least); `BLOCK=kl_parity4`, the default: a dual-rail parity netlisted by hand so that it uses every instantiable cell) on this library through a copy of the platform, and on `sg13g2_stdcell` through a copy of the kit's platform; the flow prints its stages as they run; `block-drc` / `block-lvs` run the platform's `signoff.py` (the kit's `run_drc.py --no_density` and `run_lvs.py`); `block-report` writes `build/block/<design>/report.md`, both libraries side by side (utilisation, area by cell, worst path, power, DRC and LVS verdicts).  The SDC, the floorplan and the analysis corners (typ and slow Liberty, the platform's RC) are written from `block/<design>/<design>.spec.yaml` (`blockspec.py`); the flow stops when what its run used differs from it; `block-sta` / `block-kit-sta`: OpenSTA on the final netlist and SPEF, setup and max transition, capacitance and fanout slack >= 0 at each corner |
+| `block`, `block-kit`, `block-report` | `block.py`, `blockspec.py`, `block/<design>/` | OpenROAD-flow-scripts on a design of `block/` (`BLOCK=kl_mag16`: a 16-bit magnitude comparator in RTL, synthesised onto the library; `BLOCK=kl_mul8`: an 8 x 8 unsigned multiplier in RTL, some 1200 cells after synthesis, every cell of the library allowed, at a 4.0 ns period at which the flow's timing repair brings in `kl_buf_2` (its test requires one at least); `BLOCK=kl_parity4`, the default: a dual-rail parity written as cell instances so that it uses every instantiable cell) on this library through a copy of the platform, and on `sg13g2_stdcell` through a copy of the kit's platform; the flow prints its stages as they run; `block-drc` / `block-lvs` run the platform's `signoff.py` (the kit's `run_drc.py --no_density` and `run_lvs.py`); `block-report` writes `build/block/<design>/report.md`, both libraries side by side (utilisation, area by cell, worst path, power, DRC and LVS verdicts).  The SDC, the floorplan and the analysis corners (typ and slow Liberty, the platform's RC) are written from `block/<design>/<design>.spec.yaml` (`blockspec.py`); the flow stops when what its run used differs from it; `block-sta` / `block-kit-sta`: OpenSTA on the final netlist and SPEF, setup and max transition, capacitance and fanout slack >= 0 at each corner |
 | `views-check` | `views.py` | the views as data: every timing table of both corners rises with load at every slew; the slow/typical delay ratio of every arc and table point lies in the range the kit's `sg13g2_stdcell` shows between the same corners (least and largest over every point of its combinational cell_rise/cell_fall tables: 1.261 to 1.934); pin names, directions, functions and power pins agree between `cell.yaml`, both Liberty files, the LEF, the Verilog and the CDL/SPICE netlists (the netlists' functions by a switch-level evaluation of their transistors) |
 | `fingerprint`, `fingerprint-check` | `fingerprint.py` | per cell and layer (Activ, GatPoly, Cont, nSD, pSD, NWell, Metal1, Via1, Metal2; numbers from the kit's `sg13g2.lyp`) the merged layer's polygon count, area, bounding box and a digest of its shapes, in the committed `views/kataloop_sg13g2.fingerprint.yaml`; the tests compare the rebuilt GDS with it, so a layout change that keeps DRC and LVS clean is still seen and committed on purpose |
 | `bound` | `bound.py` | each logic and tie cell's diffusion-sharing bound under the slot model (per row, fingers plus the fewest trails covering its diffusion multigraph, less one, columns; the larger row sets the cell, rounded up to whole sites) beside the width its GDS reaches and its Via1 and Metal2 polygons, in the committed `reports/bound.md`; limits as data: template `bound.max_sites_over` and a `cell.yaml` `max_sites`, each cell marked met / not met |
