@@ -1,7 +1,7 @@
 """The routed blocks: each design of block/ (a folder with <design>.spec.yaml) placed and routed by
 OpenROAD-flow-scripts, then signed off with the kit's own run_drc.py and run_lvs.py.
 
-  kl_parity4  a dual-rail parity netlisted by hand so that it uses every cell of the library
+  kl_parity4  a dual-rail parity written as cell instances so that it uses every cell of the library
   kl_mag16    a 16-bit magnitude comparator in RTL, synthesised by the flow
   kl_mul8     an 8 x 8 unsigned multiplier in RTL, synthesised by the flow with every cell allowed
 

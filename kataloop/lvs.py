@@ -51,7 +51,7 @@ def run_lvs_py():
 
 
 def write_cdl(name):
-    """build/cells/<name>/<name>.cdl from the hand-written schematic."""
+    """build/cells/<name>/<name>.cdl from the cell's schematic."""
     text = netlist.cdl(spec.load_cell(name))
     tools.write_atomic(paths.cdl(name), text)
     return text

@@ -1,5 +1,5 @@
 """CDL (M-prefixed, for KLayout's run_lvs.py) and SPICE (X-prefixed, for netgen and ngspice)
-flavours of a cell's hand-written schematic."""
+flavours of a cell's schematic (cells/<name>/schematic.sp)."""
 
 def _dev_params(dev):
     return f"w={dev.w:.3f}u l={dev.l:.3f}u ng=1 m={dev.nf}"

@@ -1,6 +1,6 @@
 """Cell specs: cells/<name>/cell.yaml (pins, function, sizes) and cells/<name>/schematic.sp.
 
-The schematic is written by hand from the circuit.  Device lines are
+The schematic is written from the circuit, not derived from the layout.  Device lines are
     M<name> <d> <g> <s> <b> <model> w={param}|<um> [l={param}|<um>] [nf={param}|<n>]
 (w per finger; l defaults to the template's devices.length) and are rendered to CDL (M-prefixed, KLayout LVS) or SPICE (X-prefixed, netgen/ngspice)
 by kataloop.netlist.  A malformed spec stops with one clear error line.
@@ -168,7 +168,7 @@ def _check_reference(cell, ypath):
 
 def _check_sizing(cell, ypath):
     """sizing: weights of the cost terms, for each size the loop may move [low, high, step], and the
-    sizes the loop starts from (start: the hand-written ones, so that a rerun retraces the same path)."""
+    sizes the loop starts from (start: the spec's own, so that a rerun retraces the same path)."""
     if not cell.sizing:
         return
     if not cell.reference:

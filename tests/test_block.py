@@ -4,7 +4,7 @@ same design on the kit's sg13g2_stdcell through a copy of the kit's own platform
 the kit's run_drc.py --no_density with zero errors and run_lvs.py matches (the platform's signoff.py),
 and a damaged schematic does not match.
 
-  kl_parity4  dual-rail, netlisted by hand: every hand instance survives synthesis and the flow as written
+  kl_parity4  dual-rail, written as cell instances: every written instance survives synthesis and the flow as written
   kl_mag16    RTL, synthesised by the flow onto the library (NAND/NOR, ties by hilomap), ports buffered,
               the floorplan at 65 % counting row ends and taps; no switch turns off buffering or repair
   kl_mul8     RTL as kl_mag16: an 8 x 8 unsigned multiplier, some 1200 cells after synthesis, every cell of the library
@@ -344,7 +344,7 @@ def kept_as_written(design, variant):
     for stage in ("1_2_yosys.v", "6_final.v"):
         got = instances(res / stage)
         lost = {i: c for i, c in hand.items() if got.get(i) != c}
-        assert not lost, f"{design} {variant}: {stage} lost or changed the hand instances {lost}"
+        assert not lost, f"{design} {variant}: {stage} lost or changed the written instances {lost}"
     return hand
 
 

@@ -158,7 +158,7 @@ def test_short_window_is_caught(run_dir, monkeypatch):
 
 
 def synthetic_bench(supply_pulses, tail, q_in=2e-15, vdd=1.2, ramp=0.1e-9, w=2e-9):
-    """Waveforms of kl_inv_1's bench (one load, A 0 -> 1 -> 0) drawn by hand, as compare.figures reads them:
+    """Waveforms of kl_inv_1's bench (one load, A 0 -> 1 -> 0) written into the test, as compare.figures reads them:
     the outputs switch 50 ps after the input; in event 0 our supply draws `supply_pulses` ((start, end, A):
     a current of A from start to end after the window opens) and `tail` A in the window's last fifth less
     its last tenth, and our input source gives q_in; the kit copy's supply draws 10 uA for 0.1 ns."""

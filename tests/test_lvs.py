@@ -1,5 +1,5 @@
 """LVS sign-off: the kit's run_lvs.py (--run_mode=deep) matches each cell's GDS against its CDL
-(kataloop.netlist.cdl of the hand-written schematic); pass is decided from the log text.
+(kataloop.netlist.cdl of the cell's schematic); pass is decided from the log text.
 Tapless cells are compared in the row that ties them (kl_tap | cell | kl_tap); kl_tap as the only
 tie of an inverter (kl_inv_1 | kl_tap); kl_fill_1 between a tap and an inverter (see kataloop.lvs)."""
 import pytest

@@ -52,7 +52,7 @@ endmodule
 `endcelldefine
 
 `celldefine
-// dual-rail EOR of seed 001 (transmission-gate cell, 24 transistors): inputs A/AN, B/BN, outputs Z/ZN. A and AN select through local inverters, B and BN pass the transmission gates unbuffered. An invalid input pair, (1,1) or (0,0), always gives an invalid output pair.
+// dual-rail EOR of "A Functional Unit with Small Variety of Highly Reliable Cells and Its Evaluation", section 2.3, figure 2(A) (transmission-gate cell, 24 transistors): inputs A/AN, B/BN, outputs Z/ZN. A and AN select through local inverters, B and BN pass the transmission gates unbuffered. An invalid input pair, (1,1) or (0,0), always gives an invalid output pair.
 module kl_dxor2_1 (Z, ZN, A, AN, B, BN);
   output Z, ZN;
   input A, AN, B, BN;

@@ -1,4 +1,4 @@
-# kl_parity4 mapped by hand onto the kit's sg13g2_stdcell (kl_parity4_kit.v), through a copy of the kit's
+# kl_parity4 written as cell instances of the kit's sg13g2_stdcell (kl_parity4_kit.v), through a copy of the kit's
 # own ORFS platform: proves the flow machinery beside the kl variant.  kataloop.block sets PLATFORM_DIR,
 # SDC_FILE, DIE_AREA / CORE_AREA, PDN_TCL (the kl variant's grid on the kit's rows), the corners, WORK_HOME,
 # NUM_CORES and OR_SEED.

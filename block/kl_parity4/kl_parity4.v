@@ -1,4 +1,4 @@
-// kl_parity4: dual-rail parity of four input pairs (a_i, a_in), mapped by hand onto kataloop_sg13g2 so
+// kl_parity4: dual-rail parity of four input pairs (a_i, a_in), written as cell instances of kataloop_sg13g2 so
 // that the block uses every logic cell of the library.  Hand-instantiated: synthesis keeps the library's
 // cells as they are, and the dual-rail instances carry keep besides.  Row ends, taps, decaps and fillers
 // are added by the flow.

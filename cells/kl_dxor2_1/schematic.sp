@@ -1,4 +1,4 @@
-* kl_dxor2_1 -- dual-rail EOR (seed 001, transmission-gate form), 24 transistors.
+* kl_dxor2_1 -- dual-rail EOR ("A Functional Unit with Small Variety of Highly Reliable Cells and Its Evaluation", section 2.3, figure 2(A); transmission-gate form), 24 transistors.
 * A and AN each get a local inverter (Ab = !A, ANb = !AN), which gives each transmission gate its
 * true complement; B and BN pass the transmission gates directly.  A select at 0 turns its gates
 * off and its pull-up on, so every t node is driven by exactly one of VDD or one input, never two:

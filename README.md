@@ -17,7 +17,7 @@ anything is written, with one line naming the kit (`tests/test_nokit.py`); `.ci/
 
 A standard-cell library for IHP SG13G2 (130 nm, 1.2 V `sg13_lv_nmos` / `sg13_lv_pmos`), denser
 than the kit's `sg13g2_stdcell`: rows of 3.36 um (8 Metal1 tracks of 0.42) instead of 3.78 um.
-Every cell is generated from a hand-written netlist and sizes; nothing is drawn by hand and no kit
+Every cell is generated from its own netlist and sizes (`cells/<name>/`); no shape is drawn outside the generator and no kit
 cell is copied.
 
 ## The cells
@@ -30,7 +30,7 @@ Every cell is 3.36 um high; area in um2 (the kit's cell of the same role, 3.78 u
 | `kl_buf_1`, `kl_buf_2`, `kl_buf_4` | logic | buffers: an input inverter (sized by `make size` within the kit cell's input widths; two fingers in `kl_buf_4`) and an output inverter of N fingers of `kl_buf_1`'s output stage (0.81 / 1.23 um) | 1.92, 2.40, 3.84 | 6.45, 8.06, 12.90 (7.26, 9.07, 14.52) |
 | `kl_nand2_1`, `kl_nor2_1` | logic | 2-input NAND (series nMOS, parallel pMOS) and NOR (parallel nMOS, series pMOS), the gates Yosys/ABC map onto; sized by `make size` (nMOS / pMOS 0.89 / 1.06 and 0.51 / 1.23 um; the NOR2's nMOS no narrower than 0.51, below which its slow/typ delay ratio leaves the kit's range) | 1.92, 1.92 | 6.45, 6.45 (7.26, 7.26) |
 | `kl_tiehi`, `kl_tielo` | tie | the output through a transistor whose gate a diode-connected device holds at the other rail | 1.44 | 4.84 (7.26) |
-| `kl_dxor2_1` | logic | dual-rail EOR of seed 001, 24 transistors: inputs A/AN, B/BN, outputs Z = A&!B \| AN&!BN, ZN = A&!BN \| AN&!B (A xor B and its complement on valid pairs); an invalid input pair always gives an invalid output pair | 11.04 | 37.09 (29.03 for sg13g2_xor2_1 + sg13g2_xnor2_1) |
+| `kl_dxor2_1` | logic | dual-rail EOR of "A Functional Unit with Small Variety of Highly Reliable Cells and Its Evaluation", section 2.3, figure 2(A), 24 transistors: inputs A/AN, B/BN, outputs Z = A&!B \| AN&!BN, ZN = A&!BN \| AN&!B (A xor B and its complement on valid pairs); an invalid input pair always gives an invalid output pair | 11.04 | 37.09 (29.03 for sg13g2_xor2_1 + sg13g2_xnor2_1) |
 | `kl_decap_4`, `kl_decap_8` | decap | MOS capacitors between the rails (nMOS gate on VDD, pMOS gate on VSS, L = 1.0 and 1.25 um) | 1.92, 3.84 | 6.45, 12.90 (7.26, 12.70) |
 | `kl_fill_1`, `_2`, `_4`, `_8` | fill | rails, NWell and pSD only | 0.48 x N | |
 | `kl_tap` | tap | NWell tie to VDD, substrate tie to VSS (logic cells are tapless) | 1.44 | 4.84 |
@@ -80,7 +80,7 @@ the NWell and pSD edges) leave room for the wiring.  The decaps take Magic's mul
 - `cells/<name>/cell.yaml` (kind, pins, function, sizes, the DC test's limits; for a logic cell its kit
   `reference`, its `targets` beside it and its `sizing` weights, bounds and start) and
   `cells/<name>/schematic.sp` (the circuit):
-  the only hand-written part of a cell.  CDL (M-prefixed, for KLayout LVS) and SPICE (X-prefixed)
+  the only part of a cell that is not generated.  CDL (M-prefixed, for KLayout LVS) and SPICE (X-prefixed)
   are made from the schematic by `kataloop/netlist.py`.
 - `views/`: the committed LEF, Liberty (typical `mos_tt` 1.20 V 25 C and slow `mos_ss` 1.08 V
   125 C) and Verilog, all written by the project's own runs.

@@ -10,7 +10,7 @@ key), and a row whose item is built must go.
 
 | key | item of the brief | what exists | what is missing | issue |
 |---|---|---|---|---|
-| kl_isel_1 | the isel dual-rail select | nothing of the cell; seed 001 gives its equations | the cell (spec, schematic, layout) through every gate | 9 |
+| kl_isel_1 | the isel dual-rail select | nothing of the cell; "A Functional Unit with Small Variety of Highly Reliable Cells and Its Evaluation", section 2.3, figure 2(B), gives its equations | the cell (spec, schematic, layout) through every gate | 9 |
 | kl_dxor4_1 | the extended 8-in/2-out EOR | kl_dxor2_1, the EOR it is made of | the cell through every gate | 11 |
 | kl_dpsel_1 | the final pair selector | nothing of the cell | the cell through every gate | 10 |
 | kl_dcmp_1 | the 1-bit comparator giving GT/LE and GE/LT | nothing of the cell | the cell through every gate | 10 |
