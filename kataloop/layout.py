@@ -305,9 +305,7 @@ class Builder:
         ex = T.router.exact
         try:
             shapes = satroute.solve(self.problem, budget=ex.budget, seed=ex.seed, metal2=False)
-        except route.Unroutable as e:
-            if "proven" not in str(e):
-                raise
+        except route.ProvenUnroutable:
             shapes = satroute.solve(self.problem, budget=ex.budget, seed=ex.seed, metal2=True)
         return self._finish(shapes)
 
@@ -515,7 +513,9 @@ def write_gds(cl, path, pins):
         for lx, ly in labels:
             top.shapes(li["Metal1.text"]).insert(db.Text(net, db.Trans(lx, ly)))
     tmp = path.with_name(path.name + ".tmp.gds")
-    lay.write(str(tmp))
+    opts = db.SaveLayoutOptions()
+    opts.gds2_write_timestamps = False      # the same cell gives the same bytes
+    lay.write(str(tmp), opts)
     tmp.replace(path)
 
 
@@ -551,23 +551,6 @@ def stale(name):
     """The files a later stage would read as this cell's layout: its GDS and its extraction (the CDL and
     SPICE netlists come from the schematic and stay)."""
     return [paths.gds(name), paths.pex(name)]
-
-
-def _no_timestamps(data):
-    """GDS bytes with the dates of BGNLIB and BGNSTR zeroed (what KLayout writes with
-    gds2_write_timestamps off), so that the same cell gives the same file."""
-    data = bytearray(data)
-    i = 0
-    while i + 4 <= len(data):
-        n, kind = int.from_bytes(data[i:i + 2], "big"), data[i + 2]
-        if n < 4:
-            break
-        if kind in (0x01, 0x05):            # BGNLIB, BGNSTR: 12 dates of 2 bytes
-            data[i + 4:i + n] = bytes(n - 4)
-        elif kind == 0x04:                  # ENDLIB
-            break
-        i += n
-    return bytes(data)
 
 
 def _failure(cell, e):
@@ -607,7 +590,6 @@ def generate(cell, run_dir=None):
         except LayoutError as e:
             e.width = cl.width
             raise
-        tmp.write_bytes(_no_timestamps(tmp.read_bytes()))
         os.replace(tmp, out)
     except BaseException as e:
         for p in stale(cell.name):

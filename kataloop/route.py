@@ -140,6 +140,10 @@ class Unroutable(Exception):
     pass
 
 
+class ProvenUnroutable(Unroutable):
+    """No routing exists on the grid at all (the exact router's proof), not merely none found."""
+
+
 def via_m1(pb, y):
     """The Via1 Metal1 pad form that keeps M1.b to the rails at row y."""
     lo, hi = pb.rails

@@ -205,7 +205,7 @@ def solve(pb, budget=60.0, seed=1, pins=True, optimise=True, metal2=True):
     solver.parameters.max_deterministic_time = budget
     st = solver.Solve(m)                     # any routing first
     if st == cp_model.INFEASIBLE:
-        raise route.Unroutable("no routing exists on this grid (proven by CP-SAT)")
+        raise route.ProvenUnroutable("no routing exists on this grid (proven by CP-SAT)")
     if st not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
         raise route.Unroutable(f"undecided within the work budget ({budget:g} deterministic units)")
     if optimise:                             # then the shortest from there

@@ -33,7 +33,7 @@ def layers(shapes):
 
 
 def test_crossing_nets_need_metal2():
-    with pytest.raises(route.Unroutable, match="proven"):
+    with pytest.raises(route.ProvenUnroutable, match="proven"):
         satroute.solve(cross_problem(), budget=20, metal2=False)
     got = satroute.solve(cross_problem(), budget=20, metal2=True)
     assert layers(got).get("M2") and layers(got).get("V1"), layers(got)
@@ -54,8 +54,9 @@ def test_same_problem_same_shapes():
 
 
 def test_undecided_is_a_failure():
-    with pytest.raises(route.Unroutable, match="undecided"):
+    with pytest.raises(route.Unroutable, match="undecided") as e:
         satroute.solve(cross_problem(), budget=1e-9, metal2=True)
+    assert not isinstance(e.value, route.ProvenUnroutable)      # undecided never counts as a proof
 
 
 def test_pin_access_kept_free_of_metal2():
